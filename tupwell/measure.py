@@ -18,7 +18,7 @@ not positive (its sign reversed), a raw file that is truncated or garbled, a mis
 negative delivered current is physical (a limiter that sinks from the held output) and is not an
 error.
 
-    python3 -m tupwell.measure [RAW] [--cycles 200] [--freq 915e6] [--stage s2=a,b ...]
+    python3 -m tupwell.measure [RAW] [--cycles 200] [--freq 915e6] [--vs1 NODE] [--stage s2=a,b ...]
 RAW defaults to $SIGNOFF_DIR/load.raw. Prints `name = number` lines.
 """
 import argparse
@@ -198,6 +198,10 @@ def main(argv=None):
     ap.add_argument("raw", nargs="?")
     ap.add_argument("--cycles", type=int, default=200)
     ap.add_argument("--freq", type=float, default=F_RF)
+    ap.add_argument("--vs1", default="vs1", help="the first stage's output node")
+    ap.add_argument("--vrect", default="vrect")
+    ap.add_argument("--vout", default="vout")
+    ap.add_argument("--iout", default="i(vhold)", help="the current delivered into VOUT")
     ap.add_argument("--stage", action="append", default=[], metavar="NAME=A,B",
                     help="a coupled stage's input nodes, e.g. s2=xdut.xr.x2,xdut.xr.y2")
     a = ap.parse_args(argv)
@@ -208,7 +212,8 @@ def main(argv=None):
         stages.append((name, *nodes.split(",")))
     try:
         raw = read_raw(path)
-        fig = measure(raw, *last_cycles(raw, a.cycles, a.freq), freq=a.freq, stages=stages)
+        fig = measure(raw, *last_cycles(raw, a.cycles, a.freq), freq=a.freq, stages=stages,
+                      vs1=a.vs1, vrect=a.vrect, vout=a.vout, iout=a.iout)
     except (MeasureError, OSError) as e:
         sys.exit(f"measure: {e}")
     for k, v in fig.items():

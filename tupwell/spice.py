@@ -48,7 +48,9 @@ def run(corner, deck, cells=(), out=None):
     deck = pathlib.Path(deck)
     out = pathlib.Path(out or f"build/spice/{deck.stem}/{corner}")
     out.mkdir(parents=True, exist_ok=True)
-    body = deck.read_text().splitlines()[1:]          # first line is the title
+    root = pathlib.Path(__file__).resolve().parent.parent
+    # first line is the title; $ROOT is the project's root, as under signoff
+    body = deck.read_text().replace("$ROOT", str(root)).splitlines()[1:]
     text = header(corner) + "".join(f".include {pathlib.Path(c).resolve()}\n" for c in cells)
     (out / "run.sp").write_text(f"* {deck.name} at {corner}\n" + text + "\n".join(body) + "\n")
     (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"

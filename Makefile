@@ -1,0 +1,42 @@
+# Tupwell: 915 MHz RF-to-DC harvesting front end on SKY130.
+#   make                the design point: load_1v0 at the typical corner, with its table
+#   make test           pytest, then `signoff run` whole on each configuration, then the pending list
+#   make tables         gm/ID and on-resistance tables of the rectifier's devices (tt)
+#   make limiter-sweep  the limiter alone, VRECT swept, at the three corners (knee table)
+#   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := ss_cold tt ff_hot
+
+.PHONY: all test pytest signoff pending tables limiter-sweep monitor-sweep clean
+
+all:
+	signoff sim signoff/tupwell.toml load_1v0 --corner tt
+	@cat build/signoff/tupwell.sim.load_1v0/spec/table.md 2>/dev/null || true
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+tables:
+	$(PYTHON) -m tupwell.tables --corner tt
+
+limiter-sweep:
+	@for c in $(CORNERS); do \
+	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/limiter_sweep.sp cells/limiter.spice \
+	    --out build/sweeps/limiter/$$c || exit 1; done
+
+monitor-sweep:
+	@for c in $(CORNERS); do \
+	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/monitor_sweep.sp cells/pg_ref.spice \
+	    cells/pg_comp.spice cells/load_switch.spice --out build/sweeps/monitor/$$c || exit 1; done
+
+clean:
+	rm -rf build tests/cases/*.raw

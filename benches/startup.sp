@@ -1,0 +1,61 @@
+Start-up from rest at the typical design point's EMF (rows: function_tt, function)
+* The whole IP from rest (every node at 0 V, uic), EN tied to VRECT through 10 kohm, VOUT loaded
+* by 75 kohm and 100 pF, the RF source at the EMF that the typical iout_1v0 point needs.
+* vout_v is the lowest VOUT over the final window, which must begin after PG's last edge and
+* spans several would-be hiccup periods (design-review R8); PG's edges and its end value are
+* printed. A PG that still toggles in the final window is an error, as is a PG that never rises.
+.include $ROOT/benches/source.inc
+.include $ROOT/cells/tupwell.spice
+Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
+Ren EN VRECT 10k
+Rload VOUT 0 75k
+Cload VOUT 0 100p
+.save v(vout) v(pg) v(vrect)
+.control
+* EMF of the typical iout_1v0 point (load_1v0 at tt, emf_v; see README, "Results at tt")
+alterparam emf = EMF_TT
+reset
+let tstop = TSTOP
+let twin = TWIN
+let tw0 = tstop - twin
+tran 50p $&tstop 0 50p uic
+let pgn = v(pg) - 0.5*v(vrect)
+meas tran m_rise when pgn=0 rise=1
+let n = 0
+let k = 1
+while k < 40
+  let m_edge = -1
+  meas tran m_edge when pgn=0 cross=$&k
+  if m_edge < 0
+    break
+  end
+  let n = k
+  let last = m_edge
+  let k = k + 1
+end
+meas tran m_vmin min v(vout) from=$&tw0 to=$&tstop
+meas tran m_pgend find v(pg) at=$&tstop
+meas tran m_vrend find v(vrect) at=$&tstop
+let rise_us = m_rise*1e6
+let last_us = last*1e6
+let pgend = m_pgend
+let vout = m_vmin
+echo "pg_rise_us = $&rise_us"
+echo "pg_edges = $&n"
+echo "pg_last_edge_us = $&last_us"
+echo "pg_end_v = $&pgend"
+if n = 40
+  echo "error: PG crossed 40 times or more: it is hiccuping"
+  quit 1
+end
+if last > tw0
+  echo "error: PG's last edge lies inside the final window"
+  quit 1
+end
+if m_pgend < 0.5*m_vrend
+  echo "error: PG is low at the end of the start-up"
+  quit 1
+end
+echo "vout_v = $&vout"
+.endc
+.end

@@ -1,0 +1,42 @@
+* rectifier: three stacked cross-coupled stages, body-isolated NMOS (Tupwell).
+* Ports: RFP RFN  RF pins (differential, DC-free floating source)
+*        VS1 VS2  stage 1 and stage 2 outputs (taps for the benches and the stack ratio)
+*        VRECT    top of the stack; also the deep n-well (VISO) of every stage
+*        VSS      ground / substrate
+* Stage 1 is DC-coupled on RFP/RFN from VSS to VS1; stages 2 and 3 are coupled through C_c
+* (cap_mim_m3_1, bottom plate on the RFP/RFN side, top plate on the coupled node) from VS1
+* to VS2 and VS2 to VRECT. Requires rect_stage.spice.
+*
+* Coupling: kappa = C_c/(C_c + C_side) >= 0.975 needs C_c >= 39*C_side. C_side of one coupled
+* node (X2, Y2, X3 or Y3), estimated at tt:
+*   gates of the driven pair (W_n 2 + W_p 6 um) * 0.35 um * Cox 8.3 fF/um^2  ~ 23 fF
+*   gate overlap and Miller share of C_gd (node swings against its partner)  ~ 8 fF
+*   drain junctions ad 0.58 + 1.74 um^2, pd 4.6 + 12.6 um                     ~ 5 fF
+*   MIM top-plate (capm) parasitic and its via3/met4 strap to the stage      ~ 3 fF
+*   wiring estimate (C_wc below)                                             ~ 5 fF
+*   C_side ~ 44 fF -> C_c = 3.0 pF (38.7 x 38.7 um; 2.6 pF at cap low): kappa ~ 3.0/3.044
+*   = 0.985. Measured by rect_dev (stage pin amplitude / pin amplitude): 0.991 tt,
+*   0.993 ss_cold, 0.988 ff_hot (cap low), i.e. C_side ~ 26-32 fF.
+* Area: 4 C_c (4 x 1500 um^2) + 3 C_h (3 x 1024 um^2) ~ 9100 um^2 of MIM, with the 12 MOS
+* and DNW rings inside a 300 x 300 um core.
+.subckt rectifier RFP RFN VS1 VS2 VRECT VSS
+Xs1 RFP RFN VSS VS1 VRECT rect_stage
+* stage 2 coupled from the pins, VS1 -> VS2
+XCc2p X2 RFP sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+XCc2n Y2 RFN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+Xs2 X2 Y2 VS1 VS2 VRECT rect_stage
+* stage 3 coupled from the pins, VS2 -> VRECT
+XCc3p X3 RFP sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+XCc3n Y3 RFN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+Xs3 X3 Y3 VS2 VRECT VRECT rect_stage
+* estimated wire loads to the substrate (ideal C, wiring estimates only)
+C_wx2 X2 VSS 5f
+C_wy2 Y2 VSS 5f
+C_wx3 X3 VSS 5f
+C_wy3 Y3 VSS 5f
+C_wvs1 VS1 VSS 5f
+C_wvs2 VS2 VSS 5f
+* pins: C_c bottom plates (met3 to substrate, ~0.01 fF/um^2 x 2 x 1500 um^2 a pin) and routing
+C_wrfp RFP VSS 35f
+C_wrfn RFN VSS 35f
+.ends rectifier
