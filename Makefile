@@ -4,11 +4,13 @@
 #   make tables         gm/ID and on-resistance tables of the rectifier's devices (tt)
 #   make limiter-sweep  the limiter alone, VRECT swept, at the three corners (knee table)
 #   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
+#   make rect-dev       the rectifier alone from an ideal drive, at the three corners
+#   make limiter-dev    the limiter alone: knee, back-up, loop (.ac and steps) at three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
 
-.PHONY: all test pytest signoff pending tables limiter-sweep monitor-sweep clean
+.PHONY: all test pytest signoff pending tables limiter-sweep monitor-sweep rect-dev limiter-dev clean
 
 all:
 	signoff sim signoff/tupwell.toml load_1v0 --corner tt
@@ -36,7 +38,15 @@ limiter-sweep:
 monitor-sweep:
 	@for c in $(CORNERS); do \
 	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/monitor_sweep.sp cells/pg_ref.spice \
-	    cells/pg_comp.spice cells/load_switch.spice --out build/sweeps/monitor/$$c || exit 1; done
+	    cells/pg_comp.spice --out build/sweeps/monitor/$$c || exit 1; done
+
+rect-dev:
+	@for c in $(CORNERS); do \
+	  $(PYTHON) -m tupwell.spice $$c benches/rect_dev.sp cells/rect_stage.spice cells/rectifier.spice \
+	    --out build/rect/dev_$$c || exit 1; done
+
+limiter-dev:
+	$(PYTHON) -m tupwell.limiter_sweep --jobs 2 --out build/limiter/runs
 
 clean:
 	rm -rf build tests/cases/*.raw

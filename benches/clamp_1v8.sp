@@ -6,7 +6,7 @@ Clamp at 1.8 V amplitude, VOUT held at 2.0 V (row: clamp_1v8)
 .param vhold=2.0
 .control
 let amp_target = 1.8
-let emf_first = 0.48
+let emf_first = 1.13
 let vhold_v = 2.0
 let sign_check = 1
 .endc

@@ -19,7 +19,7 @@
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
 Ren EN VRECT 10k
 Vhold VOUT 0 {vhold}
-.ic v(vrect)={vhold} v(xdut.vs1)={vhold/3} v(xdut.vs2)={2*vhold/3} v(pg)={vhold}
+.ic v(xdut.vs1)={vhold/3} v(xdut.vs2)={2*vhold/3} v(pg)={vhold}
 .save v(rfp) v(rfn) i(vsp) i(vsn) v(vout) i(vhold) v(vrect) v(pg) v(xdut.vs1) v(xdut.vs2)
 + v(xdut.xrect.x2) v(xdut.xrect.y2) v(xdut.xrect.x3) v(xdut.xrect.y3)
 

@@ -4,6 +4,12 @@ Start-up from rest at the typical design point's EMF (rows: function_tt, functio
 * vout_v is the lowest VOUT over the final window, which must begin after PG's last edge and
 * spans several would-be hiccup periods (design-review R8); PG's edges and its end value are
 * printed. A PG that still toggles in the final window is an error, as is a PG that never rises.
+* The final window is the last 22 us of 40 us. A would-be hiccup period (an estimate, not a
+* run): once PG falls the switch opens at once, C_R (88 pF) recharges from the falling to the
+* rising threshold (~0.18 V) in ~0.4 us at ~40 uA, and the soft start brings the switch's gate
+* back to its threshold in ~(C_gate + C_M) |V_TH| / I_pd = 0.8 pF x 0.9 V / 0.1 uA ~ 7 us:
+* ~7.5 us, so the window spans about three. vout_max_v (the highest VOUT in the same
+* window) is held to the output range's 2.0 V by a project row.
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
@@ -13,12 +19,12 @@ Cload VOUT 0 100p
 .save v(vout) v(pg) v(vrect)
 .control
 * EMF of the typical iout_1v0 point (load_1v0 at tt, emf_v; see README, "Results at tt")
-alterparam emf = EMF_TT
+alterparam emf = 0.27375
 reset
-let tstop = TSTOP
-let twin = TWIN
+let tstop = 40u
+let twin = 22u
 let tw0 = tstop - twin
-tran 50p $&tstop 0 50p uic
+tran 40p $&tstop 0 40p uic
 let pgn = v(pg) - 0.5*v(vrect)
 meas tran m_rise when pgn=0 rise=1
 let n = 0
@@ -34,16 +40,19 @@ while k < 40
   let k = k + 1
 end
 meas tran m_vmin min v(vout) from=$&tw0 to=$&tstop
+meas tran m_vmax max v(vout) from=$&tw0 to=$&tstop
 meas tran m_pgend find v(pg) at=$&tstop
 meas tran m_vrend find v(vrect) at=$&tstop
 let rise_us = m_rise*1e6
 let last_us = last*1e6
 let pgend = m_pgend
 let vout = m_vmin
+let voutmax = m_vmax
 echo "pg_rise_us = $&rise_us"
 echo "pg_edges = $&n"
 echo "pg_last_edge_us = $&last_us"
 echo "pg_end_v = $&pgend"
+echo "vout_max_v = $&voutmax"
 if n = 40
   echo "error: PG crossed 40 times or more: it is hiccuping"
   quit 1

@@ -1,60 +1,65 @@
 * limiter: shunt limiter on VRECT (Tupwell), all 5 V devices.
-* Main path: a tap of a stack of ten equal native NMOS diodes (ratio ~0.384 of VRECT at 1.9 V,
-* within +/-1 % over the corners) is compared with VREF in a one-stage OTA whose tail is mirrored
+* Main path: a tap of a stack of nine equal native NMOS diodes (ratio ~0.359 of VRECT) is compared with VREF in a one-stage OTA whose tail is mirrored
 * from VBN (2 x I_U); the OTA output NG drives the shunt XSH directly. The knee sits where
-* tap = VREF, about VREF/0.384 = 1.90 V. The loop's dominant pole is NG (OTA output resistance
+* tap = VREF, about VREF/0.359 = 1.82 V (VREF ~0.65 V from pg_ref). The loop's dominant pole is NG (OTA output resistance
 * with CC + the shunt gate); VRECT (C_R with the rectifier's output resistance) is the second.
-* Back-up path: a bare PMOS/NMOS diode stack mirrored into XSB, knee ~2.2 V at tt (1 uA);
+* Back-up path: a bare PMOS/NMOS diode stack mirrored into XSB, knee ~2.1 V at tt (1 uA);
 * it protects VRECT while BV is low.
 * BV low: XBP holds the OTA mirror off and XBN (through the inverter on BV) holds NG at VSS, so
 * the OTA cannot turn the shunt on by itself while the reference is not valid.
 * Junction areas: 5 V diffusion 0.5 um long (ad = as = 0.5*W, pd = ps = 2*W + 1).
 .subckt limiter VRECT VREF VBN BV VSS
 
-* ---- sense stack: ten equal natives, body on VSS (no well to leak; body effect is the same
-* function of the node at every corner, so the tap ratio holds to +/-1 %). Tap = s6.
-* W = 1, L = 10: ~10 nA at 1.5 V tt (drain budget), still nA at ss_cold at the knee.
-XS10 VRECT VRECT s9 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS9 s9 s9 s8 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+* ---- sense stack: nine equal natives, body on VSS (no well to leak). Body effect makes the
+* upper devices take more of VRECT, so the tap ratio is not k/N; it is the same function of the
+* node at every corner, and the 5th node from VSS reads 0.359 / 0.357 / 0.362 of VRECT at 1.9 V
+* (tt / ss_cold / ff_hot; ten-, eleven-, twelve-, thirteen-, fourteen- and sixteen-device stacks
+* compared, design notes). With pg_ref's VREF (0.652 / 0.648 / 0.658 V) the knee sits at
+* VREF/ratio = 1.82 V at all three corners.
+* W = 1, L = 10: nA at 1.5 V tt (drain budget), still far above the natives' junction leakage.
+XS9 VRECT VRECT s8 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XS8 s8 s8 s7 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS7 s7 s7 tap VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS6 tap tap s5 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS5 s5 s5 s4 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XS7 s7 s7 s6 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XS6 s6 s6 tap VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XS5 tap tap s4 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XS4 s4 s4 s3 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XS3 s3 s3 s2 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XS2 s2 s2 s1 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XS1 s1 s1 VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-* capacitive divider in the stack's ratio (0.3/(0.3+0.45+gate+wire) ~ 0.38): the tap follows
-* VRECT at loop frequencies, where the nA stack alone would leave a pole at the tap.
-XCT VRECT tap sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* capacitive divider in the stack's ratio: CT/(CT + CB + ~34 fF of gates and wire) = 0.359, so
+* the tap follows VRECT at loop frequencies, where the nA stack alone would leave a pole.
+XCT VRECT tap sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55
 XCB tap VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ---- OTA: tail 2 x I_U from VBN (equal W = 2, L = 4 devices, separate instances)
 XT1 nt VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 XT2 nt VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
-* input pair in weak inversion (W/L = 10): Vgs ~0.5-0.6 V at 20 nA keeps the tail node
-* >= 0.1 V at ss_cold; body on the tail node (own p-well over DNW) removes body effect.
+* input pair in weak inversion (W/L = 10): Vgs ~0.55-0.63 V at 20 nA keeps the tail node at
+* 0.10 V (ss_cold) to 0.30 V (ff_hot) while clamping; body on the tail node (own p-well over
+* DNW) removes body effect. At idle NG sits at ~40 mV and the tail still draws ~26 nA.
 XI1 pm tap nt nt sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 nrd=0.025 nrs=0.025
 XI2 NG VREF nt nt sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 nrd=0.025 nrs=0.025
 * PMOS mirror load, long L for output resistance (gain ~ gm*ro of a 20 nA branch)
 XL1 pm pm VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 XL2 NG pm VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
-* dominant-pole capacitor on NG (bottom plate on VSS)
+* dominant-pole capacitor on NG (bottom plate on VSS): 5 pF keeps PM >= 62 deg with a 10 kohm
+* rectifier and the switch closed (1.8 pF gave 53 deg)
 XCC NG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ---- shunt: >= 400 uA at VRECT = 1.97 V with NG ~1.1-1.3 V at every corner
 XSH VRECT NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125
 
-* ---- BV gating: BV low -> mirror gate to VRECT (MBP) and NG to VSS (MBN via inverter)
+* ---- BV gating: BV low -> mirror gate to VRECT (XBP) and NG to VSS (XBN via the inverter)
 XBP pm BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XIP bvb BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XIN bvb BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XBN NG bvb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 
 * ---- back-up: bare stack (PMOS diode, NMOS diode, mirror diode), current gain 40 into XSB.
-* No gain stage and no reference, so its knee moves with the corners (1 uA at ~2.26 V tt,
-* ~1.9 V ff_hot, ~2.5 V ss_cold) and it is soft (about 0.4 V a decade); it only has to hold
-* VRECT while BV is low. XB2's body on its source (p-well over DNW) removes one body effect.
+* No gain stage and no reference, so its knee moves with the corners (whole limiter with BV
+* low: 1 uA at 2.10 V tt, 1.75 V ff_hot, 2.42 V ss_cold) and it is soft (400 uA only at
+* 3.6-3.9 V); it only has to hold VRECT while BV is low. XB2's body on its source (p-well
+* over DNW) removes one body effect.
 XB3 b2 b2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 XB2 b2 b2 nb nb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XB1 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
@@ -62,8 +67,8 @@ XSB VRECT nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=
 
 * ---- well junctions: the pair's p-well (nt) and XB2's p-well (nb) sit in one DNW tied to
 * VRECT, ~30 x 20 um. The DNW-substrate junction is modelled; the two p-well-DNW junctions
-* (kit's pw2dn, ~1 pA and ~30 fF at these areas) are left out: with them the slow-ramp transient
-* stalls (see the design notes).
+* (kit's pw2dn; ~1 pA from a .op at tt, a few tens of fF estimated) are left out: with them the
+* slow-ramp transient stalls (see the design notes).
 XDNW VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
 
 * ---- estimated wire loads on internal nets
@@ -74,10 +79,9 @@ CWng NG VSS 5f
 CWbvb bvb VSS 2f
 CWnb nb VSS 3f
 CWb2 b2 VSS 2f
-CWs9 s9 VSS 1f
 CWs8 s8 VSS 1f
 CWs7 s7 VSS 1f
-CWs5 s5 VSS 1f
+CWs6 s6 VSS 1f
 CWs4 s4 VSS 1f
 CWs3 s3 VSS 1f
 CWs2 s2 VSS 1f

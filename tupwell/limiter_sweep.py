@@ -11,7 +11,8 @@ Runs, through tupwell.spice, for each corner:
   benches/sweeps/limiter_loopac.sp  .ac loop gain with the loop broken at the OTA input
                                     (a cross-check of the step estimate)
   benches/sweeps/limiter_slew.sp    large step of the rectifier stand-in from idle to clamping
-prints the tables (also written to OUT/tables.md) and a plot of the knee (OUT/limiter_knee.png).
+prints the tables (also written to OUT/tables.md) and plots the knee (OUT/limiter_knee.png) and
+the lowest-PM step response (OUT/limiter_step.png).
 
 The block budgets of the knee table (architecture, "Limiter budget") are marked met/MISS:
 <= 100 nA at 1.50 V tt, <= 2 uA at 1.52 V ff_hot, >= 400 uA at 1.97 V at every corner. The phase
@@ -63,7 +64,7 @@ def broken_loop_cell(cell, out):
 
 
 def fields(line):
-    """'knee nom vref= 0.73 v_1u= 1.9 ...' -> (['knee', 'nom'], {'vref': 0.73, ...})"""
+    """'knee nom vref= 0.65 v_1u= 1.9 ...' -> (['knee', 'nom'], {'vref': 0.65, ...})"""
     toks = line.split()
     head, kv, i = [], {}, 0
     while i < len(toks):
@@ -99,7 +100,7 @@ def fmt(x, unit):
 
 def tables(res, corners):
     out, miss = [], []
-    out.append("Knee table (limiter alone, VREF 0.73 V, I_U 20 nA, BV = VRECT; slow ramp 2 V/s)\n")
+    out.append("Knee table (limiter alone, VREF 0.65 V, I_U 20 nA, BV = VRECT; slow ramp 2 V/s)\n")
     out.append("| corner | case | V @1uA | V @10uA | V @100uA | V @400uA | I @1.50V nA | "
                "I @1.52V nA | I @1.97V uA |")
     out.append("|---|---|---|---|---|---|---|---|---|")
@@ -191,8 +192,29 @@ def plot(res, corners, path):
     ax.set_ylim(1e-9, 3e-3)
     ax.set_xlabel("VRECT (V)")
     ax.set_ylabel("limiter current (A)")
-    ax.set_title("limiter knee, schematic, VREF 0.73 V, I_U 20 nA", fontsize=9)
+    ax.set_title("limiter knee, schematic, VREF 0.65 V, I_U 20 nA", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def plot_step(res, corners, path):
+    """VRECT after the 10 uA istep, R_P = 10 kohm, switch closed (the lowest-PM case)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for c in corners:
+        f = res[("step", c)][1] / "step_10k_closed.txt"
+        rows = [l.split() for l in f.read_text().splitlines() if l.strip()]
+        pts = [(float(r[0]), float(r[1])) for r in rows if 0.99e-3 <= float(r[0]) <= 1.06e-3]
+        v0 = pts[0][1]
+        ax.plot([(t - 1e-3) * 1e6 for t, _ in pts], [(v - v0) * 1e3 for _, v in pts], label=c)
+    ax.set_xlabel("time after the step (us)")
+    ax.set_ylabel("VRECT change (mV)")
+    ax.set_title("10 uA step at VRECT, R_P 10 kohm, switch closed, schematic", fontsize=9)
+    ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -235,6 +257,10 @@ def main(argv=None):
     if swept:
         plot(res, swept, out / "limiter_knee.png")
         print(f"plot: {out / 'limiter_knee.png'}")
+    stepped = [c for c in a.corners if ("step", c) in res]
+    if stepped:
+        plot_step(res, stepped, out / "limiter_step.png")
+        print(f"plot: {out / 'limiter_step.png'}")
     if fails:
         sys.exit(1)
 

@@ -7,7 +7,7 @@ limiter back-up path: BV low, VRECT ramped 1.3 -> 4.0 V; the OTA must not turn t
 * stays -1); ngspice reports the failed measure as an error, so the runner fails the run.
 VSRC vsrc 0 PWL(0 0 100u 1.3 2m 1.3 1352m 4.0)
 VM vsrc vr 0
-VVREF vref 0 0.73
+VVREF vref 0 0.65
 IU 0 vbn 20n
 XD vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 X1 vr vref vbn 0 0 limiter

@@ -1,7 +1,8 @@
 limiter loop gain by .ac with the loop broken at the OTA's tap input (cross-check of the step bench)
 * Run through tupwell/limiter_sweep.py, which writes limiter_brk (cells/limiter.spice with XI1's
 * gate moved to a port TIN, the tap brought out as TAPO, and a replica of XI1's gate load on TAPO).
-* Same stand-ins as limiter_step.sp. The break: TAPO -> 1 TH (1e12 H, far above the tap's MOhm at 10 Hz) -> TIN closes the loop at DC and
+* Same stand-ins as limiter_step.sp. The break: TAPO -> 1e12 H (far above the tap's MOhm at
+* 10 Hz) -> TIN closes the loop at DC and
 * opens it at AC; TIN is driven through 1 F. Loop gain LG = -v(TAPO)/v(TIN); PM = 180 + phase at
 * |LG| = 1. This is a small-signal result at an operating point, so the bench prints that
 * point's VRECT and NG beside it, to compare with the transient bench's settled values.
@@ -12,7 +13,7 @@ XCR vr 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 RSW vr vout 1e12
 CL vout 0 100p
 RL vout 0 75k
-VVREF vref 0 0.73
+VVREF vref 0 0.65
 IU 0 vbn 20n
 XD vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 X1 vr vref vbn vr 0 tin tapo limiter_brk

@@ -8,7 +8,7 @@ limiter large-signal step: the rectifier stand-in jumps from an idle point to cl
 IN 0 vr PULSE(150u 490u 1m 10n 10n 1 2)
 RP vr 0 10k
 XCR vr 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
-VVREF vref 0 0.73
+VVREF vref 0 0.65
 IU 0 vbn 20n
 XD vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 X1 vr vref vbn vr 0 limiter

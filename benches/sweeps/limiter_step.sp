@@ -3,7 +3,7 @@ limiter loop stability: small steps while clamping, PM estimated from the oversh
 * Development bench. Rectifier stand-in (bench, outside the IP): a Norton source I_N in parallel
 * with R_P, I_N = 300 uA + 1.9 V / R_P, so that the shunt takes ~300 uA at the knee. C_R = 100 pF
 * (kit MIM, as in the parent). Load switch stand-in: 500 ohm (closed) or 1 Tohm (open) to VOUT,
-* which carries 100 pF || 75 kohm. pg_ref stand-in: VREF 0.73 V source, VBN from 20 nA into a
+* which carries 100 pF || 75 kohm. pg_ref stand-in: VREF 0.65 V source, VBN from 20 nA into a
 * diode-connected nfet_g5v0d10v5 W = 2, L = 4, BV tied to VRECT. From 0 V with uic; 1 ms to settle.
 * Two small steps with 10 ns edges at t = 1 ms, one case at a time:
 *   istep: 10 uA more drawn from VRECT (bench source). The response is the closed loop's damped
@@ -11,7 +11,8 @@ limiter loop stability: small steps while clamping, PM estimated from the oversh
 *          the opposite-sign excursion past the final value over the first excursion.
 *   vstep: VREF + 2 mV (bench source). Classical step: overshoot past the final value over the step.
 * zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2); PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
-* This is an estimate from a two-pole model, and says so. With no overshoot (OS < 0.2 %, zeta > 0.89)
+* This is an estimate from a two-pole model, and says so. The istep waveform at R_P = 10 kohm,
+* switch closed, goes to step_10k_closed.txt in the run folder. With no overshoot (OS < 0.2 %, zeta > 0.89)
 * the bench prints the bound PM > 70 deg instead of a number.
 IN 0 vr 490u
 RP vr 0 5k
@@ -20,7 +21,7 @@ RSW vr vout 1e12
 CL vout 0 100p
 RL vout 0 75k
 ISTEP vr 0 PULSE(0 0 1m 10n 10n 1 2)
-VVREF vref 0 PULSE(0.73 0.73 1m 10n 10n 1 2)
+VVREF vref 0 PULSE(0.65 0.65 1m 10n 10n 1 2)
 IU 0 vbn 20n
 XD vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 X1 vr vref vbn vr 0 limiter
@@ -43,11 +44,11 @@ while k < 8
   if k - 2*j = 0
     set kind = istep
     alter @ISTEP[pulse] = [ 0 10e-6 1e-3 10e-9 10e-9 1 2 ]
-    alter @VVREF[pulse] = [ 0.73 0.73 1e-3 10e-9 10e-9 1 2 ]
+    alter @VVREF[pulse] = [ 0.65 0.65 1e-3 10e-9 10e-9 1 2 ]
   else
     set kind = vstep
     alter @ISTEP[pulse] = [ 0 0 1e-3 10e-9 10e-9 1 2 ]
-    alter @VVREF[pulse] = [ 0.73 0.732 1e-3 10e-9 10e-9 1 2 ]
+    alter @VVREF[pulse] = [ 0.65 0.652 1e-3 10e-9 10e-9 1 2 ]
   end
   tran 20n 1.2m 0 50n uic
   let v0 = -1
@@ -76,6 +77,9 @@ while k < 8
   end
   if first <= 0
     echo ERROR: step case $kind rp= $&rp_now no response to the step (first excursion $&first V)
+  end
+  if k = 6
+    wrdata step_10k_closed.txt v(vr)
   end
   let os = second/first
   meas tran vo0 avg v(vout) from=0.95m to=1m

@@ -1,0 +1,583 @@
+# Tupwell design notes
+
+Each design failure met, with its cause and fix and the run that showed it; the first-run tables
+that the plan asks for (limiter knee at three corners, R2; monitor DC sweep at ss_cold, R4); the
+sizing tables. Every figure here is from the **schematic** (estimated wire loads), ngspice-45 with
+one thread, run as named beside it. Scratch decks named under `build/` were development copies,
+not kept in the repository. Nothing here is from the model (not built yet) or from an extracted
+layout (not drawn yet).
+
+## Whole IP and benches
+
+All runs schematic (estimated wire loads), ngspice-45, one thread.
+
+1. **Kit p-well/deep-n-well diode stalls the transient.** First load_1v0 at tt with the parent's
+   well diodes as the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` did not finish its
+   first transient in 10 minutes (`signoff sim signoff/tupwell.toml load_1v0 --corner tt`).
+   Cause, found by removing one part at a time over 20 ns of the whole IP at tt: the p-well of
+   stage 3 (VS2) to its deep n-well (VRECT), reverse-biased by only 0.5 V, took the run from
+   2,927 to 23,857 Newton iterations (stage 1's and 2's, at 1.5 and 1.0 V, were fine). The
+   same diode alone (area 192 um2, cathode at 1.5 V, 5 mV of ripple at 1.83 GHz on the anode
+   through 100 ohm, 20 ns in 20 ps steps) aborted with 'timestep too small' at 0.5 V reverse
+   bias, and took 15,193 Newton iterations at 1.0 V, against 2,177 at 1.5 V and 2,806 at 0.1 V. ngspice options (gear, reltol, abstol, gmin, chgtol, trtol, bypass, xmu) did not
+   help. Fix: the three p-well junctions, reverse-biased in every state of the IP, are carried
+   as their capacitance at the operating bias read from the same kit model (63/69/78 fF at
+   tt); their fA leakage is left out; the deep n-well and n-well junctions to the substrate
+   stay kit diodes (ps2dn). Listed in `signoff/pending` as `well-diodes-pw2dn`.
+
+## Rectifier (rect_stage, rectifier, tables, source.inc): design notes, first cut
+
+All runs below are schematic (estimated wire loads, no well diodes: those are the parent's),
+ngspice-45 through `python3 -m tupwell.spice`, one thread. Run folders under build/rect/.
+
+### Tables (`make tables`, i.e. `python3 -m tupwell.tables --corner tt`; same output with `--out build/rect/tables`)
+
+L = 0.35 um, V_SB = 0, saturation at |V_DS| = 0.75 V, R_on = 1/g_ds at V_DS = 0
+(symmetric +/- 5 mV difference). Same command with `--corner ss_cold` / `--corner ff_hot`
+printed the corner rows quoted further down.
+
+```
+nfet_01v8_lvt  L = 0.35 um  W = 1 um  corner tt  V_SB = 0  (saturation at |V_DS| = 0.75 V; R_on = 1/g_ds at V_DS = 0)
+ |VGS| V  ID/W uA/um  gm/ID 1/V  Ron*W ohm*um  Ron kohm
+    0.30    0.002037      27.46      19040769 19040.769
+    0.35    0.007795      26.77       5001523  5001.523
+    0.40      0.0286      25.69       1382507  1382.507
+    0.45     0.09874      24.28        415381   415.381
+    0.50      0.3169      22.67        141168   141.168
+    0.55      0.9308      20.51         56594    56.594
+    0.60       2.405      17.43         27480    27.480
+    0.65        5.27      13.99         15978    15.978
+    0.70       9.809      10.97         10698    10.698
+    0.75       15.98       8.66          7914     7.914
+    0.80       23.58       6.99          6267     6.267
+    0.85        32.4       5.78          5199     5.199
+    0.90       42.26       4.89          4458     4.458
+    0.95       53.03       4.22          3915     3.915
+    1.00       64.58       3.69          3503     3.503
+
+nfet_01v8_lvt  L = 0.35 um  W = 8 um  corner tt  V_SB = 0  (saturation at |V_DS| = 0.75 V; R_on = 1/g_ds at V_DS = 0)
+ |VGS| V  ID/W uA/um  gm/ID 1/V  Ron*W ohm*um  Ron kohm
+    0.30    0.003292      27.71      12325520  1540.690
+    0.35     0.01272      26.92       3209691   401.211
+    0.40     0.04687      25.70        885814   110.727
+    0.45      0.1615      24.16        268491    33.561
+    0.50      0.5131      22.34         93338    11.667
+    0.55       1.469      19.78         38890     4.861
+    0.60        3.63      16.36         19806     2.476
+    0.65       7.526      12.88         12047     1.506
+    0.70        13.3      10.01          8367     1.046
+    0.75       20.74       7.89          6364     0.795
+    0.80       29.58       6.38          5145     0.643
+    0.85       39.55       5.30          4338     0.542
+    0.90       50.47       4.49          3767     0.471
+    0.95        62.2       3.88          3344     0.418
+    1.00        74.6       3.41          3018     0.377
+
+pfet_01v8_lvt  L = 0.35 um  W = 1 um  corner tt  V_SB = 0  (saturation at |V_DS| = 0.75 V; R_on = 1/g_ds at V_DS = 0)
+ |VGS| V  ID/W uA/um  gm/ID 1/V  Ron*W ohm*um  Ron kohm
+    0.30       0.526      13.05        288021   288.021
+    0.35      0.9664      11.32        160979   160.979
+    0.40       1.634       9.71        100681   100.681
+    0.45       2.561       8.31         69045    69.045
+    0.50       3.767       7.17         50787    50.787
+    0.55       5.264       6.25         39344    39.344
+    0.60        7.06       5.52         31673    31.673
+    0.65       9.164       4.93         26248    26.248
+    0.70       11.58       4.45         22245    22.245
+    0.75       14.32       4.05         19192    19.192
+    0.80       17.39       3.71         16800    16.800
+    0.85       20.77       3.41         14887    14.887
+    0.90       24.48       3.15         13329    13.329
+    0.95       28.48       2.91         12042    12.042
+    1.00       32.77       2.70         10968    10.968
+
+pfet_01v8_lvt  L = 0.35 um  W = 8 um  corner tt  V_SB = 0  (saturation at |V_DS| = 0.75 V; R_on = 1/g_ds at V_DS = 0)
+ |VGS| V  ID/W uA/um  gm/ID 1/V  Ron*W ohm*um  Ron kohm
+    0.30      0.3256      15.19        549771    68.721
+    0.35      0.6616      13.24        262140    32.768
+    0.40       1.225      11.44        141126    17.641
+    0.45       2.081       9.79         85481    10.685
+    0.50       3.273       8.36         57230     7.154
+    0.55        4.82       7.17         41409     5.176
+    0.60       6.729       6.22         31744     3.968
+    0.65       9.003       5.46         25396     3.175
+    0.70       11.64       4.85         20980     2.622
+    0.75       14.65       4.36         17764     2.220
+    0.80       18.03       3.95         15336     1.917
+    0.85       21.76       3.60         13450     1.681
+    0.90       25.85       3.29         11951     1.494
+    0.95       30.27       3.03         10738     1.342
+    1.00       35.01       2.79          9741     1.218
+
+W_p/W_n for equal R_on at W = 8 um, corner tt:
+    0.30     0.04
+    0.35     0.08
+    0.40     0.16
+    0.45     0.32
+    0.50     0.61
+    0.55     1.06
+    0.60     1.60
+    0.65     2.11
+    0.70     2.51
+    0.75     2.79
+    0.80     2.98
+    0.85     3.10
+    0.90     3.17
+    0.95     3.21
+    1.00     3.23
+```
+
+Corner rows, W = 8 um, `|VGS|: gm/ID (1/V) / Ron*W (ohm*um)`:
+- ss_cold nfet: 0.30: 31.13 / 74708440; 0.40: 29.65 / 3712091; 0.50: 26.01 / 248000; 0.60: 20.33 / 32681; 0.70: 12.60 / 10269; 0.80: 7.65 / 5563; 0.90: 5.16 / 3850; 1.00: 3.79 / 2996; 
+- ss_cold pfet: 0.30: 24.86 / 14415170; 0.40: 18.97 / 1581687; 0.50: 14.47 / 276239; 0.60: 10.66 / 78981; 0.70: 7.60 / 35883; 0.80: 5.63 / 21536; 0.90: 4.40 / 15024; 1.00: 3.56 / 11455; 
+- ss_cold W_p/W_n for equal Ron: 0.30: 0.19; 0.40: 0.43; 0.50: 1.11; 0.60: 2.42; 0.70: 3.49; 0.80: 3.87; 0.90: 3.90; 1.00: 3.82; 
+- ff_hot nfet: 0.30: 23.23 / 1966169; 0.40: 21.24 / 230989; 0.50: 18.07 / 41982; 0.60: 12.46 / 13987; 0.70: 7.86 / 7436; 0.80: 5.30 / 5055; 0.90: 3.88 / 3886; 1.00: 3.03 / 3197; 
+- ff_hot pfet: 0.30: 8.16 / 76938; 0.40: 6.18 / 42790; 0.50: 4.87 / 28124; 0.60: 4.01 / 20378; 0.70: 3.39 / 15701; 0.80: 2.91 / 12621; 0.90: 2.52 / 10469; 1.00: 2.20 / 8905; 
+- ff_hot W_p/W_n for equal Ron: 0.30: 0.04; 0.40: 0.19; 0.50: 0.67; 0.60: 1.46; 0.70: 2.11; 0.80: 2.50; 0.90: 2.69; 1.00: 2.79; 
+
+### Sizing
+
+- W_p/W_n = 3: equal R_on of the conducting pair at |VGS| 0.80 V, tt (2.98; 2.79 at 0.75 V,
+  3.10 at 0.85 V). A stage at 1.0 V pins conducts from 30 to 150 deg with gate drive
+  Va*sin = 0.5..1.0 V, weighted near 0.8 V.
+- W_n = 2 um, W_p = 6 um, L = 0.35 um: hand estimate from the R_on table (resistive charge
+  balance over the conduction angle) ~56 uA; simulated 41.1 uA at tt. Width sets current, not
+  efficiency (sweep below). C_h = 2.1 pF a stage (32 x 32 um), C_c = 3.0 pF (38.7 x 38.7 um)
+  for kappa >= 0.975 with C_side estimated at 44 fF (measured kappa says 26-32 fF).
+- MIM total ~9100 um^2 (4 C_c + 3 C_h), inside the 300 x 300 um core budget.
+
+### rect_dev (ideal floating drive 1.0 V peak differential, VRECT held at 1.5 V, 800 cycles, window last 100)
+
+Command: `python3 -m tupwell.spice CORNER benches/rect_dev.sp cells/rect_stage.spice cells/rectifier.spice --out build/rect/dev_CORNER`
+
+| corner | iout uA | Pin uW | PCE % | VS1 V | VS2 V | VRECT/VS1 | amp1 V | amp2 V | amp3 V | kappa2 | kappa3 | g_in uS | b_in uS | drift VS1/VS2 mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 41.10 | 114.65 | 53.77 | 0.5136 | 1.0068 | 2.920 | 1.0001 | 0.9909 | 0.9909 | 0.9908 | 0.9908 | 229.29 | 327.15 | -0.003 / 0.005 |
+| ss_cold (recorded) | 34.86 | 97.20 | 53.80 | 0.5136 | 1.0068 | 2.921 | 1.0001 | 0.9927 | 0.9927 | 0.9926 | 0.9926 | 194.38 | 301.77 | -0.004 / 0.056 |
+| ff_hot (recorded) | 43.86 | 125.66 | 52.35 | 0.5143 | 1.0072 | 2.916 | 1.0001 | 0.9879 | 0.9879 | 0.9878 | 0.9878 | 251.30 | 368.87 | -0.0002 / 0.0002 |
+
+Timestep check (tt, 5 ps instead of 10 ps, copy build/rect/rect_dev_5ps.sp): iout 41.096 uA,
+PCE 53.774 %, ratio 2.9205, g_in 229.27 uS, b_in 327.10 uS: converged.
+
+### source.inc (L-match) check, loaded
+
+Deck build/rect/rect_src.sp = rect_dev with the ideal drive replaced by
+`.include $ROOT/benches/source.inc` (same measures). Command:
+`python3 -m tupwell.spice CORNER build/rect/rect_src.sp cells/rect_stage.spice cells/rectifier.spice --out build/rect/src_CORNER`
+
+Match design from the tt admittance above (R_in 4361 ohm || C_in 56.9 fF; Q_L = 20 counted
+in the source resistance): Q = 7.358, R_t = 79.10 ohm, L = 2 x 50.62 nH (14.55 ohm each),
+shunt C = 236.5 fF. EMF found by hand secant at tt: 0.2693 -> amp1 1.00694 V;
+0.2674 -> 1.00426 V; 0.2644 -> 1.00002 V (committed).
+
+| corner (emf 0.2644) | iout uA | Pin uW | PCE % | VRECT/VS1 | amp1 V | kappa2 |
+|---|---|---|---|---|---|---|
+| tt | 40.06 | 110.37 | 54.44 | 2.920 | 1.0000 | 0.9905 |
+| ss_cold (recorded) | 38.96 | 110.07 | 53.10 | 2.918 | 1.0297 | 0.9923 |
+| ff_hot (recorded) | 39.09 | 109.16 | 53.72 | 2.919 | 0.9777 | 0.9875 |
+
+At a fixed EMF the pin amplitude moves with the corner (+3.0 % ss_cold, -2.2 % ff_hot); the
+load benches search the EMF per corner. alterparam check (build/rect/alter_check.sp, linear
+4361 ohm || 56.9 fF load): emf 0.2644 -> 0.982 V peak at the pins, 110.4 uW; after
+`alterparam emf=0.5` + `reset` -> 1.856 V (scales as expected).
+
+### Sweeps at tt (ideal drive; copies under build/rect/sweep/, only the named value changed)
+
+Width (stage copies build/rect/sweep/stage_wnW.spice, W_p = 3 W_n, diffusions scaled):
+
+| W_n um | iout uA | Pin uW | PCE % | VRECT/VS1 | kappa2 | g_in uS | b_in uS |
+|---|---|---|---|---|---|---|---|
+| 1.0 | 19.26 | 54.14 | 53.34 | 2.950 | 0.9944 | 108.28 | 232.30 |
+| 1.5 | 30.26 | 84.60 | 53.64 | 2.936 | 0.9926 | 169.20 | 279.28 |
+| 2.0 (chosen) | 41.10 | 114.65 | 53.77 | 2.920 | 0.9908 | 229.29 | 327.15 |
+| 3.0 | 62.07 | 172.65 | 53.93 | 2.890 | 0.9871 | 345.27 | 425.78 |
+
+Amplitude (W_n = 2 um, VRECT 1.5 V):
+
+| amp V | iout uA | Pin uW | PCE % | VRECT/VS1 | kappa2 |
+|---|---|---|---|---|---|
+| 0.8 | 12.44 | 29.08 | 64.16 | 2.940 | 0.9917 |
+| 1.0 | 41.10 | 114.65 | 53.77 | 2.920 | 0.9908 |
+| 1.4 | 143.77 | 542.46 | 39.75 | 2.877 | 0.9894 |
+
+The 0.8 V stretch row (20 uA) is not met at W_n = 2 um: current scales with width, so it
+needs W_n ~ 3.3 um, which raises the clamp current by the same factor (below).
+
+Clamp point for the limiter (1.8 V peak at the pins, VRECT held at 2.0 V, copy
+build/rect/sweep/rect_dev_clamp.sp): I_clamp = 254.2 uA tt, 248.5 uA ff_hot, 247.2 uA ss_cold.
+Oxide stress at that point (tt): max V_GS of stage 1 NMOS 1.22 V, max V_SG of stage 1 PMOS
+1.27 V, max stage-3 V_GS 1.19 V, max |V_GD| = pin amplitude 1.80 V (the off device of a half:
+gate on the low pin, drain on the high one): at the 1.8 V rating, no margin above 1.8 V.
+
+### Settling (R10), tt/ss_cold/ff_hot
+
+Copy build/rect/sweep/rect_settle.sp: .ic VS1, VS2 50 mV low, whole-cycle means by exact
+integration over cycle boundaries.
+
+| corner | tau VS1 (cycles, fit 1-30 mV) | VS1 within 1 mV | VS2 within 1 mV | iout within 0.1 uA | within 0.01 uA |
+|---|---|---|---|---|---|
+| tt | 118 | 222 | 269 | 297 | 464 |
+| ss_cold | 41 | 156 | 348 | 335 | 566 |
+| ff_hot | 73 | 196 | 204 | 243 | 367 |
+
+rect_dev runs 800 cycles from .ic at VRECT/3, 2 VRECT/3, so its window (700-800) is settled
+(drifts above).
+
+### Design failures met
+
+1. Floating drive cancelled itself (bench). First rect_dev run printed amp1 = 0, iout
+   -0.24 uA and 'Error: Bad value' on kappa2/g_in (tupwell.spice failed the run). Cause: the
+   two half-sources in series, `Vp SP CM SIN(+va/2)` and `Vn CM SN SIN(-va/2)`: the node order
+   CM -> SN already inverts, so the minus sign cancelled the differential drive. Fix: same-sign
+   amplitude on both halves (v(SP) - v(SN) = va sin). Run: build/rect/dev_tt, first run.
+2. Stack read before it settled (bench). The first rect_dev ran 360 cycles with the window at
+   260-360: VS1 drifted -1.2 mV between the last two 100-cycle means (R10 asks 1 mV). Cause:
+   the hold caps settle with tau ~120 cycles at tt (table above). Fix: 800 cycles; drift now
+   -0.003 mV (VS1), 0.005 mV (VS2). Run: build/rect/dev_tt, second run vs first.
+3. Per-cycle means by sample count were biased (analysis). Whole-cycle means of i(VR) taken by
+   binning samples per cycle (109 or 110 samples of a spiky current) never settled to 0.1 uA.
+   Cause: a partial sample at each cycle edge carries a current spike. Fix: integrate and
+   interpolate at exact cycle boundaries; settling then reads 297 cycles (tt).
+
+### Open (not met or not done)
+
+- Stretch row 20 uA from 0.8 V at tt: 12.4 uA (schematic, ideal drive) at W_n = 2 um.
+- Layout will split C_c (38.7 um) and C_h (32 um) into MIM arrays; the schematic must then list
+  the same units for LVS.
+- Well diodes and DNW/p-well capacitance are not in these runs (parent, R11); extraction not done.
+
+## Limiter: design notes (schematic, first cut)
+
+Cell `cells/limiter.spice` (`limiter VRECT VREF VBN BV VSS`). All numbers below are from the
+schematic with estimated wire loads, with bench stand-ins for pg_ref (VREF 0.73 V source, VBN from
+20 nA into a diode-connected nfet_g5v0d10v5 W = 2, L = 4), run through `tupwell.spice` at the three
+corners. DC currents come from slow transient ramps (2 V/s, from 0 V with uic), not from operating
+points.
+
+
+> **Retargeted after the first cut (whole IP).** The limiter was sized against a 0.73 V stand-in
+> for VREF; the reference as built gives 0.652 / 0.648 / 0.658 V (tt / ss_cold / ff_hot,
+> monitor sweep below), which would have put the knee at ~1.70 V. The sense stack is now nine
+> natives tapped at the 5th node: tap ratio at 1.9 V 0.359 / 0.357 / 0.362 (tt / ss_cold /
+> ff_hot), from a 1-point transient probe of the limiter alone at each corner
+> (`python3 -m tupwell.spice CORNER <probe deck> cells/limiter.spice`, VRECT held at 1.9 V, BV low).
+> Other equal stacks compared the same way (tt / ss_cold / ff_hot): 10 tap 6: 0.3838 / 0.3806 /
+> 0.3878; 11 tap 6: 0.307 / 0.303 / 0.313; 11 tap 7: 0.403 / 0.399 / 0.408; 12 tap 7: 0.325 /
+> 0.320 / 0.332; 13 tap 8: 0.340 / 0.334 / 0.348; 14 tap 5: 0.123 / 0.118 / 0.132; 14 tap 9: 0.352
+> / 0.345 / 0.361; 16 tap 10: 0.300 / 0.290 / 0.312. A first retarget to 14 devices tapped at the
+> 5th node assumed a k/N ratio and put the knee above 2.1 V (`make limiter-sweep`, tt: i_1v97 =
+> 0.16 uA); cause: the natives' body effect makes the upper devices take most of VRECT. The
+> knee table after the retarget (`make limiter-sweep`, VREF 0.65 V stand-in, nominal case):
+>
+> | corner | V @1uA | V @10uA | V @100uA | V @400uA | I @1.50V nA | I @1.52V nA | I @1.97V uA |
+> |---|---|---|---|---|---|---|---|
+> | tt | 1.8197 | 1.8219 | 1.8245 | 1.8275 | 28.7 | 31.4 | 2425 |
+> | ss_cold | 1.8363 | 1.8382 | 1.8406 | 1.8435 | 5.8 | 6.6 | 2438 |
+> | ff_hot | 1.7974 | 1.8020 | 1.8055 | 1.8092 | 147.3 | 159.4 | 2334 |
+>
+> With each corner's own VREF (2.8 V/V) the knees sit at ~1.82-1.83 V at all three. The tables
+> below this box are the first cut's, with the 0.73 V stand-in and the ten-device stack.
+
+### Circuit and the reasons for it
+
+- Sense: ten equal native NMOS diodes (nfet_05v0_nvt W = 1, L = 10) from VRECT to VSS, tap at the
+  sixth node from the bottom. The natives have no well, so no well leakage, and their body effect
+  is the same function of the node voltage at every corner: with the cell's W = 1, L = 10 the
+  tap ratio at VRECT = 1.9 V is 0.3838 at tt, 0.3806 at ss_cold, 0.3878 at ff_hot (+/-1 %), and
+  the stack carries 2.5 / 0.47 / 14 nA there
+  (`python3 -m tupwell.spice CORNER benches/sweeps/limiter_stack_n.sp`, line `at_1v9`). Taps of
+  other equal stacks: 6 devices tap 3: 0.370 (knee 1.97 V), 7 tap 4: 0.420 (1.74 V), so ten
+  devices tap 6 (1.90 V) was taken (a run of 8 to 11 devices at L = 20 chose it,
+  build/limiter/stack_n2.sp). Stacks with no body effect were rejected for
+  current: 5 V NMOS with body on source gave 0.2 nA (tt) and 22 pA (ss_cold) at 1.5 V, 5 V PMOS in
+  own wells 0.4 pA, so the tap would be a pole at a few kHz or less.
+  A MIM divider (0.3 pF over ~0.5 pF) in the same ratio makes the tap follow VRECT at loop
+  frequencies, where the nA stack alone would leave a pole.
+- OTA: nfet_g5v0d10v5 pair W = 20, L = 2 (weak inversion; body on the tail node, own p-well over
+  DNW), pfet_g5v0d10v5 mirror W = 2, L = 6, tail two separate W = 2, L = 4 devices from VBN
+  (2 x I_U). At idle the output sits low (NG 40 mV, tail node 38 mV, XI2 in triode) and the
+  tail still draws 26 nA, split evenly by the mirror. Breakdown of the 35.7 nA at 1.5 V tt
+  (diagnostic .op, build/limiter/idle_op.sp, agrees with the ramp's 35.66 nA): OTA 26 nA,
+  back-up path 8 nA, sense stack 1.6 nA, shunt 9 pA.
+- Shunt nfet_g5v0d10v5 W = 40, L = 1 on NG. Dominant pole: NG (OTA output resistance with
+  CC = 5 pF MIM plus the shunt gate and its Miller capacitance); second pole: VRECT (C_R with the
+  rectifier's output resistance R_P). PM falls as R_P grows (crossover ~ R_P / C_NG, second pole
+  ~ 1 / (R_P C_R)), so the benches use R_P = 3 and 10 kohm.
+- BV low: XBP pulls the mirror gate to VRECT and XBN (gate from an inverter on BV) holds NG at
+  VSS. Shown with BV = VSS and I_U = 20 nA (worst case) or 0: NG stays below 13 mV up to 1.97 V.
+- Back-up: PMOS diode + NMOS diode (body on source) + mirror diode, x40 into XSB. A bare stack,
+  as asked: about 2.1 V at 1 uA at tt, soft (table below).
+
+### Design failures (cause and fix, with the run that showed each)
+
+1. First knee run read a lagging loop, not DC. The first ramp (0.1 V/ms) was faster than the
+   OTA output's time constant (GOhm x pF, ms), so the knee read 1.924 V at tt and only 322 uA at
+   1.97 V at ss_cold, and it moved with I_U. Fix: ramp at 2 V/s (1.3 -> 2.1 V in 400 ms); the
+   knee then reads 1.899 V (tt, first cut) and I_U no longer moves it. Run:
+   `python3 -m tupwell.spice ss_cold benches/sweeps/limiter_sweep.sp build/limiter/limiter_first_cut.spice`
+   with the deck's first ramp `PWL(0 0 100u 1.3 300u 1.3 8.3m 2.1)`, `tran 5u 8.3m uic`
+   (build/limiter/sweep0_*.txt: tt 1.9239/1.9507 V at 1/400 uA, ss_cold 1.9491 V and
+   i_1v97 = 321.6 uA, ff_hot 1.8897 V).
+2. Phase margin short with R_P = 10 kohm and the switch closed. First cut (CC = 1.8 pF, pair
+   W = 10, L = 1, mirror L = 4, shunt W = 20): .ac PM 53.3 deg at tt, 53.7 ss_cold, 52.8 ff_hot;
+   step estimates 52.9/46.4 deg (istep/vstep, tt). Cause: crossover ~ R_P / C_NG too close to
+   the VRECT pole 1/(R_P C_R). Fix: CC = 5 pF; PM (.ac) now >= 62.6 deg in every case. Run:
+   `python3 -m tupwell.limiter_sweep --cell build/limiter/limiter_first_cut.spice --out build/limiter/runs_first_cut`.
+3. Back-up stack of three nfet_g5v0d10v5 diodes (bodies on VSS) x20 was too soft: 1 uA at
+   2.28 V, 10 uA at 3.18 V, 100 uA at 3.99 V and 400 uA not reached by 4.0 V at tt (body effect
+   on the upper diodes; run above, backup at tt, FAILED on v_400u). Fix: PMOS diode (own well on
+   VRECT) + NMOS diode with body on source + mirror diode, x40: 400 uA at 3.77 V tt. Still soft
+   (see open points).
+4. The kit's p-well-to-DNW diode (`sky130_fd_pr__model__parasitic__diode_pw2dn`) on the pair's
+   p-well stalled the slow-ramp transient (no progress in 11 min of CPU; one case of the sweep
+   with it does not finish in 60 s, without it in ~1 s). Fix: left out, with a comment in the
+   cell; its leakage is ~1 pA at the drawn area (op at tt), its capacitance a few tens of fF
+   (estimated, not simulated). The DNW-substrate diode
+   (ps2dn) is kept. Run: `build/limiter/dtest/` (`lim_pw.spice` timed out, `lim_dnw.spice` ran).
+5. Bench slips caught by their own checks while writing the step bench: an ngspice string test
+   (`if kind eq 'istep'`) was always false, so the istep branch never ran; and `meas ... when
+   v(vr)=vx1` at the exact minimum failed and kept the previous case's value. Fix: numeric case
+   test, `min_at` for the time of the first excursion, and the time added to the sentinel check
+   (a failed measure now prints ERROR and fails the run).
+6. The first .ac loop break (1 kH between tap and the OTA input) was not open at 10 Hz against
+   the tap's MOhm: loop gain read 0 dB at 10 Hz. Fix: 1e12 H; loop gain 37-39 dB at 10 Hz.
+
+### Knee table, first run (first cut, slow ramp)
+
+`python3 -m tupwell.spice CORNER benches/sweeps/limiter_sweep.sp build/limiter/limiter_first_cut.spice --out build/limiter/first_run_CORNER`
+(the first cut's cell is kept as build/limiter/limiter_first_cut.spice; the same table comes from
+`python3 -m tupwell.limiter_sweep --cell build/limiter/limiter_first_cut.spice --out build/limiter/runs_first_cut`)
+
+| corner | V @1uA | V @10uA | V @100uA | V @400uA | I @1.50V nA | I @1.52V nA | I @1.97V uA |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8992 | 1.9020 | 1.9060 | 1.9114 | 27.6 | 29.4 | 1182.4 |
+| ss_cold | 1.9171 | 1.9192 | 1.9225 | 1.9271 | 6.8 | 7.7 | 1178.5 |
+| ff_hot | 1.8736 | 1.8785 | 1.8843 | 1.8913 | 60.4 | 61.8 | 1145.3 |
+
+### After sizing
+
+`python3 -m tupwell.limiter_sweep` (runs every deck below at tt, ss_cold, ff_hot, two ngspice at
+once; writes build/limiter/runs/tables.md, build/limiter/runs/limiter_knee.png (knee, three
+corners) and build/limiter/runs/limiter_step.png (istep, 10 kohm, switch closed)). Exit code 0.
+
+Knee table (limiter alone, VREF 0.73 V, I_U 20 nA, BV = VRECT; slow ramp 2 V/s)
+
+| corner | case | V @1uA | V @10uA | V @100uA | V @400uA | I @1.50V nA | I @1.52V nA | I @1.97V uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | nom | 1.9035 | 1.9057 | 1.9083 | 1.9111 | 35.7 | 38.4 | 2362.9 |
+| tt | vref-30m | 1.8320 | 1.8341 | 1.8366 | 1.8395 | 35.7 | 38.4 | 2423.0 |
+| tt | vref+30m | 1.9746 | 1.9770 | 1.9795 | 1.9824 | 35.7 | 38.4 | 0.2 |
+| tt | iu_x0.5 | 1.9047 | 1.9076 | 1.9108 | 1.9145 | 26.1 | 27.7 | 2379.9 |
+| tt | iu_x2 | 1.9028 | 1.9046 | 1.9066 | 1.9089 | 44.1 | 48.5 | 2338.0 |
+| ss_cold | nom | 1.9211 | 1.9227 | 1.9249 | 1.9274 | 9.3 | 10.6 | 2358.9 |
+| ss_cold | vref-30m | 1.8498 | 1.8515 | 1.8536 | 1.8562 | 9.3 | 10.6 | 2432.7 |
+| ss_cold | vref+30m | 1.9921 | 1.9938 | 1.9959 | 1.9984 | 9.3 | 10.6 | 0.1 |
+| ss_cold | iu_x0.5 | 1.9232 | 1.9253 | 1.9280 | 1.9312 | 8.3 | 9.3 | 2376.2 |
+| ss_cold | iu_x2 | 1.9198 | 1.9211 | 1.9229 | 1.9249 | 9.9 | 11.3 | 2335.1 |
+| ff_hot | nom | 1.8748 | 1.8832 | 1.8868 | 1.8905 | 145.2 | 157.1 | 2286.0 |
+| ff_hot | vref-30m | 1.8060 | 1.8111 | 1.8146 | 1.8182 | 145.2 | 157.1 | 2334.1 |
+| ff_hot | vref+30m | 1.9057 | 1.9548 | 1.9587 | 1.9624 | 145.2 | 157.0 | 1732.9 |
+| ff_hot | iu_x0.5 | 1.8721 | 1.8837 | 1.8885 | 1.8932 | 127.8 | 139.7 | 2301.9 |
+| ff_hot | iu_x2 | 1.8763 | 1.8830 | 1.8858 | 1.8887 | 178.3 | 190.8 | 2262.5 |
+
+Budgets (nominal case): <= 100 nA at 1.50 V tt: 35.7 nA, met; <= 2 uA at 1.52 V ff_hot: 157 nA,
+met; >= 400 uA at 1.97 V: >= 2286 uA at every corner, met. Knee (1 uA) spread over the corners
+46 mV (1.875-1.921 V); 1 uA to 400 uA within 8 mV at tt. Sensitivity: VREF +/-30 mV moves the
+knee by -71/+71 mV at tt (2.4 V/V; 1/tap ratio = 2.6); I_U x0.5 / x2 moves it +1.2 / -0.7 mV.
+At ff_hot with VREF +30 mV the 1 uA point (1.906 V) is set by the back-up path, which conducts
+from ~1.75 V at ff_hot.
+Not in this table: the real VREF's own corner span (pg_ref budget <= 60 mV, i.e. up to ~140 mV
+of knee at 2.4 V/V), and mismatch (not run).
+
+Back-up path (BV = VSS; slow ramp to 4.0 V)
+
+| corner | I_U nA | V @1uA | V @10uA | V @100uA | V @400uA | I @1.50V nA | I @1.97V uA | NG max to 1.97 V mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 2.0968 | 2.5842 | 3.1138 | 3.7679 | 34.3 | 0.6 | 3.1 |
+| tt | 0 | 2.1017 | 2.5847 | 3.1139 | 3.7680 | 34.2 | 0.6 | 3.2 |
+| ss_cold | 20 | 2.4160 | 2.8174 | 3.3004 | 3.9125 | 5.8 | 0.1 | 0.7 |
+| ss_cold | 0 | 2.4212 | 2.8178 | 3.3005 | 3.9126 | 5.8 | 0.1 | 0.8 |
+| ff_hot | 20 | 1.7458 | 2.2689 | 2.8761 | 3.5951 | 267.0 | 2.8 | 12.5 |
+| ff_hot | 0 | 1.7468 | 2.2696 | 2.8762 | 3.5952 | 266.5 | 2.8 | 12.7 |
+
+Loop stability: rectifier stand-in I_N || R_P (I_N = 300 uA + 1.9 V / R_P), C_R = 100 pF (MIM),
+switch open or closed (500 ohm to 100 pF || 75 kohm). Steps at 10 ns edges: istep = 10 uA more
+drawn from VRECT; vstep = VREF + 2 mV. PM from the overshoot by the second-order relation is an
+estimate; "> 70 (bound)" where the overshoot is below 0.2 %. The .ac column breaks the loop at
+the OTA input (a cross-check at the operating point printed beside it).
+
+| corner | R_P kohm | switch | VRECT V | NG V | I_shunt uA | istep OS | istep PM deg | vstep OS | vstep PM deg | .ac fc kHz | .ac PM deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | open | 1.9046 | 1.145 | 298 | 0.0080 | 71.4 | 0.0216 | 68.7 | 16.5 | 81.8 |
+| tt | 10 | open | 1.9046 | 1.146 | 300 | 0.0150 | 69.9 | 0.0594 | 63.4 | 47.4 | 69.6 |
+| tt | 3 | closed (500 ohm) | 1.9044 | 1.129 | 273 | 0.0086 | 71.2 | 0.0212 | 68.8 | 15.4 | 80.4 |
+| tt | 10 | closed (500 ohm) | 1.9044 | 1.130 | 274 | 0.0558 | 63.9 | 0.1024 | 58.3 | 39.9 | 63.1 |
+| ss_cold | 3 | open | 1.9201 | 1.187 | 293 | 0.0019 | > 70 (bound) | 0.0259 | 68.0 | 15.8 | 84.7 |
+| ss_cold | 10 | open | 1.9200 | 1.190 | 298 | 0.0059 | 71.9 | 0.0372 | 66.4 | 47.0 | 69.4 |
+| ss_cold | 3 | closed (500 ohm) | 1.9199 | 1.171 | 268 | 0.0023 | 73.1 | 0.0264 | 68.0 | 14.6 | 83.5 |
+| ss_cold | 10 | closed (500 ohm) | 1.9198 | 1.174 | 273 | 0.0442 | 65.4 | 0.0794 | 61.0 | 39.4 | 63.7 |
+| ff_hot | 3 | open | 1.8845 | 1.098 | 305 | 0.0000 | > 70 (bound) | 0.0000 | > 70 (bound) | 17.1 | 83.1 |
+| ff_hot | 10 | open | 1.8845 | 1.096 | 302 | 0.0170 | 69.5 | 0.0235 | 68.4 | 45.5 | 69.1 |
+| ff_hot | 3 | closed (500 ohm) | 1.8843 | 1.081 | 280 | 0.0000 | > 70 (bound) | 0.0000 | > 70 (bound) | 15.9 | 82.0 |
+| ff_hot | 10 | closed (500 ohm) | 1.8843 | 1.078 | 277 | 0.0522 | 64.3 | 0.0587 | 63.5 | 39.0 | 62.6 |
+
+The istep estimate agrees with .ac within 1.5 deg where PM is lowest (R_P = 10 kohm); the vstep
+estimate reads 4-7 deg lower there (the loop is not exactly two-pole: tap divider, switch zero).
+Lowest: .ac 62.6 deg, istep 63.9 deg, vstep 58.3 deg (tt, 10 kohm, switch closed).
+
+Large step (I_N 150 -> 490 uA at R_P 10 kohm, C_R 100 pF)
+
+| corner | VRECT idle V | VRECT peak V | VRECT final V | back within 20 mV after us |
+|---|---|---|---|---|
+| tt | 1.4996 | 3.306 | 1.9046 | 101 |
+| ss_cold | 1.4999 | 3.441 | 1.9199 | 127 |
+| ff_hot | 1.4986 | 3.140 | 1.8845 | 76 |
+
+### Open points (not met or not done)
+
+- Large-signal response: NG slews at 2 I_U / C_NG (~8 mV/us), so a fast rise of the rectifier's
+  current takes VRECT to 3.1-3.4 V for 76-127 us before the main loop takes over (the back-up
+  path holds it there). The small-signal PM fixes C_NG, and in weak inversion slew and crossover
+  both scale with I_tail / C_NG, so more tail current does not help. Candidates: a dV/dt boost
+  (a small capacitor from VRECT into a mirror that sources into NG, zero static current; it must
+  be kept from turning the shunt on during a fast start-up), or a degenerated input pair (more
+  current per gm). Not built.
+- Back-up path is soft (400 uA only at 3.6-3.9 V) and moves 0.67 V over the corners at 1 uA
+  (1.75-2.42 V); at ff_hot it conducts below the main knee (harmless: 2.8 uA at 1.97 V). A bare
+  stack cannot be sharper; it matters only while BV is low.
+- Not run: mismatch (pair offset and native stack), the crossings outside the three corners, the
+  whole-IP clamp and loop benches (clamp_1v8, limiter_loop) with the real rectifier, pg_ref and
+  load switch; the real rectifier's output resistance at 1.8 V amplitude is not known here (the
+  benches bracket it with 3 and 10 kohm; PM falls as it grows).
+- Layout assumptions in the schematic: the pair and XB2 sit in isolated p-wells over one DNW tied
+  to VRECT.
+
+## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
+
+All runs: `python3 -m tupwell.spice CORNER DECK CELLS --out build/monitor/...` (schematic, estimated wire loads).
+
+### Design failures met (cause, fix, run)
+1. Oguey self-cascode current reference (trial build/monitor/dev/core.sp, tt): with a 1:1 mirror the
+   loop either died (M1 W=32) or ran away to uA (W=8, 16), and at W=4 its current followed VRECT
+   (14 -> 56 nA from 1.5 to 2 V). Cause: no well-defined moderate-inversion operating point at
+   these sizes. Fix: weak-inversion beta multiplier (K = 4) over a res_high_po resistor.
+2. BV high with a dead loop (build/monitor/dev/reft.sp, ss_cold): the first start-up (NMOS pulling
+   the PMOS diode's gate) sent its current through the mirror into the BV detector, and at
+   ss_cold the loop only started at VRECT ~1.6 V while BV read high from 0.9 V. Cause: start-up
+   current mirrored into PC, N's leak too weak. Fix: native start-up follower from VRECT into
+   VBN gated by NB (starts from ~0.9 V at ss_cold), stronger native leak on N.
+3. PG followed a 100 ns VRECT step to 1.2 V (ref_start first run, tt: m_pg1 = 1.21 V). Cause:
+   PGB and NB start at 0 V, so the output inverters' PMOS pull their outputs to VRECT before
+   any bias exists. Fix: 50 fF MIM from VRECT to PGB (pg_comp) and to NB (pg_ref), 50 fF to
+   VSS on O1 and N. After: pg_max_v = 3.4 mV at tt.
+4. Output stage fell before the latch (pg_ramp debug, tt): PO = 2 x PD1 against 1 x I_U read the
+   analog split, so PG fell at +27 mV input instead of at the latch's flip (hysteresis 42 mV).
+   Fix: PO = 4 x PD1, which O1 follows in either latched state.
+5. Soft start too fast (pg_ramp debug, tt): with 2 x L=20 pull-down and 0.8 pF Miller cap the
+   switch closed in < 20 us, ~50 uA into 100 pF. Fix: 3 x L=20 pull-down, 1.8 pF; now ~49 us
+   from PG to gate low, ~5 uA into 100 pF (tt). Not yet run against C_R + a 30 uA source.
+6. OPEN: hysteresis too large (177 mV tt, 254 mV ss_cold, 144 mV ff_hot against ~100 mV, 60-140
+   mV at corners) and the rise threshold sits high (1.396 tt, 1.454 ss_cold). Cause not yet found:
+   changing beta from 1.4 to 1.29 did not reduce it (142 -> 177 mV at tt), so the latch flip is
+   not set by n*Ut*ln(beta) alone (suspect the diode loads' weak-inversion Vds dependence and the
+   PO stage). Next step: sweep beta and PD width with the monitor sweep at three corners.
+7. Process miss: the monitor sweep was first run after the reference had been sized (only trial
+   decks ran before); its first and final tables below are the same design.
+
+### Threshold chain
+VRECT_rise = 2 * (VREF + Vh_in/2 + Vos); k = 1/2 by two equal PMOS diodes (body = own source).
+Measured at tt: VREF 0.650 V at the trip, VDIV at rise 0.698 V (+48 mV), at fall 0.610 V (-36 mV).
+
+### Monitor sweep (benches/sweeps/monitor_sweep.sp; VRECT 0->2 V in 20 ms, uic)
+Columns: VRECT (V), VREF (V), Iref (nA, bench copy of VBN device), BV (V), PG (V).
+
+#### ss_cold: python3 -m tupwell.spice ss_cold benches/sweeps/monitor_sweep.sp cells/pg_ref.spice cells/pg_comp.spice --out build/monitor/sweep_ss_cold
+```
+ 0.000  0.0001    0.000   0.000   0.000
+ 0.100  0.0999    0.001   0.047   0.000
+ 0.200  0.1997    0.001   0.066   0.000
+ 0.300  0.2988    0.001   0.013   0.000
+ 0.400  0.3935    0.001   0.003   0.000
+ 0.500  0.4684    0.006   0.001   0.000
+ 0.600  0.5048    0.021   0.000   0.000
+ 0.700  0.5377    0.114   0.000   0.000
+ 0.800  0.5728    0.474   0.000   0.000
+ 0.900  0.6137    3.264   0.000   0.000
+ 1.000  0.6366   10.359   1.000   0.000
+ 1.100  0.6418   13.285   1.100   0.000
+ 1.200  0.6437   14.137   1.200   0.000
+ 1.300  0.6452   14.741   1.300   0.000
+ 1.400  0.6466   15.286   1.400   1.400
+ 1.500  0.6479   15.810   1.500   1.500
+ 1.600  0.6492   16.330   1.600   1.600
+ 1.700  0.6505   16.854   1.700   1.700
+ 1.800  0.6518   17.386   1.800   1.800
+ 1.900  0.6531   17.931   1.900   1.900
+ 2.000  0.6544   18.492   2.000   2.000
+```
+
+#### tt: python3 -m tupwell.spice tt benches/sweeps/monitor_sweep.sp cells/pg_ref.spice cells/pg_comp.spice --out build/monitor/sweep_tt
+```
+ 0.000  0.0001    0.001   0.000   0.000
+ 0.100  0.1000    0.001   0.012   0.000
+ 0.200  0.2000    0.001   0.004   0.000
+ 0.300  0.2999    0.005   0.001   0.000
+ 0.400  0.3992    0.021   0.000   0.000
+ 0.500  0.4899    0.084   0.000   0.000
+ 0.600  0.5496    0.286   0.000   0.000
+ 0.700  0.5799    0.931   0.000   0.000
+ 0.800  0.6147    4.203   0.000   0.000
+ 0.900  0.6374   12.030   0.900   0.000
+ 1.000  0.6440   16.171   1.000   0.000
+ 1.100  0.6461   17.282   1.100   0.000
+ 1.200  0.6478   18.004   1.200   0.000
+ 1.300  0.6492   18.635   1.300   0.000
+ 1.400  0.6507   19.230   1.400   1.399
+ 1.500  0.6520   19.805   1.500   1.499
+ 1.600  0.6534   20.368   1.600   1.599
+ 1.700  0.6547   20.923   1.700   1.699
+ 1.800  0.6560   21.473   1.800   1.799
+ 1.900  0.6573   22.018   1.900   1.899
+ 1.999  0.6585   22.574   1.999   1.998
+```
+
+#### ff_hot: python3 -m tupwell.spice ff_hot benches/sweeps/monitor_sweep.sp cells/pg_ref.spice cells/pg_comp.spice --out build/monitor/sweep_ff_hot
+```
+ 0.000  0.0001    0.001   0.000   0.000
+ 0.100  0.1000    0.002   0.001   0.000
+ 0.200  0.2000    0.013   0.001   0.000
+ 0.300  0.3000    0.050   0.001   0.000
+ 0.400  0.3997    0.371   0.000   0.000
+ 0.500  0.4971    1.055   0.000   0.000
+ 0.600  0.5792    3.008   0.000   0.000
+ 0.700  0.6266    9.523   0.000   0.000
+ 0.800  0.6424   17.334   0.800   0.000
+ 0.900  0.6481   21.385   0.900   0.000
+ 1.000  0.6503   22.640   1.000   0.000
+ 1.100  0.6521   23.495   1.100   0.000
+ 1.200  0.6536   24.244   1.200   0.000
+ 1.300  0.6552   24.947   1.300   0.000
+ 1.400  0.6566   25.625   1.400   1.393
+ 1.500  0.6581   26.286   1.500   1.494
+ 1.600  0.6595   26.936   1.600   1.594
+ 1.699  0.6609   27.576   1.699   1.694
+ 1.798  0.6622   28.208   1.798   1.794
+ 1.896  0.6636   28.830   1.896   1.892
+ 1.993  0.6649   29.420   1.993   1.989
+```
+
+### Bench figures (first cut)
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pg_ramp rise_v (V) | 1.39626 | 1.45428 | 1.39315 |
+| pg_ramp fall_v (V) | 1.21953 | 1.20078 | 1.24947 |
+| pg_ramp hyst_v (V) | 0.176726 | 0.253501 | 0.143686 |
+| pg_ramp early_v (V) | 7.7e-6 | 4.3e-5 | 1.7e-6 |
+| ref_start iref_na | 17.25 | 13.10 | 23.86 |
+| ref_start pg_max_v (V) | 0.0034 | 0.0077 | 0.0017 |
+| VREF at VRECT 1.5 V (sweep) | 0.652 | 0.648 | 0.658 |
+| drain pg_ref at 1.5 V (nA) | 74.8 | 60.4 | - |
+| drain pg_comp at 1.5 V (nA) | 51.3 | 30.0 | - |
+| switch Ron at 1.5 V, 100 uA (ohm) | 213 | 244 | - |
+Driver static at 1.5 V, tt: 1.5 nA (PG, EN high), 0.93 nA (PG low).
+Mismatch (30 samples) not run.
