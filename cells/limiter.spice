@@ -45,6 +45,14 @@ XL2 NG pm VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=1 as=1 pd=5 ps=5 n
 * dominant-pole capacitor on NG (bottom plate on VSS): 5 pF keeps PM >= 62 deg with a 10 kohm
 * rectifier and the switch closed (1.8 pF gave 53 deg)
 XCC NG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* feed-forward CF from VRECT to NG (1 pF, 22.2 x 22.2 um): a proportional path beside the OTA's
+* integral one. At loop frequencies the shunt sees VRECT through CF/(CF + CC) = 1/6, i.e. a
+* damping conductance gm_sh/6 ~ 0.45 mS at 270 uA, so the loop crosses over near
+* gm_sh/(6 C_R) ~ 5e6 rad/s, far above the zero k gm_ota/CF ~ 2e5 rad/s, whatever the
+* rectifier's output resistance (with CC alone, a rectifier of high output resistance left two
+* integrators and a ringing loop: design notes). No DC path; at start-up VRECT lifts NG by at
+* most VRECT/6 (0.3 V at 1.8 V), below the shunt's threshold.
+XCF VRECT NG sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ---- shunt: >= 400 uA at VRECT = 1.97 V with NG ~1.1-1.3 V at every corner
 XSH VRECT NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125
