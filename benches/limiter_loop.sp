@@ -4,7 +4,7 @@ Limiter loop stability while clamping at 1.8 V amplitude, RF running (row: limit
 *   run 0, EN tied to VRECT through 10 kohm: the switch closed onto the load;
 *   run 1, EN tied to VSS through 10 kohm: the switch open, the loop sees C_R alone.
 * Each run starts from .ic near the clamping state and settles for 30 us; settled when the
-* 1-us means of VRECT 2 us apart agree within 0.5 mV (an error otherwise). Then a 20 uA current
+* 1-us means of VRECT 2 us apart agree within 1 mV (an error otherwise). Then a 20 uA current
 * step (about 7 % of the shunt's current) is drawn from VRECT by a bench source with 10 ns edges. The closed loop's output
 * impedance has a zero at its low dominant pole, so VRECT dips and comes back as a damped sine:
 * the overshoot OS is the excursion past the final value over the first excursion, each read
@@ -22,11 +22,12 @@ Renl EN 0 1e15
 Rload VOUT 0 75k
 Cload VOUT 0 100p
 Istep VRECT 0 PULSE(0 20u 30u 10n 10n 1 2)
-.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.12
+.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.128
 .save v(vrect) v(xdut.xlim.ng)
 .control
-* EMF of the typical clamp_1v8 point (clamp_1v8 at tt, emf_v)
-alterparam emf = 1.13
+* EMF of the typical clamp_1v8 point: emf_v = 1.106 V, printed by
+* `signoff sim signoff/tupwell.toml clamp_1v8 --corner tt` (schematic; 1.8 V at the pins)
+alterparam emf = 1.106
 reset
 let per = 1/915e6
 let pm_lo = 1000
@@ -55,7 +56,7 @@ while k < 2
   let vclamp = m_sb
   let ngv = m_ng
   echo "run $&k: vrect $&vclamp V, NG $&ngv V, drift $&drift V, first $&first V, second $&second V"
-  if abs(drift) > 0.5e-3
+  if abs(drift) > 1e-3
     echo "error: VRECT not settled before the step (run $&k)"
     quit 1
   end

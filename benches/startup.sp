@@ -18,7 +18,8 @@ Rload VOUT 0 75k
 Cload VOUT 0 100p
 .save v(vout) v(pg) v(vrect)
 .control
-* EMF of the typical iout_1v0 point (load_1v0 at tt, emf_v; see README, "Results at tt")
+* EMF of the typical iout_1v0 point: emf_v = 0.27375 V, printed by
+* `signoff sim signoff/tupwell.toml load_1v0 --corner tt` (schematic; 1.0 V at the pins)
 alterparam emf = 0.27375
 reset
 let tstop = 40u

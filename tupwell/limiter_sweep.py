@@ -98,6 +98,11 @@ def fmt(x, unit):
             "": f"{x:.4g}"}[unit]
 
 
+def knee_volts(kv):
+    """VRECT at 1, 10, 100 and 400 uA, as table cells."""
+    return " | ".join(fmt(kv[k], "V") for k in ("v_1u", "v_10u", "v_100u", "v_400u"))
+
+
 def tables(res, corners):
     out, miss = [], []
     out.append("Knee table (limiter alone, VREF 0.65 V, I_U 20 nA, BV = VRECT; slow ramp 2 V/s)\n")
@@ -110,8 +115,7 @@ def tables(res, corners):
             continue
         for head, kv in res[("sweep", c)][0]:
             case = head[1]
-            out.append(f"| {c} | {case} | " + " | ".join(
-                fmt(kv[k], "V") for k in ("v_1u", "v_10u", "v_100u", "v_400u")) +
+            out.append(f"| {c} | {case} | " + knee_volts(kv) +
                 f" | {fmt(kv['i_1v50'], 'nA')} | {fmt(kv['i_1v52'], 'nA')} | "
                 f"{fmt(kv['i_1v97'], 'uA')} |")
             if case != "nom":
@@ -131,8 +135,7 @@ def tables(res, corners):
             out.append(f"| {c} | run failed | | | | | | | |")
             continue
         for head, kv in res[("backup", c)][0]:
-            out.append(f"| {c} | {kv['iu'] * 1e9:.0f} | " + " | ".join(
-                fmt(kv[k], "V") for k in ("v_1u", "v_10u", "v_100u", "v_400u")) +
+            out.append(f"| {c} | {kv['iu'] * 1e9:.0f} | " + knee_volts(kv) +
                 f" | {fmt(kv['i_1v50'], 'nA')} | {fmt(kv['i_1v97'], 'uA')} | "
                 f"{fmt(kv['ng_max_to_1v97'], 'mV')} |")
     out.append("\nLoop: step estimates (second-order relation; an estimate) and .ac cross-check\n")
