@@ -3,7 +3,8 @@ Start-up from rest at the typical design point's EMF (rows: function_tt, functio
 * by 75 kohm and 100 pF, the RF source at the EMF that the typical iout_1v0 point needs.
 * vout_v is the lowest VOUT over the final window, which must begin after PG's last edge and
 * spans several would-be hiccup periods (design-review R8); PG's edges and its end value are
-* printed. A PG that still toggles in the final window is an error, as is a PG that never rises.
+* printed (from 100 ns on: at t = 0 PG and VRECT/2 are both zero). A PG that still toggles in
+* the final window is an error, as is a PG that never rises.
 * The final window is the last 22 us of 40 us. A would-be hiccup period (an estimate, not a
 * run): once PG falls the switch opens at once, C_R (88 pF) recharges from the falling to the
 * rising threshold (~0.18 V) in ~0.4 us at ~40 uA, and the soft start brings the switch's gate
@@ -27,12 +28,12 @@ let twin = 22u
 let tw0 = tstop - twin
 tran 40p $&tstop 0 40p uic
 let pgn = v(pg) - 0.5*v(vrect)
-meas tran m_rise when pgn=0 rise=1
+meas tran m_rise when pgn=0 rise=1 from=100n
 let n = 0
 let k = 1
 while k < 40
   let m_edge = -1
-  meas tran m_edge when pgn=0 cross=$&k
+  meas tran m_edge when pgn=0 cross=$&k from=100n
   if m_edge < 0
     break
   end

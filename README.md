@@ -55,7 +55,7 @@ signed off. Today the run ends in SIGNOFF OPEN: every row or part not met yet st
     make          # the design point: load_1v0 at the typical corner, printing its table
     make test     # pytest, then `signoff run` whole on each configuration in signoff/, then signoff/pending
 
-`.ci/run` installs what the project uses (PyPI: numpy, pytest, matplotlib, gdstk) and calls
+`.ci/run` installs what the project uses (PyPI: numpy, pytest, matplotlib) and calls
 `make test`. Design targets: `make tables` (gm/ID and on-resistance tables of the rectifier's
 devices), `make limiter-sweep` (limiter knee at three corners), `make monitor-sweep` (monitor DC
 sweep, ss_cold first), `make rect-dev`, `make limiter-dev`.

@@ -25,6 +25,40 @@ All runs schematic (estimated wire loads), ngspice-45, one thread.
    tt); their fA leakage is left out; the deep n-well and n-well junctions to the substrate
    stay kit diodes (ps2dn). Listed in `signoff/pending` as `well-diodes-pw2dn`.
 
+2. **Clamp bench read the limiter while its shunt gate was still slewing.** First clamp_1v8 at
+   tt (`signoff sim signoff/tupwell.toml clamp_1v8 --corner tt`) ended in the bench's own error
+   'not settled': I_out moved 11.7 uA per 100 cycles at -1.9 mA, VS2 1.06 mV. Cause: the
+   operating point held VRECT at its `.ic` (VOUT's 2.0 V), so the OTA drove the shunt gate to its
+   rail, and the OTA slews the gate at only ~8 mV/us. Fix: `benches/load.inc` no longer sets
+   VRECT by `.ic`; the operating point then finds the limiter's own DC state with VOUT held
+   (only the rectifier's hold caps and PG are set), and the RF adds a small step to it. After:
+   drift -0.24 uA, VS1 -0.01 mV, VS2 -0.02 mV; iout -957 uA with VRECT 1.878 V at tt.
+3. **Limiter loop rang with the real rectifier.** A 60 us run of the whole IP clamping at 1.8 V
+   (tt, EN high, 75 kohm and 100 pF, limiter with CC = 5 pF only) showed VRECT ringing with a
+   ~20 us period and a decay of about 0.35 a period (1-us means every 5 us: 1.772, 1.620, 1.927,
+   1.886, 1.767, 1.847, 1.865, 1.817, 1.834, 1.848, 1.832, 1.834 V), i.e. far less damping than
+   the limiter's own bench (R_P = 3 or 10 kohm) gave. Cause: near its open-circuit voltage the
+   rectifier is closer to a current source, so VRECT is a second integrator beside the OTA's
+   output. Fix: a 1 pF feed-forward capacitor CF from VRECT to the shunt gate, a proportional
+   path with no DC effect (cell comment). Limiter alone after the fix (`python3 -m tupwell.spice
+   CORNER benches/sweeps/limiter_step.sp cells/limiter.spice`): every step estimate 67.5 deg or
+   more at the three corners (was 58.3 deg at worst).
+4. **Soft start too slow for an RF start-up bench.** The first switch (C_M = 1.8 pF) ramped VOUT
+   in ~50 us after PG, which at 915 MHz costs tens of minutes of simulation. Fix: C_M = 0.67 pF,
+   VOUT ramps at ~0.15 V/us (~15 uA into 100 pF). Start-up at tt after the change: PG rises at
+   7.8 us, one PG edge, VOUT 2.02-2.19 V in the final window (`signoff sim signoff/tupwell.toml
+   startup`).
+5. **Start-up counted a PG edge at t = 0.** At ss_cold the bench counted two PG crossings, the
+   first at 0.09 ns, where PG and VRECT/2 are both zero. Fix: PG's crossings are counted from
+   100 ns on.
+6. **Open: VRECT overshoots during start-up.** VOUT's highest value in the start-up's final
+   window is 2.19 V at tt, 2.32 V at ss_cold and 1.99 V at ff_hot (`signoff sim
+   signoff/tupwell.toml startup`): VRECT passes the 1.82 V knee faster than the OTA's integral
+   path slews the shunt gate (2 I_U into CC + CF), so it clamps only after ~100 us. The
+   feed-forward capacitor did not change this (2.19 V at tt before and after). Listed in
+   `signoff/pending` (startup_vout_max); candidates: a slew boost for the OTA that draws nothing
+   at rest, or a stronger back-up path.
+
 ## Rectifier (rect_stage, rectifier, tables, source.inc): design notes, first cut
 
 All runs below are schematic (estimated wire loads, no well diodes: those are the parent's),
