@@ -74,15 +74,19 @@ while k < 2
   let lnos = ln(os_used)
   let zeta = -lnos/sqrt(pi^2 + lnos^2)
   let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  * keep the run's figures in the const plot: the next run's vectors go to a new plot
+  set s_pm = "$&pm"
+  set s_os = "$&os"
+  setplot const
   if k = 0
-    let pm_hi = pm
-    let os_hi = os
+    let pm_hi = $s_pm
+    let os_hi = $s_os
   else
-    let pm_lo_en = pm
-    let os_lo = os
+    let pm_lo_en = $s_pm
+    let os_lo = $s_os
   end
-  if pm < pm_lo
-    let pm_lo = pm
+  if $s_pm < pm_lo
+    let pm_lo = $s_pm
   end
   let k = k + 1
 end
