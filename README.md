@@ -40,7 +40,35 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+All figures below are from the **schematic** (estimated wire loads; the rectifier is not drawn
+yet, so nothing is extracted), printed by `signoff run signoff/tupwell.toml` in `.ci/run` on a
+fresh clone on 2026-12-23, typical corner (tt, 27 C); the bench and figure are named beside each.
+The other corners' figures are in that run's `build/signoff/tupwell/spec/table.md`; what is not
+met is in `signoff/pending`.
+
+| figure | at tt | limit (row) | bench: figure |
+|---|---|---|---|
+| current into VOUT at 1.5 V, 1.0 V amplitude | 42.2 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
+| PCE at that point | 53.6 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
+| stack ratio VRECT/VS1 | 2.920 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
+| smallest coupling ratio, stages 2-3 (R1) | 0.9905 | plan: >= 0.975 | load_1v0: kappa_min |
+| VRECT ripple at that point | 0.13 mV p-p | plan: <= 10 mV | load_1v0: ripple_mv |
+| source EMF for 1.0 V at the pins | 0.274 V | - (used by startup) | load_1v0: emf_v |
+| current into VOUT at 1.5 V, 0.8 V amplitude | 12.8 uA | stretch >= 20 uA (missed) | load_0v8: iout_ua |
+| current into VOUT held at 2.0 V, 1.8 V amplitude | -971 uA (VRECT 1.876 V) | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua, vrect_v |
+| PG rising threshold | 1.396 V | 1.23-1.47 V (pg_rise) | pg_ramp: rise_v |
+| PG falling threshold, hysteresis | 1.225 V, 171 mV | plan: ~100 mV (open) | pg_ramp: fall_v, hyst_v |
+| PG's highest value on the ramp below 1.23 V | 7.7 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
+| PG rise over 30 mismatch samples | 1.381-1.411 V | 1.23-1.47 V (pg_rise_mismatch) | pg_ramp: rise_v |
+| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 154.7 nA | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| reference current after a step and a ramp to 1.2 V | 17.3 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
+| PG's highest value during those | 3.4 mV | <= 0.3 V (project row ref_pg_low) | ref_start: pg_max_v |
+| start-up: PG rise, edges | 7.8 us, 1 edge | - | startup: pg_rise_us, pg_edges |
+| start-up: lowest VOUT in the final 22 us | 2.017 V | >= 1.5 V (function_tt) | startup: vout_v |
+| start-up: highest VOUT in the final 22 us | 2.192 V | <= 2.0 V (project row startup_vout_max, missed) | startup: vout_max_v |
+| limiter loop phase margin (estimate) | LOOP_PM | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| loss-model PCE error | not built | <= 5 pp (model_pce) | - |
+
 
 ## Sign-off
 
@@ -60,4 +88,8 @@ signed off. Today the run ends in SIGNOFF OPEN: every row or part not met yet st
 devices), `make limiter-sweep` (limiter knee at three corners), `make monitor-sweep` (monitor DC
 sweep, ss_cold first), `make rect-dev`, `make limiter-dev`.
 
-WALL_TIME
+## Run time
+
+The whole of `.ci/run` (pytest, then `signoff run signoff/tupwell.toml`: every bench at three
+corners, 30 mismatch samples of pg_ramp, and planted fault 1) took 1272 s (21 min) of wall time
+on this 8-core machine, 80 min of CPU, on 2026-12-23.

@@ -59,6 +59,19 @@ All runs schematic (estimated wire loads), ngspice-45, one thread.
    `signoff/pending` (startup_vout_max); candidates: a slew boost for the OTA that draws nothing
    at rest, or a stronger back-up path.
 
+7. **limiter_loop lost its first run's figures.** In the CI run (`signoff run
+   signoff/tupwell.toml`, `.ci/run` on a fresh clone) the tt run of limiter_loop measured both
+   enable states (EN high: drift 0.9 mV, first dip 15.0 mV; EN low: drift -0.07 mV, first dip
+   22.5 mV) and then failed on 'os_hi: no such variable'. Cause: the first run's results were
+   vectors of its own transient plot, which the second transient replaced as the current plot.
+   Fix: each run's figures are kept in the const plot.
+8. **Open: limiter_loop does not settle at ss_cold and ff_hot.** The same CI run ended the
+   bench in its own error at ss_cold (drift -3.3 mV over 2 us before the step) and ff_hot
+   (1.6 mV) against the bench's 1 mV. Cause: the shunt gate starts from the typical corner's
+   `.ic` (1.128 V; ss_cold needs ~1.16 V, ff_hot ~1.06 V) and the OTA's integral path closes
+   that gap slowly (zero near 2e5 rad/s, slew ~7 mV/us). Listed in `signoff/pending`
+   (limiter_pm).
+
 ## Rectifier (rect_stage, rectifier, tables, source.inc): design notes, first cut
 
 All runs below are schematic (estimated wire loads, no well diodes: those are the parent's),
