@@ -66,7 +66,7 @@ met is in `signoff/pending`.
 | start-up: PG rise, edges | 7.8 us, 1 edge | - | startup: pg_rise_us, pg_edges |
 | start-up: lowest VOUT in the final 22 us | 2.017 V | >= 1.5 V (function_tt) | startup: vout_v |
 | start-up: highest VOUT in the final 22 us | 2.192 V | <= 2.0 V (project row startup_vout_max, missed) | startup: vout_max_v |
-| limiter loop phase margin (estimate) | LOOP_PM | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| limiter loop phase margin, lower of EN high and EN low (estimate, a lower bound: no overshoot resolved in the 6 us after the step) | 63.1 deg (EN high; 72.0 EN low) | >= 45 deg (limiter_pm; open at ss_cold and ff_hot) | limiter_loop: pm_deg |
 | loss-model PCE error | not built | <= 5 pp (model_pce) | - |
 
 

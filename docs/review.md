@@ -19,5 +19,5 @@ from the loss model (not built yet). The second review's cases are in `doc/desig
 | R9 | clamp sign and searches can fail silently | pytest `tests/test_measure.py` (reversed input-power sign fails; negative delivered current passes); `clamp_1v8` fails unless the current's sign agrees with VRECT - 2.0 V; the EMF search in `benches/load.inc` ends in an error after 5 transients | built; CI run: clamp_1v8 -986 to -924 uA over the corners, -971 uA with VRECT 1.876 V at tt (the limiter sinks from the held 2.0 V, listed in `as_printed` with that reason) |
 | R10 | settling judged on the output current alone | `benches/load.inc`: two successive 100-cycle means of I_out (0.5 %), VS1, VS2 (1 mV) and VRECT/VS1 (0.2 %) must agree, an error otherwise; drifts printed | built; tau of VS1 per corner in the design notes (118 / 41 / 73 cycles at tt / ss_cold / ff_hot, rectifier alone); load runs are 1600 cycles |
 | R11 | well diodes inside the drawn leaf | the diodes sit in `cells/tupwell.spice` (parent); LVS of the rectifier (not drawn yet) | in the parent; the p-well/DNW junctions are carried as capacitances because the kit's pw2dn diode stalls the transient (design notes; `signoff/pending: well-diodes-pw2dn`). Layout and LVS pending (`rectifier-layout`) |
-| R12 | limiter stability judged with an ideal stand-in | `limiter_loop`: the whole IP clamping with RF running, a 10 uA step at VRECT, PM from the overshoot (an estimate, said so), with EN high and EN low (second review, case 2) | built; see `signoff/pending` and the README for its figure |
+| R12 | limiter stability judged with an ideal stand-in | `limiter_loop`: the whole IP clamping with RF running, a 10 uA step at VRECT, PM from the overshoot (an estimate, said so), with EN high and EN low (second review, case 2) | built; at tt pm_deg 63.1 deg (EN high; 72.0 EN low), a lower bound (`signoff sim signoff/tupwell.toml limiter_loop --corner tt`); not settled at ss_cold and ff_hot (`signoff/pending`) |
 | R13 | planted faults that cannot be caught | `[[fault]]` entries in `signoff/tupwell.toml`: fault 1 (`tests/faults/stage3_body_on_vss.patch`) -> `spec:stack_ratio` | fault 1 built and caught (CI run: faults 1 of 1 passed; and by hand, `signoff sim signoff/tupwell.toml load_1v0 --corner tt` in a patched copy gave stack_ratio 2.268 at tt); faults 2 (model) and 3 (layout) pending with their parts |
