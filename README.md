@@ -91,5 +91,5 @@ sweep, ss_cold first), `make rect-dev`, `make limiter-dev`.
 ## Run time
 
 The whole of `.ci/run` (pytest, then `signoff run signoff/tupwell.toml`: every bench at three
-corners, 30 mismatch samples of pg_ramp, and planted fault 1) took 1272 s (21 min) of wall time
-on this 8-core machine, 80 min of CPU, on 2026-12-23.
+corners, 30 mismatch samples of pg_ramp, and planted fault 1) took 1286 s (21.5 min) of wall
+time on this 8-core machine, 82 min of CPU, on 2026-12-23; its verdict was SIGNOFF OPEN.
