@@ -29,14 +29,4 @@ Xs2 X2 Y2 VS1 VS2 VRECT rect_stage
 XCc3p X3 RFP sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XCc3n Y3 RFN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 Xs3 X3 Y3 VS2 VRECT VRECT rect_stage
-* estimated wire loads to the substrate (ideal C, wiring estimates only)
-C_wx2 X2 VSS 5f
-C_wy2 Y2 VSS 5f
-C_wx3 X3 VSS 5f
-C_wy3 Y3 VSS 5f
-C_wvs1 VS1 VSS 5f
-C_wvs2 VS2 VSS 5f
-* pins: C_c bottom plates (met3 to substrate, ~0.01 fF/um^2 x 2 x 1500 um^2 a pin) and routing
-C_wrfp RFP VSS 35f
-C_wrfn RFN VSS 35f
 .ends rectifier
