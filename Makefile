@@ -6,13 +6,15 @@
 #   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
 #   make rect-dev       the rectifier alone from an ideal drive, at the three corners
 #   make limiter-dev    the limiter alone: knee, back-up, loop (.ac and steps) at three corners
+#   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
+#   make layout-png     the same, rendered to doc/rectifier_layout.png
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
 
-.PHONY: all test pytest signoff pending tables limiter-sweep monitor-sweep rect-dev limiter-dev clean
+.PHONY: all test pytest signoff gds layout-png pending tables limiter-sweep monitor-sweep rect-dev limiter-dev clean
 
-all:
+all: gds
 	signoff sim signoff/tupwell.toml load_1v0 --corner tt
 	@cat build/signoff/tupwell.sim.load_1v0/spec/table.md 2>/dev/null || true
 
@@ -21,8 +23,14 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+gds:
+	$(PYTHON) layout/rectifier.py --out build/gds/rectifier.gds
+
+layout-png:
+	$(PYTHON) layout/rectifier.py --out build/gds/rectifier.gds --png doc/rectifier_layout.png
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -17,23 +17,28 @@ XCR VRECT VSS sky130_fd_pr__cap_mim_m3_1 w=74 l=74 m=8
 * (its bottom plate is on VSS, so its parasitic to the substrate is shorted and needs no load)
 
 * The rectifier's well diodes (design-review R11: here, not in the drawn leaf, so that the
-* schematic and the extracted runs both carry them). Areas (um2) and perimeters (um) are
-* estimates until the layout script prints the drawn ones: each stage's NMOS pair in a
-* 16 x 12 um p-well inside a 22 x 18 um deep n-well; its PMOS pair in a 14 x 10 um n-well.
+* schematic and the extracted runs both carry them; Magic extracts no well junction). Areas
+* (um2) and perimeters (um) are the drawn ones that `python3 layout/rectifier.py` (make gds)
+* prints: each stage's p-well inside its DNW ring 5.00 x 5.41 um (27.05 um2, 20.82 um); each
+* DNW with its n-well ring 9.00 x 9.41 um outside (84.69 um2, 36.82 um); each PMOS n-well
+* 5.00 x 9.31 um (46.55 um2, 28.62 um).
 * p-well of each stage (on its lower rail VSS, VS1, VS2) to its deep n-well (VRECT): these
 * junctions stay reverse-biased by 1.5, 1.0 and 0.5 V in every state of the IP (each stage's
 * lower rail lies below VRECT). The kit's pw2dn diode stalls ngspice's transient at 0.5 V reverse
 * bias with RF ripple (7x the Newton iterations, 'timestep too small' alone; design notes), so
 * each junction is carried as its capacitance at the operating bias, read from that model at tt
-* (63, 69, 78 fF; 75-92 fF at ss_cold, 50-63 fF at ff_hot); its fA leakage is left out:
-Cpw1 VSS VRECT 63f
-Cpw2 VS1 VRECT 69f
-Cpw3 VS2 VRECT 78f
-* the three deep n-wells (VRECT) to the substrate (VSS):
-Xdn VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=1188 perim=240
+* for the drawn area and perimeter (12.4, 13.5, 15.1 fF; 14.8-17.9 fF at ss_cold, 9.9-12.2 fF at
+* ff_hot; `python3 -m tupwell.spice CORNER layout/well_cap.sp`, an ac run of the kit diode
+* at each bias); its fA leakage is left out:
+Cpw1 VSS VRECT 12.4f
+Cpw2 VS1 VRECT 13.5f
+Cpw3 VS2 VRECT 15.1f
+* the three deep n-wells with their n-well rings (VRECT) to the substrate (VSS), 3 x the drawn
+* outline (the ring's outer sidewall is n-well; the kit's DNW junction stands in for it):
+Xdn VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=254.07 perim=110.46
 * the PMOS n-wells (on each stage's upper rail VS1, VS2, VRECT) to the substrate; the kit has
 * no n-well-to-substrate parasitic model in its combined set, so the deep n-well's stands in:
-Xnw1 VSS VS1 sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48
-Xnw2 VSS VS2 sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48
-Xnw3 VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48
+Xnw1 VSS VS1 sky130_fd_pr__model__parasitic__diode_ps2dn area=46.55 perim=28.62
+Xnw2 VSS VS2 sky130_fd_pr__model__parasitic__diode_ps2dn area=46.55 perim=28.62
+Xnw3 VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=46.55 perim=28.62
 .ends tupwell

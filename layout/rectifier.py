@@ -167,6 +167,27 @@ def mim(lay, x0, y0, w, l, via_space=0.6):
     lay.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, space=via_space)
 
 
+def isolation(lay, yn, wells):
+    """The NMOS pair's own p-well: a deep n-well with its n-well ring and ring taps on VRECT,
+    fed from the VRECT met3 lines at +-XR on met2, one feed a side."""
+    px0, py0, px1, py1 = -2.5, yn - WN / 2 - 2.11, 2.5, yn + WN / 2 + 1.3   # p-well (inside ring)
+    lay.box("dnwell", px0 - 1.5, py0 - 1.5, px1 + 1.5, py1 + 1.5)
+    for (a, b, c, d) in ((px0 - 2, py0 - 2, px1 + 2, py0), (px0 - 2, py1, px1 + 2, py1 + 2),
+                         (px0 - 2, py0, px0, py1), (px1, py0, px1 + 2, py1)):
+        lay.box("nwell", a, b, c, d)
+    ring(lay, px0 - 1.0, py0 - 1.0, px1 + 1.0, py1 + 1.0, "nsdm")
+    wells["pwell"].append((px1 - px0, py1 - py0))
+    wells["dnwell"].append((px1 - px0 + 3, py1 - py0 + 3))
+    wells["ring_outer"].append((px1 - px0 + 4, py1 - py0 + 4))
+    yr = py0 - 1.0                                           # ring bottom, centre line
+    for s in (-1, 1):                                        # VRECT feeds, one a side
+        lay.box("met1", s * 3.34, yr - 0.16, s * 3.66, yr + 0.16)
+        lay.box("via1", s * 3.425, yr - 0.075, s * 3.575, yr + 0.075)
+        lay.box("met2", s * 3.34, yr - 0.16, s * (XR + 0.3), yr + 0.16)
+        lay.box("met2", s * (XR - 0.3), yr - 0.3, s * (XR + 0.3), yr + 0.3)
+        lay.box("via2", s * (XR - 0.1), yr - 0.1, s * (XR + 0.1), yr + 0.1)
+
+
 def stage(lay, k, wells):
     """Band k (0, 1, 2): stage k+1 from rail k (VSS, VS1, VS2) to rail k+1 (VS1, VS2, VRECT)."""
     yb = k * BAND
@@ -179,22 +200,7 @@ def stage(lay, k, wells):
     lay.cuts("via3", -0.9, yb + BAND - 0.8, 0.9, yb + BAND - 0.2)
     # NMOS pair in its p-well over a deep n-well; ring on VRECT
     tcn = pair(lay, yn, WN, "n")
-    px0, py0, px1, py1 = -2.5, yn - WN / 2 - 2.11, 2.5, yn + WN / 2 + 1.3   # p-well (inside ring)
-    lay.box("dnwell", px0 - 1.5, py0 - 1.5, px1 + 1.5, py1 + 1.5)
-    for (a, b, c, d) in ((px0 - 2, py0 - 2, px1 + 2, py0), (px0 - 2, py1, px1 + 2, py1 + 2),
-                         (px0 - 2, py0, px0, py1), (px1, py0, px1 + 2, py1)):
-        lay.box("nwell", a, b, c, d)
-    ring(lay, px0 - 1.0, py0 - 1.0, px1 + 1.0, py1 + 1.0, "nsdm")
-    wells["pwell"].append((px1 - px0, py1 - py0))
-    wells["dnwell"].append((px1 - px0 + 3, py1 - py0 + 3))
-    wells["ring_outer"].append((px1 - px0 + 4, py1 - py0 + 4))
-    yr = py0 - 1.0
-    for s in (-1, 1):                                        # VRECT feeds, one a side
-        lay.box("met1", s * 3.34, yr - 0.16, s * 3.66, yr + 0.16)
-        lay.box("via1", s * 3.425, yr - 0.075, s * 3.575, yr + 0.075)
-        lay.box("met2", s * 3.34, yr - 0.16, s * (XR + 0.3), yr + 0.16)
-        lay.box("met2", s * (XR - 0.3), yr - 0.3, s * (XR + 0.3), yr + 0.3)
-        lay.box("via2", s * (XR - 0.1), yr - 0.1, s * (XR + 0.1), yr + 0.1)
+    isolation(lay, yn, wells)
     # NMOS source + p-tap down to the lower rail (C_h bottom plate), via2 at the bottom
     lay.box("met2", -0.16, yb + 35.65, 0.16, yn + 0.48)
     lay.box("via2", -0.1, yb + 35.75, 0.1, yb + 35.95)
