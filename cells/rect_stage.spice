@@ -29,7 +29,9 @@
 *   limiter must clamp at 1.8 V (~250 uA into 2.0 V at W_n = 2 um).
 *
 * Diffusions: single finger, 0.29 um drain/source length: ad = as = 0.29*W,
-* pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W.
+* pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W. The drawn pairs (layout/rectifier.py) share
+* their source diffusion, so the extraction gives each device half that source area
+* (as = 0.29 um2 for W = 2 um, 0.87 um2 for W = 6 um); the schematic keeps the unshared values.
 .subckt rect_stage X Y VLO VHI VISO
 XMn_x X Y VLO VLO sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

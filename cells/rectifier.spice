@@ -13,12 +13,18 @@
 *   gate overlap and Miller share of C_gd (node swings against its partner)  ~ 8 fF
 *   drain junctions ad 0.58 + 1.74 um^2, pd 4.6 + 12.6 um                     ~ 5 fF
 *   MIM top-plate (capm) parasitic and its via3/met4 strap to the stage      ~ 3 fF
-*   wiring estimate (C_wc below)                                             ~ 5 fF
+*   wiring (drawn; before the layout an estimate of 5 fF)                   ~ 5-15 fF
 *   C_side ~ 44 fF -> C_c = 3.0 pF (38.7 x 38.7 um; 2.6 pF at cap low): kappa ~ 3.0/3.044
-*   = 0.985. Measured by rect_dev (stage pin amplitude / pin amplitude): 0.991 tt,
-*   0.993 ss_cold, 0.988 ff_hot (cap low), i.e. C_side ~ 26-32 fF.
-* Area: 4 C_c (4 x 1500 um^2) + 3 C_h (3 x 1024 um^2) ~ 9100 um^2 of MIM, with the 12 MOS
-* and DNW rings inside a 300 x 300 um core.
+*   = 0.985. Measured by rect_dev (stage pin amplitude / pin amplitude, schematic with the
+*   former 5 fF wire estimates): 0.991 tt, 0.993 ss_cold, 0.988 ff_hot (cap low), i.e.
+*   C_side ~ 26-32 fF. Extracted (layout/rectifier.py, `signoff extract
+*   signoff/rectifier.toml rectifier`): X2 13.5 fF of wiring to VSS, VS1, VS2, VRECT, Y2
+*   (8.9 fF of it to VSS), Y2, X3 and Y3 13.5 fF; rect_dc on the extraction reads kappa 0.988 tt,
+*   0.990 ss_cold, 0.985 ff_hot (design notes).
+* Area: 4 C_c (4 x 1500 um^2) + 3 C_h (3 x 1024 um^2) ~ 9100 um^2 of MIM; the drawn core is
+* 160.7 x 192.7 um (make gds), inside the 300 x 300 um budget.
+* Drawn (layout/rectifier.py): every C_c and C_h is one cap_mim_m3_1 unit, as listed here (top
+* plate first); no wire loads are listed: the extraction carries the drawn ones.
 .subckt rectifier RFP RFN VS1 VS2 VRECT VSS
 Xs1 RFP RFN VSS VS1 VRECT rect_stage
 * stage 2 coupled from the pins, VS1 -> VS2
