@@ -293,6 +293,146 @@ rect_dev runs 800 cycles from .ic at VRECT/3, 2 VRECT/3, so its window (700-800)
   the same units for LVS.
 - Well diodes and DNW/p-well capacitance are not in these runs (parent, R11); extraction not done.
 
+## Rectifier layout and extraction
+
+The rectifier core drawn by `layout/rectifier.py` (gdstk; `make gds` writes
+`build/gds/rectifier.gds`), checked by `signoff run signoff/rectifier.toml --only drc,lvs`
+and simulated from Magic's capacitance extraction (parasitics "c"). Runs below were made with
+ngspice-45, one thread; each names its command and says schematic or extracted. "Schematic"
+here is the rectifier's schematic as committed now, without the former estimated wire loads
+(5 fF on X2, Y2, X3, Y3, VS1, VS2 and 35 fF on each pin, which fail LVS as ideal C), so its
+figures differ slightly from the first cut's; both columns carry the parent's well junctions
+recomputed for the drawn wells (below).
+
+### Floor plan
+
+- Three stages in a row, stage 1 at the bottom, one 60 um band each: C_h (one 32 x 32 um
+  cap_mim_m3_1) at the bottom of the band with its bottom plate (met3) on the lower rail, which
+  is also the strip that the band below lands on; above it the NMOS pair in its own p-well inside
+  a deep n-well whose n-well ring and ring taps sit on VRECT (met2 feeds to two met3 VRECT lines
+  at x = +-19.5 um); the p-taps and the shared source on the lower rail; above that the PMOS pair
+  in an n-well on the upper rail, 4.6 um from the DNW; C_h's top plate (met4) strapped up to the
+  upper rail.
+- C_c (one 38.7 x 38.7 um cap_mim_m3_1 a pin, stages 2 and 3) left and right of the band, bottom
+  plate (met3) merged into the RFP (left) and RFN (right) met3 buses, top plate (met4) taken to
+  the stage's X/Y by a met2-met4 stack. Stage 1's X and Y run on met2 straight to the buses.
+- Mirror symmetry about x = 0 for everything except the inside of each MOS pair: a cross-coupled
+  pair with a shared source cannot be mirror-symmetric without a crossing of X and Y, so each pair
+  is drawn point-symmetric (left drain X -> right gate over the top, right drain Y -> left gate
+  under the bottom, on met1, no crossing). The extraction below shows what that leaves: X2, Y2,
+  X3, Y3 each 13.48 fF of wiring in total, RFP and RFN 75.6 fF each; the split between
+  neighbours differs by up to 0.15 fF (X2-VS2 2.12 fF, Y2-VS2 1.98 fF).
+- Substrate tap ring on VSS joined to stage 1's lower rail; ports labelled on metal in the top
+  cell (RFP, RFN, VS1, VS2, VRECT on met3; VSS on the ring's met1); X2, Y2, X3, Y3 labelled on
+  their met4 for the benches' probes. Core 160.7 x 192.7 um (`make gds`), figure
+  rectifier.area_um2 = 30953 (`signoff run signoff/rectifier.toml --only drc,lvs`).
+- Device geometry copied from Magic's generators (`sky130::sky130_fd_pr__nfet_01v8_lvt_draw`,
+  `..._cap_mim_m3_1_draw`, run once in magic with sky130A.magicrc): 0.29 um source/drain beside a
+  0.35 um gate, lvtn 0.18 um around the gates, MIM top plate (met4) 0.195 um inside capm and met3
+  0.2 um around it; the script draws every shape itself. Rendered: doc/rectifier_layout.png
+  (`make layout-png`).
+
+### Drawn wells (printed by `make gds`), and the parent's junctions
+
+| well (each stage) | size um | area um2 | perimeter um |
+|---|---|---|---|
+| p-well inside the DNW ring (p-well to DNW) | 5.00 x 5.41 | 27.05 | 20.82 |
+| deep n-well | 8.00 x 8.41 | 67.28 | 32.82 |
+| DNW with its n-well ring, outline (VRECT n-region to substrate) | 9.00 x 9.41 | 84.69 | 36.82 |
+| PMOS n-well (upper rail) | 5.00 x 9.31 | 46.55 | 28.62 |
+
+`cells/tupwell.spice` takes them: the p-well/DNW junctions as their capacitance at bias (the
+kit's pw2dn stalls ngspice, see "Whole IP and benches" 1), read from the kit model by an ac run
+(`python3 -m tupwell.spice CORNER layout/well_cap.sp`): 12.4 / 13.5 / 15.1 fF at tt for stages
+1 / 2 / 3 (1.5, 1.0, 0.5 V reverse), 14.8 / 16.1 / 17.9 fF at ss_cold, 9.9 / 10.8 / 12.2 fF at
+ff_hot; the same run gives 63.1 fF for the former 192 um2 estimate, the value the first cut
+carried. The parent carries the tt values (12.4, 13.5, 15.1 fF); ps2dn for the three DNW outlines
+(254.07 um2, 110.46 um) and for each PMOS n-well (46.55 um2, 28.62 um). Magic's extraction holds
+no well junction (its sky130 tech extracts a DNW diode only under the photodiode layer): the
+VRECT-VSS 83 fF and VS1-VSS 118 fF that it lists are wiring and plate overlaps, not junctions,
+so the junctions stay in the parent for both runs (R11).
+
+### Design failures met (layout)
+
+1. **Via1 at the ring corner under-enclosed.** First `signoff run signoff/rectifier.toml --only
+   drc,lvs`: LVS matched; DRC failed, KLayout 6 x via.5a ('min. m1 enclosure of 0.15um via of 2
+   adjacent edges : 0.085um') at (+-3.5, 37.5 / 97.5 / 157.5) and Magic 12 x 'Metal1 overlap of
+   Via1 < 0.03um in one direction (via.5a - via.4a)' at the same places. Cause: the VRECT feed's
+   via1 sat on the corner of the ring's 0.29 um met1 (0.07 um on every side). Fix: a 0.32 um met1
+   pad under it. After: zero KLayout items, Magic (drc(full)) 'No errors found', LVS match.
+2. **Magic counts the MIM plates' overlap again.** Not a check failure, a property of the
+   extraction (`signoff extract signoff/rectifier.toml rectifier`): besides each cap_mim_m3_1
+   device it lists 129.0 fF between each C_c's plates (RFP-X2, RFP-X3, RFN-Y2, RFN-Y3: met4 over
+   met3 inside capm, 0.086 fF/um2, 4.3 % of C_c) and about 90-118 fF beside each C_h. It lies in
+   parallel with the capacitors: it raises kappa by about 0.1 % and lowers ripple; it is left as
+   signoff's extraction gives it, and the datasheet says so.
+
+### Extracted capacitance (`signoff extract signoff/rectifier.toml rectifier`)
+
+| net | to VSS | to VRECT | to VS1 | to VS2 | to its partner | total wiring | parallel to its C_c |
+|---|---|---|---|---|---|---|---|
+| X2 | 8.90 | 1.09 | 0.84 | 2.12 | 0.54 (Y2) | 13.48 fF | 129.0 fF (RFP) |
+| Y2 | 8.93 | 1.05 | 0.98 | 1.98 | 0.54 (X2) | 13.48 fF | 129.0 fF (RFN) |
+| X3 | 8.90 | 3.20 | - | 0.84 | 0.54 (Y3) | 13.48 fF | 129.0 fF (RFP) |
+| Y3 | 8.93 | 3.02 | - | 0.98 | 0.54 (X3) | 13.47 fF | 129.0 fF (RFN) |
+| RFP | 71.84 | 1.06 | 2.12 | - | 0.54 (RFN) | 75.57 fF | - |
+| RFN | 72.02 | 1.03 | 1.98 | - | 0.54 (RFP) | 75.57 fF | - |
+
+The first cut's schematic estimated 5 fF of wiring on each coupled node and 35 fF on each pin;
+the drawn X/Y wiring is 13.5 fF (mostly the met2 run from the pair to the C_c stack and the
+met4 stub), the pins' 75.6 fF mostly the C_c bottom plates and buses over the substrate, which
+the L-match absorbs (the EMF that the search finds rises by 2-9 %).
+
+### Rectifier alone: rect_dc (row rect_iout >= 30 uA, rect_stack_ratio >= 2.85)
+
+`signoff sim signoff/rectifier.toml rect_dc --corner C` (extracted) and the same with
+`--schematic`; source.inc, 1.0 V at the pins (EMF searched), VRECT held at 1.5 V:
+
+| corner | iout uA sch / ext | stack ratio sch / ext | PCE % sch / ext | kappa_min sch / ext | EMF V sch / ext |
+|---|---|---|---|---|---|
+| tt | 42.95 / 43.40 | 2.932 / 2.897 | 53.71 / 53.97 | 0.9922 / 0.9881 | 0.2838 / 0.2970 |
+| ss_cold | 35.95 / 36.97 | 2.935 / 2.895 | 53.90 / 53.88 | 0.9938 / 0.9900 | 0.2663 / 0.2722 |
+| ff_hot | 45.69 / 45.63 | 2.925 / 2.896 | 52.83 / 52.60 | 0.9896 / 0.9852 | 0.2900 / 0.3166 |
+
+### Whole IP: load_1v0 and load_0v8, extracted against schematic
+
+`signoff sim signoff/tupwell.toml load_1v0 --corner C` (rectifier extracted, the other blocks
+schematic) and the same with `--schematic` (every block schematic):
+
+| corner | iout uA sch / ext | PCE % sch / ext | stack ratio sch / ext | kappa_min sch / ext | VS1 V sch / ext | ripple mV sch / ext | EMF V sch / ext |
+|---|---|---|---|---|---|---|---|
+| tt | 42.55 / 43.00 | 53.51 / 53.73 | 2.933 / 2.899 | 0.9922 / 0.9880 | 0.5145 / 0.5206 | 0.125 / 0.134 | 0.2830 / 0.2962 |
+| ss_cold | 35.76 / 36.70 | 53.74 / 53.72 | 2.935 / 2.896 | 0.9938 / 0.9900 | 0.5139 / 0.5209 | 0.096 / 0.099 | 0.2661 / 0.2717 |
+| ff_hot | 44.91 / 44.86 | 52.22 / 51.96 | 2.926 / 2.898 | 0.9895 / 0.9852 | 0.5156 / 0.5206 | 0.151 / 0.186 | 0.2891 / 0.3158 |
+
+`signoff sim signoff/tupwell.toml load_0v8 --corner tt` (and `--schematic`): iout 12.94 uA
+schematic, 12.84 uA extracted (stretch row iout_0v8_stretch, 20 uA, still missed); PCE 63.54 /
+63.73 %, stack ratio 2.951 / 2.924, kappa_min 0.9927 / 0.9886.
+
+Extracted, every load row holds at every corner: iout_1v0 >= 36.7 uA (20 uA), pce_1v0 >= 51.96 %
+(30 %), stack_ratio >= 2.896 (2.7), pce_1v0_stretch 53.73 % at tt (45 %); kappa_min >= 0.985
+(R1 asks 0.975). The extraction costs 0.035-0.039 of stack ratio (kappa falls by ~0.004 and VS1
+rises by ~6 mV) and gains up to 0.9 uA of current at tt and ss_cold (causes not separated: the
+drawn pairs share their source diffusion, and the pins' extra capacitance moves the match).
+
+### Planted faults, caught by hand in scratch copies
+
+- Fault 1 (`tests/faults/stage3_body_on_vss.patch`, signoff/tupwell.toml, `build = "make gds"`,
+  fails spec:stack_ratio): the patch now changes the layout script too (stage 3 drawn without its
+  deep n-well and ring, its p-tap not joined to the source). In a copy of the worktree under /tmp
+  with the patch applied and `make gds`: `signoff run signoff/rectifier.toml --only drc,lvs` passes
+  (LVS matches the patched schematic; the extraction lists stage 3's NMOS bodies on VSS);
+  `signoff sim signoff/tupwell.toml load_1v0 --corner tt` (extracted) gives stack_ratio 2.244
+  (row 2.7: missed), iout 26.58 uA, VS1 0.671 V; `signoff sim signoff/rectifier.toml rect_dc
+  --corner tt` gives 2.239 and 26.85 uA (rows rect_stack_ratio and rect_iout both missed).
+- Fault 3 (`tests/faults/vs1_label_off_metal.patch`, signoff/rectifier.toml, `build = "make
+  gds"`, fails lvs:rectifier): the VS1 label moved 25 um right, off any met3. In a copy with the
+  patch applied and `make gds`, `signoff run signoff/rectifier.toml --only drc,lvs`: DRC passes,
+  LVS fails on item rectifier ('11 nets in the layout, 10 in the schematic; in the layout, port
+  VS1 lacks ...').
+- Not run: `signoff run` whole on either configuration (its faults check plants both patches at
+  every corner).
+
 ## Limiter: design notes (schematic, first cut)
 
 Cell `cells/limiter.spice` (`limiter VRECT VREF VBN BV VSS`). All numbers below are from the
