@@ -10,7 +10,9 @@ rect_dc: the rectifier alone from the RF source, 1.0 V amplitude at the pins, VR
 * an error otherwise. Figures over the last 100 cycles: iout_ua, stack_ratio (VRECT/VS1),
 * pce_pct (1.5 V * iout over v*i averaged at the pins), vs1_v, vs2_v, the amplitude at each
 * stage's pins (amp_v, amp_s2_v, amp_s3_v) and kappa_min (smaller stage-pin over pin amplitude).
-* Every measure is preset to a sentinel and checked, so a missing event ends the run in an error.
+* Each transient must reach its stop time (a measure over a window past the data reads 0 in
+* ngspice rather than failing), and every measure is preset to a sentinel and checked, so a
+* missing window or event ends the run in an error.
 .param vrect=1.5
 .include $ROOT/benches/source.inc
 Xr RFP RFN VS1 VS2 VRECT 0 rectifier
@@ -37,6 +39,11 @@ while k < 5
   alterparam emf = $&e
   reset
   tran 20p $&tstop 0 20p
+  let t_end = time[length(time) - 1]
+  if t_end < 0.999*tstop
+    echo "error: transient $&k stopped at $&t_end s, before its stop time"
+    quit 1
+  end
   let vd = v(rfp) - v(rfn)
   let m_dmax = bad
   let m_dmin = bad
