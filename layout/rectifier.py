@@ -3,8 +3,9 @@
     python3 layout/rectifier.py [--out build/gds/rectifier.gds] [--png doc/rectifier_layout.png]
 
 Three stages in a row, stage 1 at the bottom (VSS -> VS1), stage 3 at the top (VS2 -> VRECT).
-Each stage is one horizontal band, mirror-symmetric about x = 0: the X half (RFP side) on the
-left, the Y half (RFN side) on the right, so that RFP and RFN see equal parasitics. In a band,
+Each stage is one horizontal band, mirror-symmetric about x = 0 apart from the inside of each
+MOS pair (below): the X half (RFP side) on the left, the Y half (RFN side) on the right, so that
+RFP and RFN see equal parasitics. In a band,
 from the bottom up:
   - C_h (cap_mim_m3_1 32 x 32 um), bottom plate (met3) on the lower rail, which is also the
     rail strip that the band below lands on; top plate (met4) strapped up to the upper rail;
@@ -21,7 +22,6 @@ Magic's tech file; contact, poly-contact and MIM geometry as Magic's device gene
 Prints the drawn well areas and perimeters that cells/tupwell.spice uses.
 """
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -38,13 +38,13 @@ CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
 # sizes (cells/rect_stage.spice, cells/rectifier.spice)
 WN, WP = 2.0, 6.0          # nfet/pfet_01v8_lvt widths, L = 0.35 um
 CH, CC = 32.0, 38.7        # C_h and C_c sides (cap_mim_m3_1 w = l)
-BAND = 60.0                # stage pitch
-YN, YP = 41.61, 54.30      # NMOS and PMOS pair centres in a band
-XV = 7.5                   # X/Y met2 risers joining the NMOS and PMOS drains
-XPAD = 24.0                # X/Y stack from met2 up to the C_c top plate (met4)
-XR = 19.5                  # VRECT met3 feeds of the DNW rings
+BAND = 60.0                # stage pitch: C_h (34.7 um with its plates) + NMOS well + PMOS well
+YN, YP = 41.61, 54.30      # NMOS and PMOS pair centres: DNW 4.59 um from the n-well (nwell.7 4.5)
+XV = 7.5                   # X/Y met2 risers joining the NMOS and PMOS drains, clear of the rings
+XPAD = 24.0                # X/Y stack met2 -> met4: its met3 pad 5.4 um from C_c capm (capm.11 1.34)
+XR = 19.5                  # VRECT met3 feeds: 2.5 um outside C_h's met3, clear of its capm by 1.34
 XCC = 30.0                 # inner edge of C_c capm
-XBUS = (70.0, 74.0)        # RFP/RFN met3 buses
+XBUS = (70.0, 74.0)        # RFP/RFN met3 buses, merged with the C_c bottom plates
 XRING, YRING = 80.0, (-6.0, 186.0)   # substrate tap ring (VSS), centre lines
 
 
