@@ -415,6 +415,12 @@ Extracted, every load row holds at every corner: iout_1v0 >= 36.7 uA (20 uA), pc
 rises by ~6 mV) and gains up to 0.9 uA of current at tt and ss_cold (causes not separated: the
 drawn pairs share their source diffusion, and the pins' extra capacitance moves the match).
 
+Other benches at tt on the extracted rectifier (`signoff sim signoff/tupwell.toml BENCH --corner
+tt`, limiter and monitor as committed on this branch): clamp_1v8 iout -956.3 uA with VRECT
+1.878 V (row met); startup PG rise 8.3 us, one PG edge, vout_v 1.822 V (function_tt met),
+vout_max_v 2.068 V (startup_vout_max still missed, the limiter's open item). Not run extracted:
+startup at ss_cold and ff_hot, limiter_loop, overdrive.
+
 ### Planted faults, caught by hand in scratch copies
 
 - Fault 1 (`tests/faults/stage3_body_on_vss.patch`, signoff/tupwell.toml, `build = "make gds"`,
