@@ -419,7 +419,7 @@ Other benches at tt on the extracted rectifier (`signoff sim signoff/tupwell.tom
 tt`, limiter and monitor as committed on this branch): clamp_1v8 iout -956.3 uA with VRECT
 1.878 V (row met); startup PG rise 8.3 us, one PG edge, vout_v 1.822 V (function_tt met),
 vout_max_v 2.068 V (startup_vout_max still missed, the limiter's open item). Not run extracted:
-startup at ss_cold and ff_hot, limiter_loop, overdrive.
+startup at ss_cold and ff_hot, limiter_loop.
 
 ### Planted faults, caught by hand in scratch copies
 
@@ -429,8 +429,9 @@ startup at ss_cold and ff_hot, limiter_loop, overdrive.
   with the patch applied and `make gds`: `signoff run signoff/rectifier.toml --only drc,lvs` passes
   (LVS matches the patched schematic; the extraction lists stage 3's NMOS bodies on VSS);
   `signoff sim signoff/tupwell.toml load_1v0 --corner tt` (extracted) gives stack_ratio 2.244
-  (row 2.7: missed), iout 26.58 uA, VS1 0.671 V; `signoff sim signoff/rectifier.toml rect_dc
-  --corner tt` gives 2.239 and 26.85 uA (rows rect_stack_ratio and rect_iout both missed).
+  (row 2.7: missed), iout 26.58 uA, VS1 0.671 V; at ss_cold 2.144 (20.84 uA), at ff_hot 2.396
+  (31.31 uA), both missed; `signoff sim signoff/rectifier.toml rect_dc --corner tt` gives 2.239
+  and 26.85 uA (rows rect_stack_ratio and rect_iout both missed).
 - Fault 3 (`tests/faults/vs1_label_off_metal.patch`, signoff/rectifier.toml, `build = "make
   gds"`, fails lvs:rectifier): the VS1 label moved 25 um right, off any met3. In a copy with the
   patch applied and `make gds`, `signoff run signoff/rectifier.toml --only drc,lvs`: DRC passes,
