@@ -1,6 +1,7 @@
 # Tupwell: 915 MHz RF-to-DC harvesting front end on SKY130.
 #   make                the design point: load_1v0 at the typical corner, with its table
-#   make test           pytest, then `signoff run` whole on each configuration, then the pending list
+#   make test           pytest, then `signoff run` whole on each configuration (side by side),
+#                       then the pending list
 #   make tables         gm/ID and on-resistance tables of the rectifier's devices (tt)
 #   make limiter-sweep  the limiter alone, VRECT swept, at the three corners (knee table)
 #   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
@@ -23,8 +24,17 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (each its own log), then each log is printed whole; the
+# target fails when any run exits non-zero (SIGNOFF FAIL or ERROR).
 signoff: gds
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (log build/logs/signoff-$$n.log)"; \
+	  signoff run $$c > build/logs/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	st=0; for p in $$pids; do wait $$p || st=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/signoff-$$n.log; done; \
+	exit $$st
 
 gds:
 	$(PYTHON) layout/rectifier.py --out build/gds/rectifier.gds

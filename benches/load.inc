@@ -12,6 +12,8 @@
 * - settled when two successive 100-cycle means of I_out (0.5 %, or 0.05 uA near zero), VS1 and
 *   VS2 (1 mV) and VRECT/VS1 (0.2 %) agree; an error otherwise; the drifts are printed;
 * - PG must be high at the end (an error otherwise);
+* - each transient must reach its stop time: ngspice reads a measure over a window past the
+*   data as 0 instead of failing, so a run that stops early ends in an error;
 * - writes load.raw for the post (python3 -m tupwell.measure), which prints iout, pce, stack
 *   ratio, ripple and each stage's pin amplitude over the last 200 whole cycles.
 .include $ROOT/benches/source.inc
@@ -38,6 +40,11 @@ while k < 5
   alterparam emf = $&e
   reset
   tran 20p $&tstop 0 20p
+  let t_end = time[length(time) - 1]
+  if t_end < 0.999*tstop
+    echo "error: transient $&k stopped at $&t_end s, before its stop time"
+    quit 1
+  end
   let vd = v(rfp) - v(rfn)
   meas tran m_dmax max vd from=$&tw0 to=$&tstop
   meas tran m_dmin min vd from=$&tw0 to=$&tstop
