@@ -1,8 +1,14 @@
-"""Run a plain ngspice deck at one of the project's corners, outside sign-off.
+"""Run a plain ngspice deck at one of the project's corners or crossings, outside sign-off.
 
-Used by the design sweeps (make tables, limiter-sweep, monitor-sweep). The corner header
-includes the kit's combined models the way the sign-off runs do, so a sweep and a sign-off
-bench see the same devices.
+Used by the design sweeps (make tables, limiter-sweep, monitor-sweep) and the crossings
+(make crossings). The corner header includes the kit's combined models the way the sign-off
+runs do, so a sweep and a sign-off bench see the same devices.
+
+The three corners are read from the locked signoff/tupwell.limits.toml, so that a design run
+cannot drift from the sign-off's corners. The crossings are made from those corners: the
+process and temperature of one corner with the passives (res/cap) of another, as the
+specification's ranges allow (slow and cold with low passives, fast and hot with high
+passives, typical with each end of the passives).
 
     python3 -m tupwell.spice CORNER DECK [CELL.spice ...] [--out DIR]
 prints the deck's output; exits non-zero when ngspice fails or prints an error.
@@ -12,19 +18,64 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
+from typing import NamedTuple
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "tupwell.limits.toml"
 
-# name: (process, temperature C, res/cap) as in signoff/tupwell.limits.toml
-CORNERS = {
-    "tt": ("tt", 27, "typical"),
-    "ss_cold": ("ss", 0, "high"),
-    "ff_hot": ("ff", 70, "low"),
-}
+
+class Corner(NamedTuple):
+    process: str    # tt ss ff
+    temp: float     # C
+    rc: str         # res/cap: typical, low or high (sky130 moves both together)
+    vdd: float      # V, the nominal output (the IP has no supply pin)
+
+
+def read_corners(path=LIMITS):
+    """{name: Corner} from the [[corner]] tables of a limits file; an error when the file is
+    missing or garbled, has no corner, or gives res and cap apart."""
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    corners = {}
+    for c in data.get("corner", []):
+        res, cap = c.get("res", "typical"), c.get("cap", "typical")
+        if res != cap:
+            raise ValueError(f"{path}: corner {c.get('name')}: res {res} and cap {cap} differ")
+        if res not in ("typical", "low", "high"):
+            raise ValueError(f"{path}: corner {c.get('name')}: res/cap '{res}' unknown")
+        corners[c["name"]] = Corner(c["process"], float(c["temp"]), res, float(c["vdd"]))
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] table")
+    return corners
+
+
+def crossings(corners):
+    """The crossings beside the sign-off's corners, made from them (design-review F4):
+    slow and cold with the fast corner's passives, fast and hot with the slow one's, and
+    the typical corner with each of the two."""
+    try:
+        tt, ss, ff = corners["tt"], corners["ss_cold"], corners["ff_hot"]
+    except KeyError as e:
+        raise ValueError(f"the crossings need corners tt, ss_cold and ff_hot; {e} is missing")
+    if ss.rc == ff.rc:
+        raise ValueError("ss_cold and ff_hot have the same res/cap: there is nothing to cross")
+    return {
+        f"ss_cold_rc{ff.rc}": ss._replace(rc=ff.rc),
+        f"ff_hot_rc{ss.rc}": ff._replace(rc=ss.rc),
+        f"tt_rc{ss.rc}": tt._replace(rc=ss.rc),
+        f"tt_rc{ff.rc}": tt._replace(rc=ff.rc),
+    }
+
+
+CORNERS = read_corners()
+CROSSINGS = crossings(CORNERS)
+ALL = {**CORNERS, **CROSSINGS}
 
 
 def header(corner):
-    proc, temp, rc = CORNERS[corner]
+    proc, temp, rc, vdd = ALL[corner]
     par = {"typical": "nom"}.get(rc, rc)
     c = PDK / "continuous"
     lines = [f"* {corner}: {proc}, {temp} C, res/cap {rc}",
@@ -39,7 +90,7 @@ def header(corner):
               f".include {PDK}/corners/{proc}/specialized_cells.spice",
               f".include {PDK}/rescap/res_{rc}__cap_{rc}.spice",
               f".include {PDK}/rescap/res_{rc}__cap_{rc}__lin.spice",
-              f".temp {temp}", ".param vdd=1.5"]
+              f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -48,7 +99,7 @@ def run(corner, deck, cells=(), out=None):
     deck = pathlib.Path(deck)
     out = pathlib.Path(out or f"build/spice/{deck.stem}/{corner}")
     out.mkdir(parents=True, exist_ok=True)
-    root = pathlib.Path(__file__).resolve().parent.parent
+    root = ROOT
     # first line is the title; $ROOT is the project's root, as under signoff
     body = deck.read_text().replace("$ROOT", str(root)).splitlines()[1:]
     text = header(corner) + "".join(f".include {pathlib.Path(c).resolve()}\n" for c in cells)
@@ -69,7 +120,7 @@ def run(corner, deck, cells=(), out=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("corner", choices=sorted(CORNERS))
+    ap.add_argument("corner", choices=sorted(ALL))
     ap.add_argument("deck")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--out")
