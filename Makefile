@@ -50,3 +50,11 @@ limiter-dev:
 
 clean:
 	rm -rf build tests/cases/*.raw
+
+# The crossings (outside CI): each block's shortest bench at the corners that the specification's
+# ranges allow beyond the sign-off's three (tupwell.spice.CROSSINGS, made from the corners of
+# signoff/tupwell.limits.toml), and the rectifier at ff_hot with VRECT held at 1.2 V. One table;
+# exits non-zero when a run fails or a figure misses its row.
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m tupwell.crossings --jobs 2 --out build/crossings
