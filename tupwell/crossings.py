@@ -125,7 +125,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
     ap.add_argument("--out", default=str(ROOT / "build/crossings"))
-    ap.add_argument("--only", nargs="+", choices=sorted(BLOCKS), default=sorted(BLOCKS))
+    ap.add_argument("--only", nargs="+", choices=list(BLOCKS), default=list(BLOCKS))
     a = ap.parse_args(argv)
     if not 1 <= a.jobs <= 2:
         sys.exit("--jobs must be 1 or 2")

@@ -523,11 +523,17 @@ All runs: `python3 -m tupwell.spice CORNER DECK CELLS --out build/monitor/...` (
 5. Soft start too fast (pg_ramp debug, tt): with 2 x L=20 pull-down and 0.8 pF Miller cap the
    switch closed in < 20 us, ~50 uA into 100 pF. Fix: 3 x L=20 pull-down, 1.8 pF; now ~49 us
    from PG to gate low, ~5 uA into 100 pF (tt). Not yet run against C_R + a 30 uA source.
-6. OPEN: hysteresis too large (177 mV tt, 254 mV ss_cold, 144 mV ff_hot against ~100 mV, 60-140
-   mV at corners) and the rise threshold sits high (1.396 tt, 1.454 ss_cold). Cause not yet found:
-   changing beta from 1.4 to 1.29 did not reduce it (142 -> 177 mV at tt), so the latch flip is
-   not set by n*Ut*ln(beta) alone (suspect the diode loads' weak-inversion Vds dependence and the
-   PO stage). Next step: sweep beta and PD width with the monitor sweep at three corners.
+6. Hysteresis too large (177 mV tt, 254 mV ss_cold, 144 mV ff_hot against ~100 mV, 60-140
+   mV at corners) and the rise threshold high (1.396 tt, 1.454 ss_cold). First cut: changing beta
+   from 1.4 to 1.29 did not reduce it (142 -> 177 mV at tt). Cause, found in the second cut
+   (section "Second cut of pg_comp" below): the latch's delay on the bench's 1 V/ms ramp, not its
+   static hysteresis. The same first-cut comparator gives 171 mV at 1 V/ms, 73 mV at 0.1 V/ms and
+   43 mV at 0.01 V/ms (tt, schematic): the static part, ~21 mV at the inputs, is the n*Ut*ln(beta)
+   that the latch should give. The side that the latch leaves must slew a PMOS Vsg (~0.8 V) on
+   ~0.35 pF with only the pair's excess current, which grows from zero with the ramp: ~95 us, i.e.
+   +95 mV on the rise. At ss_cold the PMOS-diode divider (22 pA) also lagged the ramp by ~60 mV
+   referred to VRECT. Fixed in the second cut: resistor divider, faster latch, hysteresis 89 mV
+   at tt (pg_hyst and pg_fall rows).
 7. Process miss: the monitor sweep was first run after the reference had been sized (only trial
    decks ran before); its first and final tables below are the same design.
 
@@ -628,3 +634,175 @@ Columns: VRECT (V), VREF (V), Iref (nA, bench copy of VBN device), BV (V), PG (V
 | switch Ron at 1.5 V, 100 uA (ohm) | 213 | 244 | - |
 Driver static at 1.5 V, tt: 1.5 nA (PG, EN high), 0.93 nA (PG low).
 Mismatch (30 samples) not run.
+
+## Monitor, second cut: the comparator's hysteresis (F3), the corner reader (F4), the crossings
+
+All figures below are from the **schematic** (estimated wire loads), ngspice-45, one thread,
+run on this branch on 2026-12-24. `signoff sim` runs are named with their command; design runs
+went through `python3 -m tupwell.spice CORNER DECK CELLS --out DIR` with scratch copies of the
+benches under `build/f3/` (not kept): `probe3.sp` is `benches/pg_ramp.sp` with the inner nodes
+saved and their crossings measured, and its copies with the ramp 10 and 100 times slower.
+
+### How the cause was shown (first-cut pg_comp, tt)
+
+1. **The hysteresis follows the ramp rate.** `benches/pg_ramp.sp` and copies with the ramp slowed
+   (`python3 -m tupwell.spice tt DECK cells/pg_ref.spice cells/pg_comp.spice
+   cells/load_switch.spice`):
+
+   | ramp | rise_v | fall_v | hyst_v |
+   |---|---|---|---|
+   | 1 V/ms (the bench) | 1.3963 | 1.2253 | 171 mV |
+   | 0.1 V/ms | 1.3423 | 1.2694 | 73 mV |
+   | 0.01 V/ms | 1.3239 | 1.2804 | 43 mV |
+
+   The static hysteresis, 43 mV at VRECT or ~21 mV at the inputs (k = 1/2), is close to what the
+   latch should give, 2*m*ln(beta) = 30 mV at m = 60 mV (below), less the pair's drain-induced
+   offset (item 4 of the failures below). The rest is delay.
+2. **Where the delay is.** The inner nodes at 1 V/ms: VDIV - VREF crosses zero at VRECT = 1.3016 V
+   (rising) and 1.2956 V (falling); D1, the side that the latch leaves, starts to fall from VRECT
+   at ~1.32 V, is still at 0.74 V at 1.38 V, crosses D2 at ~1.39 V, and PG rises at 1.3963 V.
+   The pair's currents, 5.28 and 8.17 nA at -26 mV and 11.33 and 4.92 nA at +48 mV, give
+   m = n*Ut = 58-60 mV. Before the feedback takes over, D1 must fall by a PMOS Vsg (~0.8 V) on
+   ~0.35 pF (four 7/4 PO gates, PD 7/4, PX 9/4) with only the excess current i1 - beta*i2, which
+   grows from zero as G*(dV/dt)*t with G ~ It/(2m) ~ 110 nA/V and 0.5 V/ms at the inputs:
+   t = sqrt(2*C*dV/(G*dV/dt)) ~ 100 us, i.e. ~100 mV of VRECT, against the 95 mV measured.
+3. **The divider lagged at ss_cold.** The first cut's two PMOS diodes alone at VRECT = 1.3 V
+   (`build/f3/div.sp`, operating point) carry 0.022 nA at ss_cold, 0.52 nA at tt and 16.5 nA at
+   ff_hot. In the first cut at ss_cold (probe3.sp) VDIV - VREF crossed zero at VRECT = 1.361 V
+   rising and 1.240 V falling (1.302 and 1.296 V at tt): the tap lagged VRECT/2 by ~30 mV on the
+   ramp, ~60 mV referred to VRECT each way, on top of the latch's delay. With that divider and a
+   faster latch (variant u24 below) the rise at ss_cold was still 1.468 V.
+
+### Design steps (variants of pg_comp, pg_ramp at 1 V/ms; build/f3/gen3.py, tupwell.spice)
+
+Hysteresis at tt / ss_cold / ff_hot unless said. Units are separate pfet_g5v0d10v5 instances.
+
+| variant | change | hysteresis (mV) | what it showed |
+|---|---|---|---|
+| first cut | - | 171 / 251 / 141 | delay-dominated (above) |
+| a | PMOS L = 1 (PD 1.75, PX 2.25 um), tail 4 I_U | 33 (0.01 V/ms: 7) | faster, but little static hysteresis |
+| c | PD 0.84, PX 1.68 um at L = 4 (beta 2) | 46 (0.01 V/ms: 8.5; beta 1.5: 10) | beta by two widths is not a current ratio (narrow devices): failure 1 |
+| u24 | units 1.5/2: PD 2, PX 4, PO 2; tail 4 I_U | 90 / 80 / 167 | ss_cold rise 1.468 V (divider lag); fall on the analog split: failure 2 |
+| r11 | u24 with 11 + 11 res_high_po segments | 87 / 49 / 170 | the tap crosses at 1.293/1.287 V (ss_cold): divider fixed |
+| q2 | pair 40/2, tail 6 I_U, units 1/2: PD 3, PX 4, PO 6 | 82 / 92 / 80 | O1 follows the latch; trip centre 1.30 V |
+| s2 | q2, tail 4 I_U, divider 14 over 13 | 92 / 101 / 90 | rise 1.401 V at tt; 30 samples 57-130 mV: failure 3 |
+| w1 | units 2/4: PD 4, PX 5, PO 2; MO 2/8; tail 6; pair 40/2 | 100 / 121 / 92 | 30 samples at tt 81-119 mV (sigma 10.5) |
+| z3 | w1 with pair 20/0.5 | 37 / 57 / - | failure 4 |
+| z1 | w1 with pair 80/2 | 107 / 123 / - | more drain charge on D, slower |
+| z2 | w1 with pair 40/1 | 89 / 106 / 82 | chosen: cells/pg_comp.spice |
+
+Mismatch of the variants: `signoff sim signoff/tupwell.toml pg_ramp --corner tt` with the variant
+in `cells/` (30 samples).
+
+### The second cut (cells/pg_comp.spice)
+
+A divider of 27 res_high_po segments (w = 0.35, l = 880 um), 14 over the tap and 13 under it
+(k = 13/27, trip centre VREF/k ~ 1.35 V); a pair nfet_g5v0d10v5 W/L = 40/1 on a 6 x I_U tail;
+a latch of 4 diode and 5 cross-coupled pfet units (W/L = 2/4) a side, beta = 5/4 by count; PO of
+2 units against MO (W/L = 2/8, ~0.55 I_U). The reasons are beside the devices. pg_ref is
+unchanged: the cause was not there.
+
+`signoff sim signoff/tupwell.toml pg_ramp --corner X --out build/sim/pg_ramp_X` (schematic; the
+30 samples are the rows' mismatch run):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rise_v (V) | 1.3991 | 1.3992 | 1.4089 |
+| fall_v (V) | 1.3104 | 1.2937 | 1.3271 |
+| hyst_v (mV) | 88.7 | 105.5 | 81.9 |
+| early_v (V) | 7.7e-6 | 4.3e-5 | 1.7e-6 |
+| 30 samples: rise_v (V) | 1.375-1.417 (sigma 9.6 mV) | 1.377-1.417 | see open point a |
+| 30 samples: fall_v (V) | 1.279-1.336 (sigma 13.6 mV) | 1.256-1.322 | see open point a |
+| 30 samples: hyst_v (mV) | 71.2-108.6 (sigma 10.2) | 87.5-129.3 | see open point a |
+| 30 samples: early_v (V) | <= 1.1e-5 | <= 6.6e-5 | - |
+
+(`signoff sim` runs the samples at the corner it is given; the sign-off runs them at tt only.)
+
+The other rows of the monitor, `signoff sim signoff/tupwell.toml BENCH --corner X` (schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_start iref_na (ref_startup >= 10) | 17.00 | 13.25 | 24.23 |
+| ref_start pg_max_v (ref_pg_low <= 0.3) | 0.0034 | 0.0077 | 0.0017 |
+| idle_1v5 drain_na (drain_1v5 <= 600, tt) | 295.2 (Iref 20.1 nA, PG 1.499 V) | - | - |
+
+- pg_comp alone at VRECT = 1.5 V, tt, PG high: 191.8 nA (tail 109, MO 10.8, divider ~72),
+  against its 250 nA budget (`python3 -m tupwell.spice tt build/f3/comp_drain.sp
+  cells/pg_ref.spice cells/pg_comp.spice`, the comparator's VRECT pin through its own 0 V
+  source). The first cut drew 51.3 nA; the whole drain rose from 154.7 to 295.2 nA.
+- R4 (`make monitor-sweep`, VRECT 0 -> 2 V in 20 ms): at ss_cold BV is high from 1.0 V, PG reads
+  0 at 1.1, 1.2 and 1.3 V and 1.4 V at 1.4 V; tt and ff_hot the same from 1.0 and 0.8 V. VREF at
+  1.5 V: 0.648 (ss_cold), 0.652 (tt), 0.658 V (ff_hot), as in the first cut.
+- Currents at 1.5 V (`build/f3/opp.sp`): tail 76.9 / 109.2 / 151.5 nA (ss_cold / tt / ff_hot),
+  CS 61 / 113 / 189 mV, tap VDIV/VRECT = 0.4814 (13/27 = 0.4815).
+- 300 samples at tt (`signoff sim signoff/tupwell.toml pg_ramp --corner tt --samples 300 -j 1
+  --out build/sim/pg_ramp_tt_300`): rise_v 1.369-1.423 V (sigma 9.8 mV), fall_v 1.278-1.343 V
+  (sigma 12.1 mV), hyst_v 64.8-110.4 mV (sigma 9.0 mV), early_v <= 1.5e-5 V: every sample
+  inside pg_rise, pg_fall and pg_hyst.
+- Start-up at tt (`signoff sim signoff/tupwell.toml startup --corner tt --out
+  build/sim/startup_tt`): PG rises at 7.74 us, one edge; VOUT 2.075-2.326 V in the final window
+  (function_tt and function met; startup_vout_max missed, see failure 7).
+
+### Design failures met in the second cut (cause, fix, run)
+
+1. **beta by two widths.** Variant c (PD 0.84 um, PX 1.68 um, L = 4) gave 8.5 mV of static
+   hysteresis at 0.01 V/ms with beta = 2 and 10 mV with beta = 1.5 (`python3 -m tupwell.spice
+   tt probe3_vslow.sp ...`): at these widths the current ratio of two devices is not their width
+   ratio. Fix: beta by a count of equal units.
+2. **PG fell on the analog split.** Variant u24 (tail 4 I_U, pair 10/4): at tt PG fell at
+   VRECT = 1.304 V while the latch flipped back only at 1.2005 V; CS sat at 11-30 mV, so the tail
+   was in triode and I1 fell below MO's current before the latch moved. Fix: pair W/L = 40
+   (CS 61-189 mV at 1.5 V), tail 6 I_U, PO against a weaker MO (L = 8).
+3. **PO too strong.** u24 with PO = 2 x PD1 (`gen3.py u24o4`, tt): fall 1.2065 V, hysteresis
+   186 mV: O1 then waited for the leaving side to slew all the way. Fix: PO = PD1/2 against MO at
+   ~0.55 I_U, which still keeps O1 on the latch's state (failure 2).
+4. **The pair's drain-induced offset against the latch.** With the pair at L = 0.5 (variant z3)
+   the hysteresis fell to 37 mV (tt): the side that the latch leaves has the higher drain voltage,
+   which raises its current, i.e. a negative hysteresis. L = 1 costs ~10 mV (z2 89 against w1
+   100 mV at tt) and was kept for its lower drain charge.
+5. **Small units: mismatch.** Units of 1/2 (2 um2, variant s2): 30 samples gave 56.8-130.2 mV
+   (sigma 18.1 mV; `signoff sim signoff/tupwell.toml pg_ramp --corner tt`), below 60 mV in one
+   sample. Fix: 2/4 units (8 um2): sigma 10.2 mV over 30 samples, 9.0 mV over 300.
+6. **A capacitor to make the PMOS divider follow the ramp.** 60 fF of MIM from VRECT to the tap
+   (u24c60) turned the ss_cold lag into a lead (tap crossing at 1.209 V rising, 1.289 V falling,
+   against 1.362/1.234 V without it): ~2 mV of VRECT per fF at ss_cold, too sensitive to the
+   parasitics. Fix: the resistor divider.
+7. **The start-up overshoot grew (open).** startup at tt gives VOUT up to 2.326 V in the final
+   window, against 2.192 V with the first-cut comparator (the same command on an export of the
+   first cut, `git archive 6f98a02`, in build/fc). Cause: the first cut's PMOS-diode divider drew
+   0.93 uA at VRECT = 2.0 V, 5.4 uA at 2.2 V and 10.6 uA at 2.3 V (tt, `build/f3/div.sp`), an
+   unintended shunt that held VRECT down while the limiter's OTA slewed its shunt gate (limiter
+   alone with reference and comparator from rest, VRECT source at 2.3 V through 1 kohm,
+   `build/f3/lim_start.sp`: 11.4 uA drawn 15-60 us after the ramp with the first-cut comparator,
+   1.8 uA with the second). The resistor divider draws ~0.1 uA there. Not mended here: the
+   overshoot is the limiter's slow large-signal path (design-review F1, row startup_vout_max,
+   pending), which is being built in the limiter's own work.
+8. **Process.** The first mismatch runs of `signoff sim` (30 samples, a few seconds each) ran
+   without `-j` and so on more cores than the two runs this work may use; later runs used
+   `-j 1`.
+
+### Open points (not met or not done here)
+
+a. **pg_ref does not start in one mismatch sample at ff_hot.** `signoff sim signoff/tupwell.toml
+   pg_ramp --corner ff_hot` (30 samples at ff_hot): in sample 15 PG never rises; BV stays low and
+   VREF climbs with VRECT (0.71-0.78 V). `signoff sim signoff/tupwell.toml ref_start --corner
+   ff_hot --samples 30`: iref_na 14.8-229.6 nA, the 229.6 nA being sample 15; the same with the
+   first-cut comparator (14.5-230.3 nA), so the cause is in pg_ref. Inner nodes of sample 15 at
+   VRECT = 1.2 V (its ref_start deck with the inner nodes printed): the start-up follower MS
+   carries 203 nA into VBN, the mirror PC 48 nA, the replica MR1+MR2 45 nA and the leak ML
+   2.7 nA, so N sits at 0.31 V, NB stays high and MS never lets go: MS lifts VBN, which raises
+   the replica's current with the loop's and eats the detector's margin. A trial with MS at
+   L = 20 instead of 4 still locked (MS 69 nA, PC 36 nA, replica 33 nA, N 0.44 V; iref 96 nA);
+   pg_ref was left unchanged here. The sign-off runs samples at tt only,
+   where all 30 start.
+b. **Reference current over mismatch.** `signoff sim signoff/tupwell.toml ref_start --corner X
+   --samples 30`: iref_na 9.18-23.3 nA at tt (9.43-24.0 with the first-cut comparator) and
+   6.68-18.8 nA at ss_cold, below the 10 nA of ref_startup in some samples; ref_startup has no
+   mismatch row. Cause not looked into.
+c. **The thresholds move with the ramp rate.** The second cut at tt (probe3.sp and its slowed
+   copies): hysteresis 88.6 mV at 1 V/ms, 42.9 mV at 0.1 V/ms, 26.2 mV at 0.01 V/ms; rise 1.399,
+   1.377, 1.362 V. Two thirds of the hysteresis that pg_hyst judges at the bench's 1 V/ms is still
+   the latch's delay; the static part is ~13 mV at the inputs. In use VRECT moves at I/C_R, far
+   faster than 1 V/ms, so PG rises and falls later than the bench's figures. A faster latch needs
+   less charge on D1/D2 (more mismatch, failure 5) or more tail current (pg_comp is at 192 of its
+   250 nA).
