@@ -802,7 +802,81 @@ b. **Reference current over mismatch.** `signoff sim signoff/tupwell.toml ref_st
 c. **The thresholds move with the ramp rate.** The second cut at tt (probe3.sp and its slowed
    copies): hysteresis 88.6 mV at 1 V/ms, 42.9 mV at 0.1 V/ms, 26.2 mV at 0.01 V/ms; rise 1.399,
    1.377, 1.362 V. Two thirds of the hysteresis that pg_hyst judges at the bench's 1 V/ms is still
-   the latch's delay; the static part is ~13 mV at the inputs. In use VRECT moves at I/C_R, far
-   faster than 1 V/ms, so PG rises and falls later than the bench's figures. A faster latch needs
+   the latch's delay; the static part is ~13 mV at the inputs. At 10 V/ms (probe3.sp with the
+   ramp 10 times faster) PG rises at 1.502 V and falls at 1.166 V, below the output range (first
+   cut: 1.588 and 0.988 V). In use VRECT moves at about the net current over C_R (10 uA into
+   88 pF is ~110 V/ms), so PG rises and falls later than the bench's figures. A faster latch needs
    less charge on D1/D2 (more mismatch, failure 5) or more tail current (pg_comp is at 192 of its
    250 nA).
+
+### Start-up at the other corners
+
+`signoff sim signoff/tupwell.toml startup --corner X -j 1 --out build/sim/startup_X` (schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pg_rise_us, pg_edges | 7.74, 1 | 9.21, 1 | 6.40, 1 |
+| vout_v (function >= 1.2 V, function_tt >= 1.5 V at tt) | 2.075 | 2.069 | 2.004 |
+| vout_max_v (startup_vout_max <= 2.0 V) | 2.326 | 2.418 | 2.135 |
+| first cut, vout_max_v (CI run, signoff/pending) | 2.192 | 2.32 | 1.99 |
+
+The function rows hold at every corner; startup_vout_max is missed at all three, now also at
+ff_hot (failure 7 above).
+
+### The corner reader (design-review F4)
+
+`tupwell/spice.py` no longer writes the corner table: it reads the three corners (process,
+temperature, res/cap, vdd) from `signoff/tupwell.limits.toml` with Python's tomllib, and makes
+the crossings from them (`crossings()`): ss_cold with ff_hot's res/cap (`ss_cold_rclow`), ff_hot
+with ss_cold's (`ff_hot_rchigh`), and tt with each (`tt_rchigh`, `tt_rclow`). A missing or
+garbled file, a corner whose res and cap differ, or no corner is an error. The header's `vdd`
+now comes from the corner too (1.5 V at all three). `python3 -m tupwell.spice` accepts the
+corners and the crossings by name; `make tables`, `make limiter-sweep`, `make monitor-sweep`
+choose from the same table. Tests: `python3 -m pytest -q tests/test_spice_corners.py` (9
+passed): the project's corners, a limits file with unequal vdd and temperature per corner and the
+four crossings made from it, the header of a crossing, and six inputs that must fail.
+
+### The crossings (`make crossings`)
+
+`make crossings` runs `python3 -m tupwell.crossings --jobs 2 --out build/crossings`: each
+block's shortest bench at the four crossings, and the rectifier alone at ff_hot with VRECT held
+at 1.2 V (rect_dev with vrect = 1.2). It prints one table (also `build/crossings/crossings.md`),
+holds each figure to the row that judges it in the sign-off (limits read from the two
+configuration files; drain_1v5 only at the typical-process crossings), the rectifier alone to
+the load_1v0 rows' limits and the limiter alone to its knee budgets of the plan, and exits
+non-zero when a run fails or a figure misses. It is a design run, not the sign-off.
+
+Run on 2026-12-24 at commit d7f663c (schematic), 21 runs, 0 failed, 0 missed, ~4.5 min with two
+runs at once. The cells were those of this branch: pg_comp's second cut; pg_ref, load_switch,
+limiter and rectifier as in the first cut (the limiter and the rectifier are being changed in
+other work; this run did not see those changes, and `make crossings` is to be rerun once they
+are in).
+
+| block | crossing | figures (verdict against the row or budget) |
+|---|---|---|
+| rectifier | ss_cold_rclow | iout_ua 34.63 (ok); pce_pct 53.88 (ok); stack_ratio 2.901 (ok) |
+| rectifier | ff_hot_rchigh | iout_ua 44.19 (ok); pce_pct 52.29 (ok); stack_ratio 2.933 (ok) |
+| rectifier | tt_rchigh | iout_ua 41.23 (ok); pce_pct 53.74 (ok); stack_ratio 2.929 (ok) |
+| rectifier | tt_rclow | iout_ua 40.94 (ok); pce_pct 53.81 (ok); stack_ratio 2.911 (ok) |
+| limiter | ss_cold_rclow | i_1v50_na 5.776; i_1v52_na 6.552 (ok); i_1v97_ua 2438 (ok) |
+| limiter | ff_hot_rchigh | i_1v50_na 147.3; i_1v52_na 159.4 (ok); i_1v97_ua 2334 (ok) |
+| limiter | tt_rchigh | i_1v50_na 28.68; i_1v52_na 31.44 (ok); i_1v97_ua 2425 (ok) |
+| limiter | tt_rclow | i_1v50_na 28.68; i_1v52_na 31.44 (ok); i_1v97_ua 2425 (ok) |
+| pg_ref | ss_cold_rclow | iref_na 17.87 (ok); pg_max_v 0.007836 (ok) |
+| pg_ref | ff_hot_rchigh | iref_na 18.1 (ok); pg_max_v 0.001665 (ok) |
+| pg_ref | tt_rchigh | iref_na 14.84 (ok); pg_max_v 0.003415 (ok) |
+| pg_ref | tt_rclow | iref_na 20.2 (ok); pg_max_v 0.003476 (ok) |
+| pg_comp | ss_cold_rclow | rise_v 1.402 (ok); fall_v 1.312 (ok); hyst_v 0.09043 (ok); early_v 4.266e-05 (ok) |
+| pg_comp | ff_hot_rchigh | rise_v 1.403 (ok); fall_v 1.308 (ok); hyst_v 0.09451 (ok); early_v 1.715e-06 (ok) |
+| pg_comp | tt_rchigh | rise_v 1.397 (ok); fall_v 1.301 (ok); hyst_v 0.09566 (ok); early_v 7.697e-06 (ok) |
+| pg_comp | tt_rclow | rise_v 1.402 (ok); fall_v 1.32 (ok); hyst_v 0.0817 (ok); early_v 7.635e-06 (ok) |
+| idle | ss_cold_rclow | drain_na 272.2; iref_na 21.09 |
+| idle | ff_hot_rchigh | drain_na 468.6; iref_na 20.21 |
+| idle | tt_rchigh | drain_na 264.6 (ok); iref_na 17.74 |
+| idle | tt_rclow | drain_na 338.1 (ok); iref_na 23.35 |
+| rectifier | ff_hot, VRECT held at 1.2 V | iout_ua 53.51 (ok); pce_pct 42.96 (ok); stack_ratio 2.864 (ok) |
+
+No block stopped working or missed a row at a crossing, so no crossing row was added. The
+spread is worth knowing: at ss_cold with low passives the hysteresis is 90 mV against 105.5 mV at
+ss_cold (high passives), since the lower pg_ref resistor raises I_U and so speeds the latch; the
+idle drain at ff_hot with high passives is 468.6 nA (drain_1v5 is a typical-corner row).
