@@ -14,9 +14,10 @@
 *   has the higher drain) takes ~10 mV off the hysteresis at tt; at L = 0.5 it took 60 mV.
 * - Load: diodes PD (4 units a side) and cross-coupled PX (5 units a side), unit pfet W/L = 2/4:
 *   beta = 5/4 by count. The latch flips at I1/I2 = beta, +/- m*ln(beta) at the inputs (m = n*Ut
-*   ~ 60 mV measured at tt). The side that the latch leaves must slew a PMOS Vsg (~0.8 V) with only
-*   the pair's excess current before the feedback takes over, which on a 1 V/ms ramp adds a delay
-*   d of ~20 mV an edge here; the first cut's 0.35 pF on D1 (four 7/4 PO gates, PD 7/4, PX 9/4)
+*   ~ 60 mV, measured on the first cut's pair at tt). The side that the latch leaves must slew a
+*   PMOS Vsg (~0.8 V) with only the pair's excess current before the feedback takes over, which on
+*   a 1 V/ms ramp adds a delay d of 25-37 mV an edge at tt (static hysteresis ~26 mV, 89 mV at
+*   1 V/ms: design notes); the first cut's 0.35 pF on D1 (four 7/4 PO gates, PD 7/4, PX 9/4)
 *   at a 1 x I_U tail took ~95 us, +95 mV on the rise (design notes). Unit area 8 um2 is the
 *   balance: 2 um2 units slewed faster but the hysteresis spread sigma 18 mV over mismatch.
 * - Output: PO (2 units = PD1/2) against MO (W/L 2/8, ~0.55 I_U): latched 'above', PD1 carries

@@ -86,7 +86,7 @@ def limits_for(block, fig, corner, rows):
 def run_case(block, corner, vrect, out):
     """Run one block at one crossing; {figure: value}. Raises on a failed run or a missing
     figure."""
-    deck, cells, figs = BLOCKS[block]
+    deck, cells, _ = BLOCKS[block]
     d = out / f"{block}_{corner}" if vrect is None else out / f"{block}_{corner}_vrect{vrect}"
     d.mkdir(parents=True, exist_ok=True)
     deck = ROOT / deck
@@ -98,23 +98,44 @@ def run_case(block, corner, vrect, out):
         deck = d / deck.name
         deck.write_text(text.replace(old, f".param va=1.0 f0=915e6 vrect={vrect}"))
     text = spice.run(corner, deck, [C / c for c in cells], d / "run")
-    vals = {}
+    return figures(block, text, f"{block} at {corner}")
+
+
+def figures(block, text, where):
+    """{figure: value} from a run's output; an error when a figure is missing, printed more than
+    once or not a number, or when the limiter's knee line is missing or holds a current that its
+    ramp did not reach (-1)."""
     if block == "limiter":
         rows = [fields(l) for l in text.splitlines() if l.split()[:2] == ["knee", "nom"]]
         if len(rows) != 1:
-            raise RuntimeError(f"limiter at {corner}: {len(rows)} 'knee nom' lines, expected 1")
+            raise RuntimeError(f"{where}: {len(rows)} 'knee nom' lines, expected 1")
         kv = rows[0][1]
-        vals = {"i_1v50_na": kv["i_1v50"] * 1e9, "i_1v52_na": kv["i_1v52"] * 1e9,
-                "i_1v97_ua": kv["i_1v97"] * 1e6}
-        if min(kv["i_1v50"], kv["i_1v52"], kv["i_1v97"]) == -1:
-            raise RuntimeError(f"limiter at {corner}: a knee current was not measured")
-    else:
-        for f in figs:
-            m = re.findall(rf"^\s*{f}\s*=\s*{NUM}\s*$", text, re.M)
-            if len(m) != 1:
-                raise RuntimeError(f"{block} at {corner}: figure {f} printed {len(m)} times")
-            vals[f] = float(m[0])
+        try:
+            i = [kv[k] for k in ("i_1v50", "i_1v52", "i_1v97")]
+        except KeyError as e:
+            raise RuntimeError(f"{where}: knee line without {e}")
+        if min(i) == -1:
+            raise RuntimeError(f"{where}: a knee current was not measured")
+        return {"i_1v50_na": i[0] * 1e9, "i_1v52_na": i[1] * 1e9, "i_1v97_ua": i[2] * 1e6}
+    vals = {}
+    for f in BLOCKS[block][2]:
+        m = re.findall(rf"^\s*{f}\s*=\s*(\S*)\s*$", text, re.M)
+        if len(m) != 1 or not re.fullmatch(NUM, m[0]):
+            raise RuntimeError(f"{where}: figure {f} printed {len(m)} times or not a number: {m}")
+        vals[f] = float(m[0])
     return vals
+
+
+def rng(lo, hi):
+    return f">= {lo:g}" if hi is None else f"<= {hi:g}" if lo is None else f"{lo:g}..{hi:g}"
+
+
+def judge(x, lims):
+    """'-' with no limit, 'ok' when X meets every (name, min, max), else 'MISS'."""
+    if not lims:
+        return "-"
+    ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for _, lo, hi in lims)
+    return "ok" if ok else "MISS"
 
 
 def fmt(x):
@@ -156,13 +177,8 @@ def main(argv=None):
             continue
         for fig, x in res[(b, c, v)].items():
             lims = limits_for(b, fig, c, rows)
-            words, ok = [], True
-            for name, lo, hi in lims:
-                rng = (f">= {lo:g}" if hi is None else f"<= {hi:g}" if lo is None
-                       else f"{lo:g}..{hi:g}")
-                words.append(f"{rng} ({name})")
-                ok &= (lo is None or x >= lo) and (hi is None or x <= hi)
-            verdict = "-" if not lims else "ok" if ok else "MISS"
+            words = [f"{rng(lo, hi)} ({name})" for name, lo, hi in lims]
+            verdict = judge(x, lims)
             misses += verdict == "MISS"
             lines.append(f"| {b} | {where} | {fig} | {fmt(x)} | {'; '.join(words) or '-'} | "
                          f"{verdict} |")
