@@ -844,7 +844,11 @@ at 1.2 V (rect_dev with vrect = 1.2). It prints one table (also `build/crossings
 holds each figure to the row that judges it in the sign-off (limits read from the two
 configuration files; drain_1v5 only at the typical-process crossings), the rectifier alone to
 the load_1v0 rows' limits and the limiter alone to its knee budgets of the plan, and exits
-non-zero when a run fails or a figure misses. It is a design run, not the sign-off.
+non-zero when a run fails or a figure misses. It is a design run, not the sign-off. Tests of
+its parsing and verdict: `python3 -m pytest -q tests/test_crossings.py` (9 passed: figures read
+from a deck's echo and .meas lines and from the limiter's knee line; a missing, doubled, empty
+or garbled figure, a truncated output and an unreached knee current fail; the rows that hold
+each figure at a crossing; the verdict with one and two limits in both orders).
 
 Run on 2026-12-24 at commit d7f663c (schematic), 21 runs, 0 failed, 0 missed, ~4.5 min with two
 runs at once. The cells were those of this branch: pg_comp's second cut; pg_ref, load_switch,
