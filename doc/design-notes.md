@@ -731,8 +731,8 @@ The other rows of the monitor, `signoff sim signoff/tupwell.toml BENCH --corner 
   cells/pg_ref.spice cells/pg_comp.spice`, the comparator's VRECT pin through its own 0 V
   source). The first cut drew 51.3 nA; the whole drain rose from 154.7 to 295.2 nA.
 - R4 (`make monitor-sweep`, VRECT 0 -> 2 V in 20 ms): at ss_cold BV is high from 1.0 V, PG reads
-  0 at 1.1, 1.2 and 1.3 V and 1.4 V at 1.4 V; tt and ff_hot the same from 1.0 and 0.8 V. VREF at
-  1.5 V: 0.648 (ss_cold), 0.652 (tt), 0.658 V (ff_hot), as in the first cut.
+  0 at 1.1, 1.2 and 1.3 V and 1.4 V at 1.4 V; at tt and ff_hot BV is high from 0.9 and 0.8 V,
+  PG low to 1.3 V and high at 1.4 V. VREF at 1.5 V: 0.648 (ss_cold), 0.652 (tt), 0.658 V (ff_hot), as in the first cut.
 - Currents at 1.5 V (`build/f3/opp.sp`): tail 76.9 / 109.2 / 151.5 nA (ss_cold / tt / ff_hot),
   CS 61 / 113 / 189 mV, tap VDIV/VRECT = 0.4814 (13/27 = 0.4815).
 - 300 samples at tt (`signoff sim signoff/tupwell.toml pg_ramp --corner tt --samples 300 -j 1
@@ -764,9 +764,9 @@ The other rows of the monitor, `signoff sim signoff/tupwell.toml BENCH --corner 
    (sigma 18.1 mV; `signoff sim signoff/tupwell.toml pg_ramp --corner tt`), below 60 mV in one
    sample. Fix: 2/4 units (8 um2): sigma 10.2 mV over 30 samples, 9.0 mV over 300.
 6. **A capacitor to make the PMOS divider follow the ramp.** 60 fF of MIM from VRECT to the tap
-   (u24c60) turned the ss_cold lag into a lead (tap crossing at 1.209 V rising, 1.289 V falling,
-   against 1.362/1.234 V without it): ~2 mV of VRECT per fF at ss_cold, too sensitive to the
-   parasitics. Fix: the resistor divider.
+   (u24c60) made the tap run ahead of VRECT/2 at ss_cold instead (tap crossing at 1.209 V
+   rising, 1.289 V falling, against 1.362/1.234 V without it): ~2 mV of VRECT per fF at ss_cold,
+   too sensitive to the parasitics. Fix: the resistor divider.
 7. **The start-up overshoot grew (open).** startup at tt gives VOUT up to 2.326 V in the final
    window, against 2.192 V with the first-cut comparator (the same command on an export of the
    first cut, `git archive 6f98a02`, in build/fc). Cause: the first cut's PMOS-diode divider drew
@@ -778,8 +778,7 @@ The other rows of the monitor, `signoff sim signoff/tupwell.toml BENCH --corner 
    overshoot is the limiter's slow large-signal path (design-review F1, row startup_vout_max,
    pending), which is being built in the limiter's own work.
 8. **Process.** The first mismatch runs of `signoff sim` (30 samples, a few seconds each) ran
-   without `-j` and so on more cores than the two runs this work may use; later runs used
-   `-j 1`.
+   without `-j`, i.e. on as many cores as the tool takes; later runs used `-j 1`.
 
 ### Open points (not met or not done here)
 
@@ -793,8 +792,7 @@ a. **pg_ref does not start in one mismatch sample at ff_hot.** `signoff sim sign
    2.7 nA, so N sits at 0.31 V, NB stays high and MS never lets go: MS lifts VBN, which raises
    the replica's current with the loop's and eats the detector's margin. A trial with MS at
    L = 20 instead of 4 still locked (MS 69 nA, PC 36 nA, replica 33 nA, N 0.44 V; iref 96 nA);
-   pg_ref was left unchanged here. The sign-off runs samples at tt only,
-   where all 30 start.
+   pg_ref was left unchanged here. The sign-off runs samples at tt only, where all 30 start.
 b. **Reference current over mismatch.** `signoff sim signoff/tupwell.toml ref_start --corner X
    --samples 30`: iref_na 9.18-23.3 nA at tt (9.43-24.0 with the first-cut comparator) and
    6.68-18.8 nA at ss_cold, below the 10 nA of ref_startup in some samples; ref_startup has no
