@@ -9,6 +9,7 @@
 #   make limiter-dev    the limiter alone: knee, back-up, loop (.ac and steps) at three corners
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
+#   make crossings      each block's shortest bench at the crossings beyond the three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot

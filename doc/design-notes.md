@@ -2,10 +2,14 @@
 
 Each design failure met, with its cause and fix and the run that showed it; the first-run tables
 that the plan asks for (limiter knee at three corners, R2; monitor DC sweep at ss_cold, R4); the
-sizing tables. Every figure here is from the **schematic** (estimated wire loads), ngspice-45 with
-one thread, run as named beside it. Scratch decks named under `build/` were development copies,
-not kept in the repository. Nothing here is from the model (not built yet) or from an extracted
-layout (not drawn yet).
+sizing tables; the crossings. ngspice-45 with one thread, each run named beside its figures.
+Figures are from the **schematic** unless a section or table says **extracted**: those come from
+the rectifier drawn by `layout/rectifier.py` and extracted by signoff (capacitance only), with the
+other blocks as schematics ("Rectifier layout and extraction" and later sections). The sections
+written before the layout carried estimated wire loads in the rectifier's schematic; those were
+removed when it was drawn, so its later schematic figures differ slightly. Scratch decks named
+under `build/` were development copies, not kept in the repository. Nothing here is from the
+loss model (not built yet).
 
 ## Whole IP and benches
 
