@@ -35,8 +35,11 @@ XMR2 N VBN SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XRR1 SR RR1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRR3 RR2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
-* N leak: native at Vgs = 0 (~0.5 nA tt, 3 nA ff_hot): N reads low with the loop dead
-XML N VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* N leak: native at Vgs = 0: N reads low with the loop dead. L = 16 (first cut L = 4, ~0.5 nA
+* tt, 3 nA ff_hot): a native's Vth spreads widely over mismatch, and at L = 4 one ff_hot sample's
+* leak held N low against PC while the start-up forced VBN up, so the start-up never let go
+* (Iref 230 nA, BV low; design notes). A quarter of the W/L keeps the dead-loop pull-down.
+XML N VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * inverters N -> NB -> BV: minimum width, L = 1 (switch once per start; no static current)
 XI1P NB N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XI1N NB N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

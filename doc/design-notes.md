@@ -933,17 +933,27 @@ The other rows of the monitor, `signoff sim signoff/tupwell.toml BENCH --corner 
 
 ### Open points (not met or not done here)
 
-a. **pg_ref does not start in one mismatch sample at ff_hot.** `signoff sim signoff/tupwell.toml
-   pg_ramp --corner ff_hot` (30 samples at ff_hot): in sample 15 PG never rises; BV stays low and
-   VREF climbs with VRECT (0.71-0.78 V). `signoff sim signoff/tupwell.toml ref_start --corner
-   ff_hot --samples 30`: iref_na 14.8-229.6 nA, the 229.6 nA being sample 15; the same with the
-   first-cut comparator (14.5-230.3 nA), so the cause is in pg_ref. Inner nodes of sample 15 at
-   VRECT = 1.2 V (its ref_start deck with the inner nodes printed): the start-up follower MS
-   carries 203 nA into VBN, the mirror PC 48 nA, the replica MR1+MR2 45 nA and the leak ML
-   2.7 nA, so N sits at 0.31 V, NB stays high and MS never lets go: MS lifts VBN, which raises
-   the replica's current with the loop's and eats the detector's margin. A trial with MS at
-   L = 20 instead of 4 still locked (MS 69 nA, PC 36 nA, replica 33 nA, N 0.44 V; iref 96 nA);
-   pg_ref was left unchanged here. The sign-off runs samples at tt only, where all 30 start.
+a. **pg_ref did not start in one mismatch sample at ff_hot (fixed after this section's runs).**
+   `signoff sim signoff/tupwell.toml pg_ramp --corner ff_hot` (30 samples at ff_hot): in sample 15
+   PG never rose; BV stayed low and VREF climbed with VRECT (0.71-0.78 V). `signoff sim
+   signoff/tupwell.toml ref_start --corner ff_hot --samples 30`: iref_na 14.8-229.6 nA, the
+   229.6 nA being sample 15; the same with the first-cut comparator (14.5-230.3 nA), so the cause
+   is in pg_ref. Inner nodes of sample 15 at VRECT = 1.2 V (its ref_start deck with the inner
+   nodes printed): the start-up follower MS carries 203 nA into VBN, the mirror PC 48 nA, the
+   replica MR1+MR2 45 nA and the leak ML 2.7 nA, so N sits at 0.31 V, NB stays high and MS never
+   lets go: MS lifts VBN, which raises the replica's current with the loop's and eats the
+   detector's margin, and the native leak ML (Vgs = 0, whose current follows its mismatched Vth
+   exponentially) takes the rest. A trial with MS at L = 20 instead of 4 still locked (MS 69 nA,
+   PC 36 nA, replica 33 nA, N 0.44 V; iref 96 nA). Fix: ML at L = 16 instead of 4 (a quarter of
+   its W/L). Sample 15 alone, rerun from its deck with signoff's start-up file: iref 17.7 nA with
+   ML at L = 16, 95.9 nA with MS at L = 20 alone, 17.7 nA with both (ML alone kept). After, 30
+   samples each (`signoff sim signoff/tupwell.toml ref_start --corner X --samples 30`): every
+   sample starts, iref_na 14.8-31.6 nA at ff_hot, 9.18-23.3 nA at tt, 6.68-18.8 nA at ss_cold;
+   pg_ramp at tt and ff_hot unchanged (rise 1.3991 / 1.4089 V, hysteresis 88.7 / 81.9 mV, their
+   30 samples 71.2-108.6 / 65.9-98.8 mV). `benches/ref_start.sp` now ends in an error when BV is
+   not high 2 ms after the step or the ramp (a stuck start-up passes a lowest-current figure);
+   with ML back at L = 4 in a scratch copy, the same 30-sample run at ff_hot fails sample 15 with
+   that error.
 b. **Reference current over mismatch.** `signoff sim signoff/tupwell.toml ref_start --corner X
    --samples 30`: iref_na 9.18-23.3 nA at tt (9.43-24.0 with the first-cut comparator) and
    6.68-18.8 nA at ss_cold, below the 10 nA of ref_startup in some samples; ref_startup has no
