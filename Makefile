@@ -50,3 +50,9 @@ limiter-dev:
 
 clean:
 	rm -rf build tests/cases/*.raw
+
+# the limiter's knee with the real reference over 30 fixed-seed mismatch samples (typical corner),
+# once, outside CI's run of the same bench; the spread is kept in doc/design-notes.md
+.PHONY: limiter-mismatch
+limiter-mismatch:
+	signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30 --out build/sim/limiter_mismatch

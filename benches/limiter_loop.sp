@@ -1,28 +1,35 @@
 Limiter loop stability while clamping at 1.8 V amplitude, RF running (row: limiter_pm)
 * The whole IP from the RF source at the EMF of the typical clamp_1v8 point, VOUT loaded by
-* 75 kohm and 100 pF as in startup. Two runs (design-review R12; second review, case 2):
-*   run 0, EN tied to VRECT through 10 kohm: the switch closed onto the load;
-*   run 1, EN tied to VSS through 10 kohm: the switch open, the loop sees C_R alone.
-* Each run starts from .ic near the clamping state and settles for 30 us; settled when the
-* 1-us means of VRECT 2 us apart agree within 1 mV (an error otherwise). Then a 20 uA current
-* step (about 7 % of the shunt's current) is drawn from VRECT by a bench source with 10 ns edges. The closed loop's output
-* impedance has a zero at its low dominant pole, so VRECT dips and comes back as a damped sine:
-* the overshoot OS is the excursion past the final value over the first excursion, each read
-* as a one-RF-period mean around its extremum (removing the RF ripple). An estimate from the
-* second-order relation:
+* 75 kohm and 100 pF as in startup. One transient, two phases (design-review R12; second review,
+* case 2; F2):
+*   phase 0, 0-17 us, EN high (10 kohm to a bench source that follows VRECT): switch closed;
+*   phase 1, 17-31 us, EN low (the same source at VSS, 10 ns edge): switch open, C_R alone.
+* The run starts from .ic near the clamping state with the shunt gate NG at 1.10 V, between the
+* corners' own levels (~1.06 V ff_hot to ~1.18 V ss_cold): the limiter then finds its corner's
+* state by itself, with the fast path where VRECT runs past the knee (F1), and settles in the
+* 11 us before the first step (a start at NG = 0.95 V ran VRECT far past the knee and was still
+* drifting 15 mV over 2 us at 7 us, tt; design notes). Each
+* phase is settled when the 1-us means of VRECT 2 us apart agree within 1 mV (an error
+* otherwise). Then a 20 uA current step (about 7 % of the shunt's current) is drawn from VRECT
+* by a bench source with 10 ns edges, at 11 us (phase 0) and 25 us (phase 1); it is released
+* as EN falls. The closed loop's output impedance has a zero at its low dominant pole, so VRECT
+* dips and comes back as a damped sine: the overshoot OS is the excursion past the final value
+* over the first excursion, each read as a one-RF-period mean around its extremum (removing the
+* RF ripple). An estimate from the second-order relation:
 *   zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2), PM = atan(2 zeta/sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
 * Where the overshoot is below what the run resolves (the pre-step drift plus 0.05 mV, over the
 * first excursion), that resolution is used in its place, so the figure is then a lower bound.
-* pm_deg is the lower of the two runs.
+* pm_deg is the lower of the two phases.
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
-Renh EN VRECT 10k
-Renl EN 0 1e15
+Vctl ctl 0 PWL(0 1 17u 1 17.01u 0)
+Ben ens 0 V = v(vrect)*v(ctl)
+Ren EN ens 10k
 Rload VOUT 0 75k
 Cload VOUT 0 100p
-Istep VRECT 0 PULSE(0 20u 30u 10n 10n 1 2)
-.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.128
+Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 25u 0 25.01u 20u)
+.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.10
 .save v(vrect) v(xdut.xlim.ng)
 .control
 * EMF of the typical clamp_1v8 point: emf_v = 1.106 V, printed by
@@ -30,38 +37,54 @@ Istep VRECT 0 PULSE(0 20u 30u 10n 10n 1 2)
 alterparam emf = 1.106
 reset
 let per = 1/915e6
+tran 40p 31u 0 40p
 let pm_lo = 1000
 let k = 0
 while k < 2
-  if k = 1
-    alter Renh resistance = 1e15
-    alter Renl resistance = 10k
-  end
-  tran 40p 36u 0 40p
-  meas tran m_sa avg v(vrect) from=27u to=28u
-  meas tran m_sb avg v(vrect) from=29u to=30u
-  meas tran m_ng avg v(xdut.xlim.ng) from=29u to=30u
-  meas tran m_fin avg v(vrect) from=35u to=36u
-  meas tran m_tmin min_at v(vrect) from=30u to=33u
+  * phase k: step at ts, settled over [ts - 3u, ts]
+  let ts = 11u + 14u*k
+  let sa0 = ts - 3u
+  let sa1 = ts - 2u
+  let sb0 = ts - 1u
+  let te1 = ts + 3u
+  let te2 = ts + 5u
+  let te3 = ts + 6u
+  let m_sa = -1
+  let m_sb = -1
+  let m_ng = -1
+  let m_fin = -1
+  let m_tmin = -1
+  let m_vmin = -1
+  let m_tmax = -1
+  let m_vmax = -1
+  meas tran m_sa avg v(vrect) from=$&sa0 to=$&sa1
+  meas tran m_sb avg v(vrect) from=$&sb0 to=$&ts
+  meas tran m_ng avg v(xdut.xlim.ng) from=$&sb0 to=$&ts
+  meas tran m_fin avg v(vrect) from=$&te2 to=$&te3
+  meas tran m_tmin min_at v(vrect) from=$&ts to=$&te1
   let ta = m_tmin - per/2
   let tb = m_tmin + per/2
   meas tran m_vmin avg v(vrect) from=$&ta to=$&tb
-  meas tran m_tmax max_at v(vrect) from=$&m_tmin to=35u
+  meas tran m_tmax max_at v(vrect) from=$&m_tmin to=$&te2
   let tc = m_tmax - per/2
   let td = m_tmax + per/2
   meas tran m_vmax avg v(vrect) from=$&tc to=$&td
+  if m_sa < 0 or m_sb < 0 or m_ng < 0 or m_fin < 0 or m_tmin < 0 or m_vmin < 0 or m_tmax < 0 or m_vmax < 0
+    echo "error: a measure of phase $&k found no value"
+    quit 1
+  end
   let first = m_fin - m_vmin
   let second = m_vmax - m_fin
   let drift = m_sb - m_sa
   let vclamp = m_sb
   let ngv = m_ng
-  echo "run $&k: vrect $&vclamp V, NG $&ngv V, drift $&drift V, first $&first V, second $&second V"
+  echo "phase $&k: vrect $&vclamp V, NG $&ngv V, drift $&drift V, first $&first V, second $&second V"
   if abs(drift) > 1e-3
-    echo "error: VRECT not settled before the step (run $&k)"
+    echo "error: VRECT not settled before the step (phase $&k)"
     quit 1
   end
   if first <= 0
-    echo "error: no dip of VRECT after the step (run $&k)"
+    echo "error: no dip of VRECT after the step (phase $&k)"
     quit 1
   end
   let os = second/first
@@ -74,19 +97,15 @@ while k < 2
   let lnos = ln(os_used)
   let zeta = -lnos/sqrt(pi^2 + lnos^2)
   let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  * keep the run's figures in the const plot: the next run's vectors go to a new plot
-  set s_pm = "$&pm"
-  set s_os = "$&os"
-  setplot const
   if k = 0
-    let pm_hi = $s_pm
-    let os_hi = $s_os
+    let pm_hi = pm
+    let os_hi = os
   else
-    let pm_lo_en = $s_pm
-    let os_lo = $s_os
+    let pm_lo_en = pm
+    let os_lo = os
   end
-  if $s_pm < pm_lo
-    let pm_lo = $s_pm
+  if pm < pm_lo
+    let pm_lo = pm
   end
   let k = k + 1
 end

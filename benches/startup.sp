@@ -9,8 +9,9 @@ Start-up from rest at the typical design point's EMF (rows: function_tt, functio
 * run): once PG falls the switch opens at once, C_R (88 pF) recharges from the falling to the
 * rising threshold (~0.18 V) in ~0.4 us at ~40 uA, and the soft start brings the switch's gate
 * back to its threshold in ~(C_gate + C_M) |V_TH| / I_pd = 0.8 pF x 0.9 V / 0.1 uA ~ 7 us:
-* ~7.5 us, so the window spans about three. vout_max_v (the highest VOUT in the same
-* window) is held to the output range's 2.0 V by a project row.
+* ~7.5 us, so the window spans about three. vout_max_v, VOUT's highest value from PG's first
+* rise to the end of the run (design-review F1: an overshoot while the limiter takes over counts,
+* not only the final window), is held to the output range's 2.0 V by a project row.
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
@@ -28,7 +29,12 @@ let twin = 22u
 let tw0 = tstop - twin
 tran 40p $&tstop 0 40p uic
 let pgn = v(pg) - 0.5*v(vrect)
+let m_rise = -1
 meas tran m_rise when pgn=0 rise=1 from=100n
+if m_rise < 0
+  echo "error: PG never rises"
+  quit 1
+end
 let n = 0
 let k = 1
 while k < 40
@@ -41,8 +47,14 @@ while k < 40
   let last = m_edge
   let k = k + 1
 end
+let m_vmin = -1
+let m_vmax = -1
 meas tran m_vmin min v(vout) from=$&tw0 to=$&tstop
-meas tran m_vmax max v(vout) from=$&tw0 to=$&tstop
+meas tran m_vmax max v(vout) from=$&m_rise to=$&tstop
+if m_vmin < 0 or m_vmax < 0
+  echo "error: no VOUT extremum was found"
+  quit 1
+end
 meas tran m_pgend find v(pg) at=$&tstop
 meas tran m_vrend find v(vrect) at=$&tstop
 let rise_us = m_rise*1e6

@@ -3,10 +3,15 @@
 * from VBN (2 x I_U); the OTA output NG drives the shunt XSH directly. The knee sits where
 * tap = VREF, about VREF/0.359 = 1.82 V (VREF ~0.65 V from pg_ref). The loop's dominant pole is NG (OTA output resistance
 * with CC + the shunt gate); VRECT (C_R with the rectifier's output resistance) is the second.
+* Fast path (design-review F1): an adaptive tail. XTA, gated by the tap itself, adds to the OTA's
+* tail a current that grows exponentially as the tap passes VREF and reaches uA once VRECT is a
+* few hundred mV past the knee; the pair still decides the sign, so the extra tail only makes the
+* OTA slew NG faster toward the right side. Off while BV is low (XTG) and capped (XTL).
 * Back-up path: a bare PMOS/NMOS diode stack mirrored into XSB, knee ~2.1 V at tt (1 uA);
 * it protects VRECT while BV is low.
 * BV low: XBP holds the OTA mirror off and XBN (through the inverter on BV) holds NG at VSS, so
-* the OTA cannot turn the shunt on by itself while the reference is not valid.
+* the OTA cannot turn the shunt on by itself while the reference is not valid; XTG turns the
+* fast path's tail off too.
 * Junction areas: 5 V diffusion 0.5 um long (ad = as = 0.5*W, pd = ps = 2*W + 1).
 .subckt limiter VRECT VREF VBN BV VSS
 
@@ -28,8 +33,14 @@ XS2 s2 s2 s1 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nr
 XS1 s1 s1 VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 * capacitive divider in the stack's ratio: CT/(CT + CB + ~34 fF of gates and wire) = 0.359, so
 * the tap follows VRECT at loop frequencies, where the nA stack alone would leave a pole.
-XCT VRECT tap sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55
-XCB tap VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 4x the first cut's area (23.1 and 30.15 um squares): after an overdrive the tap kept a 'memory'
+* (the stack pulls the tap toward its higher ratio at ~3 V before BV rises, and the pair's gate
+* charge changes while the fast path runs it hard), and at 1x it set the knee ~0.1-0.3 V low for
+* tens of us (design notes); charge over a 4x capacitance moves the tap a quarter as much. CB is
+* trimmed so that the divider's ratio for a 20 mV step at 1.82 V (0.3580) equals the stack's DC
+* ratio there (0.3578, tt).
+XCT VRECT tap sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XCB tap VSS sky130_fd_pr__cap_mim_m3_1 w=30.15 l=30.15
 
 * ---- OTA: tail 2 x I_U from VBN (equal W = 2, L = 4 devices, separate instances)
 XT1 nt VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
@@ -53,6 +64,24 @@ XCC NG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * integrators and a ringing loop: design notes). No DC path; at start-up VRECT lifts NG by at
 * most VRECT/6 (0.3 V at 1.8 V), below the shunt's threshold.
 XCF VRECT NG sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ---- fast path: adaptive tail (design-review F1). The OTA alone slews NG at 2 I_U/(CC + CF),
+* ~7 mV/us, so VRECT ran to ~3 V for tens of us before the shunt took over. XTA (gate on the tap,
+* drain on the tail node) adds tail current ~exp((tap - V_T)/(n Ut)): at idle (tap ~0.54 V) a
+* few nA at ff_hot and ~0 at tt and ss_cold; at the knee tens of nA; at VRECT ~3 V (tap ~1.1 V)
+* uA, so NG reaches the shunt's level within ~1 us once BV lets the OTA act. The pair still
+* steers the whole tail, so the extra current only speeds NG in the direction the tap asks for;
+* with no threshold of its own it cannot start a limit cycle against the OTA.
+* W = 16, L = 1: the largest whose idle draw at ff_hot stays small (~50 nA at 1.5 V against the
+* 2 uA budget at 1.52 V); a wider one did not shorten the recovery at ss_cold, where the pair's
+* own V_T limits the tail near the knee (design notes).
+XTA nt tap na VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33 nrd=0.03125 nrs=0.03125
+* XTL caps the extra tail at ~200 I_U (~4 uA, tracking the reference): an uncapped XTA drove
+* the pair into strong inversion, NG overshot and VRECT fell ~0.2 V under the knee after a
+* large step, and the pair's gate charge added to the tap's memory (design notes)
+XTL na VBN nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201 nrd=0.005 nrs=0.005
+* XTG: BV low (reference not valid) turns the fast path off with the OTA
+XTG nb2 BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
 
 * ---- shunt: >= 400 uA at VRECT = 1.97 V with NG ~1.1-1.3 V at every corner
 XSH VRECT NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125
@@ -81,6 +110,8 @@ XDNW VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
 
 * ---- estimated wire loads on internal nets
 CWtap tap VSS 3f
+CWna na VSS 2f
+CWnb2 nb2 VSS 2f
 CWnt nt VSS 3f
 CWpm pm VSS 3f
 CWng NG VSS 5f
