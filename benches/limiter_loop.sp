@@ -3,15 +3,18 @@ Limiter loop stability while clamping at 1.8 V amplitude, RF running (row: limit
 * 75 kohm and 100 pF as in startup. One transient, two phases (design-review R12; second review,
 * case 2; F2):
 *   phase 0, 0-17 us, EN high (10 kohm to a bench source that follows VRECT): switch closed;
-*   phase 1, 17-31 us, EN low (the same source at VSS, 10 ns edge): switch open, C_R alone.
-* The run starts from .ic near the clamping state with the shunt gate NG at 1.10 V, between the
-* corners' own levels (~1.06 V ff_hot to ~1.18 V ss_cold): the limiter then finds its corner's
-* state by itself, with the fast path where VRECT runs past the knee (F1), and settles in the
-* 11 us before the first step (a start at NG = 0.95 V ran VRECT far past the knee and was still
-* drifting 15 mV over 2 us at 7 us, tt; design notes). Each
+*   phase 1, 17-37 us, EN low (the same source at VSS, 10 ns edge): switch open, C_R alone.
+* The run starts from .ic at the typical corner's clamping state (VRECT 1.818 V, NG 1.115 V, as
+* the overdrive run ends at tt) and has 11 us to settle before the first step, and 14 us after
+* EN falls (8 us left VRECT drifting 6.8 mV over 2 us at tt). Other corners
+* need another NG (~1.06 V ff_hot to ~1.18 V ss_cold) and the approach to the knee runs on the
+* OTA's slow integral path: an .ic of NG = 1.10 V left VRECT drifting 19 mV over 2 us at
+* ss_cold after 11 us, NG = 0.95 V 15 mV at tt after 7 us, and a start in which a bench current
+* source held VRECT at the knee in the operating point and handed over to the RF source in 1 us
+* 55 mV at tt (design notes). The rectifier's hold caps and PG start from .ic. Each
 * phase is settled when the 1-us means of VRECT 2 us apart agree within 1 mV (an error
 * otherwise). Then a 20 uA current step (about 7 % of the shunt's current) is drawn from VRECT
-* by a bench source with 10 ns edges, at 11 us (phase 0) and 25 us (phase 1); it is released
+* by a bench source with 10 ns edges, at 11 us (phase 0) and 31 us (phase 1); it is released
 * as EN falls. The closed loop's output impedance has a zero at its low dominant pole, so VRECT
 * dips and comes back as a damped sine: the overshoot OS is the excursion past the final value
 * over the first excursion, each read as a one-RF-period mean around its extremum (removing the
@@ -28,8 +31,8 @@ Ben ens 0 V = v(vrect)*v(ctl)
 Ren EN ens 10k
 Rload VOUT 0 75k
 Cload VOUT 0 100p
-Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 25u 0 25.01u 20u)
-.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.10
+Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 31u 0 31.01u 20u)
+.ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.115
 .save v(vrect) v(xdut.xlim.ng)
 .control
 * EMF of the typical clamp_1v8 point: emf_v = 1.106 V, printed by
@@ -37,12 +40,12 @@ Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 25u 0 25.01u 20u)
 alterparam emf = 1.106
 reset
 let per = 1/915e6
-tran 40p 31u 0 40p
+tran 40p 37u 0 40p
 let pm_lo = 1000
 let k = 0
 while k < 2
   * phase k: step at ts, settled over [ts - 3u, ts]
-  let ts = 11u + 14u*k
+  let ts = 11u + 20u*k
   let sa0 = ts - 3u
   let sa1 = ts - 2u
   let sb0 = ts - 1u

@@ -58,6 +58,8 @@ All runs schematic (estimated wire loads), ngspice-45, one thread.
    feed-forward capacitor did not change this (2.19 V at tt before and after). Listed in
    `signoff/pending` (startup_vout_max); candidates: a slew boost for the OTA that draws nothing
    at rest, or a stronger back-up path.
+   After the first-cut review the adaptive tail took it to 2.118 V (tt) and 2.254 V (ss_cold),
+   still open; see the limiter section, "After the first-cut review: the fast path", Open.
 
 7. **limiter_loop lost its first run's figures.** In the CI run (`signoff run
    signoff/tupwell.toml`, `.ci/run` on a fresh clone) the tt run of limiter_loop measured both
@@ -71,6 +73,8 @@ All runs schematic (estimated wire loads), ngspice-45, one thread.
    `.ic` (1.128 V; ss_cold needs ~1.16 V, ff_hot ~1.06 V) and the OTA's integral path closes
    that gap slowly (zero near 2e5 rad/s, slew ~7 mV/us). Listed in `signoff/pending`
    (limiter_pm).
+   After the first-cut review the bench is one transient of 37 us; see the limiter section,
+   "After the first-cut review: the fast path" (failures 6 and 7, figures, Open).
 
 ## Rectifier (rect_stage, rectifier, tables, source.inc): design notes, first cut
 
@@ -498,6 +502,139 @@ Large step (I_N 150 -> 490 uA at R_P 10 kohm, C_R 100 pF)
   benches bracket it with 3 and 10 kohm; PM falls as it grows).
 - Layout assumptions in the schematic: the pair and XB2 sit in isolated p-wells over one DNW tied
   to VRECT.
+
+### After the first-cut review: the fast path (design-review F1, F2, P4, P5)
+
+All figures in this section are from the **schematic** (estimated wire loads), ngspice-45, one
+thread. "Stand-in" runs are the limiter alone with the bench stand-ins of `limiter_slew.sp`
+(Norton source 150 -> 490 uA with R_P = 10 kohm, C_R = 100 pF, VREF 0.65 V source, VBN from
+20 nA; `python3 -m tupwell.spice CORNER benches/sweeps/limiter_slew.sp CELL`) or of the new
+`benches/sweeps/limiter_ramp.sp` (150 -> 240 uA in 10 us, the light clamp of a start-up).
+"Whole IP" runs are `benches/overdrive.sp` or `benches/startup.sp` through
+`python3 -m tupwell.spice CORNER DECK cells/rect_stage.spice cells/rectifier.spice
+cells/pg_ref.spice cells/pg_comp.spice cells/load_switch.spice CELL`, with development copies of
+the cell and of the deck (the deck copies only add a printed 0.5-us timeline of 1-RF-period
+means); those copies are under build/dev/ and were not kept. Final figures are from
+`signoff sim signoff/tupwell.toml BENCH --corner CORNER --out build/sim/BENCH_CORNER`.
+
+#### What was built and why
+
+- **Adaptive tail (XTA, XTL, XTG).** A 5 V NMOS gated by the tap, from the OTA's tail node through
+  a cap (XTL, gate VBN, ~200 I_U) and a BV switch (XTG) to VSS. Its current grows as
+  exp((tap - V_T)/(n Ut)): nothing at idle at tt and ss_cold, ~50 nA at ff_hot (1.5 V), uA once
+  VRECT is a few hundred mV past the knee. The pair still decides the sign, so the extra tail only
+  makes NG slew faster toward the side the tap asks for; it has no threshold of its own, so it
+  cannot start a limit cycle against the OTA. The OTA's small-signal gm at the clamping point
+  grows only by XTA's share there (tens of nA against 2 I_U).
+- **Tap divider at 4x area** (XCT 23.1 um, XCB 30.15 um squares), CB trimmed so that the
+  divider's ratio for a 20 mV step at 1.82 V (0.3580) equals the stack's DC ratio there (0.3578,
+  tt; a probe deck of the limiter alone with VRECT from a source, BV low).
+- Everything else of the first cut is unchanged (pair W = 20, L = 2; CC = 5 pF; CF = 1 pF; shunt;
+  back-up path; BV gating).
+
+#### Design failures met (cause, fix, run)
+
+1. **Capacitive slew boost could not arm, and left an offset behind.** First try: a MIM Cs from
+   NG into a diode-connected NMOS (pre-biased at pA from VBN through a series NMOS) mirrored into
+   the OTA's tail, so that NG's own rise boosts the tail (positive feedback while I1 > I2, zero at
+   rest and at balance). Stand-in at tt: recovery after the large step 61 us (first cut) ->
+   17 us, but the boost started only once NG, and with it the sense node, had risen by
+   ~0.3-0.5 V (the diode passes nA only near its V_T; a pA pre-bias sits ~0.3 V lower), i.e.
+   after ~5-15 us at 7 mV/us; and after each boost the sense node discharged through its diode
+   over tens of us, pulling NG down through Cs and holding VRECT 60-150 mV off the knee (at
+   ss_cold VRECT crept from 1.98 to 1.84 V over 40 us with the OTA unbalanced by the Cs current).
+   A larger current gain (x40-x80) armed faster but, uncapped, drove NG to 1.28 V and VRECT down
+   to 1.23 V after the step (tt). Fix: abandoned for the adaptive tail, which needs no arming (it
+   follows the tap) and stores nothing.
+2. **Uncapped adaptive tail: NG overshoot and a tap memory.** XTA alone (W = 8, no cap): the
+   stand-in step recovered in 1.1-1.7 us at every corner, but in the whole IP (overdrive, tt,
+   from rest at the clamp EMF) VRECT, after ~3.7 us near 3.05 V while BV was low, fell to 1.27 V
+   (CF = 1 pF) or to 1.65 V and crawled back over ~30 us (CF = 2 pF), with vrect_pp 7.5-8.6 mV in
+   the final window. Cause: the tap read high after the drop (0.705 V at VRECT 1.82 V, ratio
+   0.387 against the stack's 0.358), i.e. ~37 fC more on the 0.75 pF tap: the stack pulls the tap
+   toward its higher ratio at 3 V (0.376) while VRECT sits there, and the pair, run hard by the
+   uncapped tail while BV was low (through XBP), carried strong-inversion gate charge; VREF also
+   dipped by ~30 mV as VRECT fell fast. Fix: XTL caps the extra tail, XTG turns it off while BV
+   is low, and the divider has 4x the area (ratio trimmed as above). After (overdrive, tt):
+   VRECT lands at 1.49 V at worst and is back at the knee ~15 us later; final-window
+   peak-to-peak 1.6 mV.
+3. **Larger feed-forward CF trades the undershoot for a slow approach.** CF = 2 pF and 3 pF
+   (XTA W = 8) removed the stand-in undershoot but slowed the approach from above at ss_cold to
+   53 and 73 us (the integral path's zero, k gm_ota/CF, moves down with CF). Kept at 1 pF.
+4. **Near the knee at ss_cold the pair, not the tail, limits the OTA.** With XTA W = 8 to 32 the
+   stand-in recovery at ss_cold stayed at 27-40 us: just above the knee the pair (W/L = 10)
+   needs a Vgs close to the tap, the tail node sits at 20-50 mV, the tail devices fall into
+   triode and the OTA delivers ~30-60 nA whatever XTA's size. A pair of W = 80 (4x) cut it to
+   20-28 us but doubled the idle drain (62 against 31 nA at tt). Not fixed; it is the cause of
+   the start-up miss below.
+5. **Current-comparator fast path slammed the shunt in the whole IP.** A copy of the OTA's
+   tap-side current (XL1's twin) against 1.5 I_U from VBN, switching a ~uA PMOS source into NG,
+   with the pair at W = 80: the best stand-in figures of all (step 0.4-0.7 us, near-knee ramp
+   peak 2.09 / 2.20 / 2.01 V tt / ss_cold / ff_hot), but in the whole IP at tt (overdrive) NG went
+   to 1.59 V, VRECT fell from 3.0 to 0.86 V, pg_ref lost its state (VREF 0.9 V for ~8 us) and
+   VRECT took ~30 us to come back; at ss_cold (startup) PG fell at 12.4 us and stayed low.
+   Cause: a fixed uA source into NG, released only when the tap is back within ~35 mV, lands NG
+   far too high against the real rectifier's low output resistance. Abandoned.
+6. **limiter_loop did not settle from NG = 0.95 V in 7 us.** The first shortened bench started
+   the shunt gate below every corner's level so that the fast path would lift it: at tt VRECT
+   drifted 15 mV over 2 us before the step (`signoff sim signoff/tupwell.toml limiter_loop
+   --corner tt`, first run of the new deck). Fix: NG's .ic at 1.10 V, between the corners'
+   levels, and 11 us before the first step (31 us in all).
+7. **A bench current source as the loop bench's start made it worse.** To start limiter_loop from
+   each corner's own state, a bench current source fed VRECT with 300 uA in the operating point
+   (the limiter's loop then set VRECT and NG itself) and fell to 0 in 1 us while the RF source
+   took over: the hand-over threw VRECT to 1.739 V at ss_cold (drift 14 mV over 2 us at 11 us)
+   and 1.755 V at tt (drift 55 mV). Dropped; the bench starts from the typical state (.ic NG =
+   1.115 V) again.
+
+#### Figures (schematic; `signoff sim signoff/tupwell.toml BENCH --corner CORNER --out build/sim/BENCH_CORNER`)
+
+| bench: figure (row, limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| overdrive: vout_max_v (overdrive_vout_max, <= 2.0 V) | 1.839 | 1.784 | 1.908 |
+| overdrive: vout_min_v (overdrive_vout_min, >= 1.2 V) | 1.812 | 1.779 | 1.832 |
+| overdrive: vrect_max_v (overdrive_vrect_max, <= 2.0 V) | 1.817 | 1.788 | 1.836 |
+| overdrive: vrect_pp_mv (overdrive_vrect_pp, <= 10 mV) | 1.57 | 5.80 | 0.93 |
+| overdrive: vrect_peak_v, whole run (recorded, no row) | 3.090 | 3.254 | 2.890 |
+| overdrive: vlvt_max_v, largest voltage across any rectifier lvt device pair (recorded) | 2.057 | 2.110 | 2.024 |
+| overdrive: pg_rise_us | 3.78 | 4.03 | 3.01 |
+| startup: vout_max_v (startup_vout_max, <= 2.0 V) | **2.118 (missed)** | **2.254 (missed)** | not run |
+| startup: vout_v (function_tt >= 1.5 V at tt; function >= 1.2 V) | 1.753 | 1.810 | not run |
+| startup: pg_rise_us, pg_edges | 7.89, 1 | 9.53, 1 | not run |
+LOOPROWS
+The overdrive's VRECT peak (while BV is low, before the limiter may act) puts up to 2.11 V
+across a pair of the rectifier's 1.8 V devices (ss_cold), against their 1.8 V rating: recorded,
+not held by a row; it lasts ~4 us at each start from rest at the clamp EMF, and it is set by the
+back-up path and by when BV rises, not by the fast path.
+The limit of overdrive_vrect_pp, 10 mV: the RF ripple at the clamp current is ~1 mV, the final
+window's slow settling after EN rises gave 0.9-5.8 mV; a limit cycle between the adaptive tail
+and the OTA would have to swing the tap past VREF by tens of mV, i.e. VRECT by ~0.1 V.
+
+
+#### Open (not met or not done)
+
+- **startup_vout_max is still missed** (2.118 V tt, 2.254 V ss_cold; first cut 2.19 / 2.32 V). In
+  start-up at the design-point EMF the reference becomes valid late (PG rises at 7.9 us tt,
+  9.5 us ss_cold, with VRECT already at ~2.4-2.6 V), the adaptive tail lifts NG to ~0.5 V within
+  ~1 us, the switch's charge of VOUT pulls VRECT back under 2 V, and the excess current left for
+  the shunt is small: NG must then climb from ~0.5 to ~0.85-0.95 V with the tap only tens of mV
+  above VREF, where XTA adds little and, at ss_cold, the pair itself limits the OTA to ~30-60 nA
+  (failure 4). VRECT rises a second time to 2.12 / 2.26 V before the shunt holds it. The near-knee
+  ramp of the stand-in shows the same: peak 2.33 / 2.38 / 2.14 V (tt / ss_cold / ff_hot) with the
+  cell as built (`python3 -m tupwell.spice CORNER benches/sweeps/limiter_ramp.sp
+  cells/limiter.spice`), 2.09 / 2.20 / 2.01 V with the comparator of failure 5 that the whole IP
+  could not take. Attempts: capacitive boost (failure 1), adaptive tail W = 8, 16, 32, 48
+  (stand-in ramp peak at tt 2.34 -> 2.32 V), a 4x pair (failure 4), the comparator (failure 5).
+  What it needs: a near-knee gain stage that is fast at ss_cold, e.g. a pair that works at a
+  larger Vgs margin (natives, or a VREF nearer the pair's V_T) with the comparator's uA source
+  capped and released by VRECT's slope; not built.
+- **limiter_pm at ss_cold and ff_hot**: see the figures; the bench starts from the typical
+  corner's NG, and at ss_cold the approach to the knee takes ~25-40 us (failure 4), so no figure
+  there within a short run.
+- The idle drain at ff_hot grows by ~50 nA at 1.5 V (XTA; stand-in `limiter_slew.sp` at
+  ff_hot: 220 nA against 150 nA for the first cut; the budget there is 2 uA at 1.52 V).
+- Not run: the crossings; startup at ff_hot and clamp_1v8 at ss_cold / ff_hot where the table
+  says so; mismatch of the fast path's behaviour (only the knee's).
 
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
 
