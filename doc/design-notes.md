@@ -601,15 +601,39 @@ means); those copies are under build/dev/ and were not kept. Final figures are f
 | startup: vout_max_v (startup_vout_max, <= 2.0 V) | **2.118 (missed)** | **2.254 (missed)** | not run |
 | startup: vout_v (function_tt >= 1.5 V at tt; function >= 1.2 V) | 1.753 | 1.810 | not run |
 | startup: pg_rise_us, pg_edges | 7.89, 1 | 9.53, 1 | not run |
-LOOPROWS
+| idle_1v5: drain_na (drain_1v5, <= 600 nA, tt only; the whole row, plan <= 100 nA for the limiter) | 157.0 (first cut 154.7; Iref 20.06 nA, PG high) | - | - |
+| limiter_knee: knee_v (limiter_knee, 1.65-1.95 V) | 1.8344 | 1.8412 | 1.7819 |
+| limiter_knee: i_1v52_na (recorded) | 34.4 | 6.5 | 250.2 (first cut: ~160 nA at 1.52 V, stand-in) |
+| clamp_1v8: iout_ua (clamp_1v8, <= 1 uA), vrect_v | -988.9, 1.874 V | -928.2, 1.879 V | -1023.5, 1.870 V |
+| limiter_loop: pm_deg (limiter_pm, >= 45 deg), lower of EN high / EN low; both lower bounds (no overshoot resolved) | 71.8 (72.3 / 71.8); 505 s wall | not run (see Open) | LOOPFF |
 The overdrive's VRECT peak (while BV is low, before the limiter may act) puts up to 2.11 V
 across a pair of the rectifier's 1.8 V devices (ss_cold), against their 1.8 V rating: recorded,
 not held by a row; it lasts ~4 us at each start from rest at the clamp EMF, and it is set by the
 back-up path and by when BV rises, not by the fast path.
+At ff_hot the knee at 1 uA (1.782 V) is the adaptive tail's own current, which reaches 1 uA
+there before the shunt does (the tail's current flows from VRECT through the OTA's branches);
+it is not the shunt's knee, and stays inside 1.65-1.95 V and the 2 uA-at-1.52 V budget (250 nA).
 The limit of overdrive_vrect_pp, 10 mV: the RF ripple at the clamp current is ~1 mV, the final
 window's slow settling after EN rises gave 0.9-5.8 mV; a limit cycle between the adaptive tail
 and the OTA would have to swing the tap past VREF by tens of mV, i.e. VRECT by ~0.1 V.
 
+
+#### Mismatch of the knee (`make limiter-mismatch`, i.e. `signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30`)
+
+The limiter alone on a slow ramp (2 V/s) with the real pg_ref giving VREF, VBN and BV
+(`benches/limiter_knee.sp`), 30 fixed-seed samples, schematic. The same bench also ran the
+30 samples at ss_cold (`--corner ss_cold`):
+
+| corner | nominal knee V | 30 samples: min / max V | mean V | sigma mV |
+|---|---|---|---|---|
+| tt | 1.8344 | 1.8034 / 1.8682 | 1.8345 | 15.2 |
+| ss_cold | 1.8412 | 1.8087 / 1.8786 | 1.8412 | 16.7 |
+
+At 2.8 V/V from the tap to VRECT, 15 mV of knee is ~5.4 mV at the comparison point (pair offset,
+stack ratio and VREF together). The highest sample, 1.879 V, leaves 90 mV to 1.97 V, where the
+shunt must take the clamp current. Rows limiter_knee (every corner) and limiter_knee_mismatch
+(30 samples, tt) hold it to 1.65-1.95 V: above it the clamp row has no margin, below 1.65 V the
+limiter would draw near the iout rows' 1.52 V.
 
 #### Open (not met or not done)
 
@@ -628,9 +652,11 @@ and the OTA would have to swing the tap past VREF by tens of mV, i.e. VRECT by ~
   What it needs: a near-knee gain stage that is fast at ss_cold, e.g. a pair that works at a
   larger Vgs margin (natives, or a VREF nearer the pair's V_T) with the comparator's uA source
   capped and released by VRECT's slope; not built.
-- **limiter_pm at ss_cold and ff_hot**: see the figures; the bench starts from the typical
-  corner's NG, and at ss_cold the approach to the knee takes ~25-40 us (failure 4), so no figure
-  there within a short run.
+- **limiter_pm at ss_cold (and ff_hot, see the figures)**: the bench starts from the typical
+  corner's NG (1.115 V); at ss_cold NG must reach ~1.16-1.18 V, and the approach to the knee
+  there takes ~25-40 us (failure 4; the .ic of 1.10 V left 19 mV of drift over 2 us at 11 us),
+  so the short bench gives no figure there. It was not run at ss_cold with the final deck. The
+  bench is one 37 us transient (505 s at tt against 974 s for the first cut's two 36 us runs).
 - The idle drain at ff_hot grows by ~50 nA at 1.5 V (XTA; stand-in `limiter_slew.sp` at
   ff_hot: 220 nA against 150 nA for the first cut; the budget there is 2 uA at 1.52 V).
 - Not run: the crossings; startup at ff_hot and clamp_1v8 at ss_cold / ff_hot where the table
