@@ -598,14 +598,14 @@ means); those copies are under build/dev/ and were not kept. Final figures are f
 | overdrive: vrect_peak_v, whole run (recorded, no row) | 3.090 | 3.254 | 2.890 |
 | overdrive: vlvt_max_v, largest voltage across any rectifier lvt device pair (recorded) | 2.057 | 2.110 | 2.024 |
 | overdrive: pg_rise_us | 3.78 | 4.03 | 3.01 |
-| startup: vout_max_v (startup_vout_max, <= 2.0 V) | **2.118 (missed)** | **2.254 (missed)** | not run |
-| startup: vout_v (function_tt >= 1.5 V at tt; function >= 1.2 V) | 1.753 | 1.810 | not run |
-| startup: pg_rise_us, pg_edges | 7.89, 1 | 9.53, 1 | not run |
+| startup: vout_max_v (startup_vout_max, <= 2.0 V) | **2.118 (missed)** | **2.254 (missed)** | 1.964 |
+| startup: vout_v (function_tt >= 1.5 V at tt; function >= 1.2 V) | 1.753 | 1.810 | 1.785 |
+| startup: pg_rise_us, pg_edges | 7.89, 1 | 9.53, 1 | 6.19, 1 |
 | idle_1v5: drain_na (drain_1v5, <= 600 nA, tt only; the whole row, plan <= 100 nA for the limiter) | 157.0 (first cut 154.7; Iref 20.06 nA, PG high) | - | - |
 | limiter_knee: knee_v (limiter_knee, 1.65-1.95 V) | 1.8344 | 1.8412 | 1.7819 |
 | limiter_knee: i_1v52_na (recorded) | 34.4 | 6.5 | 250.2 (first cut: ~160 nA at 1.52 V, stand-in) |
 | clamp_1v8: iout_ua (clamp_1v8, <= 1 uA), vrect_v | -988.9, 1.874 V | -928.2, 1.879 V | -1023.5, 1.870 V |
-| limiter_loop: pm_deg (limiter_pm, >= 45 deg), lower of EN high / EN low; both lower bounds (no overshoot resolved) | 71.8 (72.3 / 71.8); 505 s wall | not run (see Open) | LOOPFF |
+| limiter_loop: pm_deg (limiter_pm, >= 45 deg), lower of EN high / EN low; both lower bounds (no overshoot resolved) | 71.8 (72.3 / 71.8); 505 s wall | not run (see Open) | no figure: the bench's own error, drift -1.17 mV over 2 us before the first step (limit 1 mV), NG 1.056 V; 549 s |
 The overdrive's VRECT peak (while BV is low, before the limiter may act) puts up to 2.11 V
 across a pair of the rectifier's 1.8 V devices (ss_cold), against their 1.8 V rating: recorded,
 not held by a row; it lasts ~4 us at each start from rest at the clamp EMF, and it is set by the
@@ -657,10 +657,15 @@ limiter would draw near the iout rows' 1.52 V.
   there takes ~25-40 us (failure 4; the .ic of 1.10 V left 19 mV of drift over 2 us at 11 us),
   so the short bench gives no figure there. It was not run at ss_cold with the final deck. The
   bench is one 37 us transient (505 s at tt against 974 s for the first cut's two 36 us runs).
+  At ff_hot it missed its settling guard by 0.17 mV (-1.17 mV over 2 us at 11 us, starting from
+  tt's NG of 1.115 V against the 1.056 V that ff_hot needs); a longer first phase or a start
+  nearer each corner's NG is the next attempt (three made: NG = 0.95 V, 1.10 V, a bench current
+  source in the operating point; failures 6 and 7).
 - The idle drain at ff_hot grows by ~50 nA at 1.5 V (XTA; stand-in `limiter_slew.sp` at
   ff_hot: 220 nA against 150 nA for the first cut; the budget there is 2 uA at 1.52 V).
-- Not run: the crossings; startup at ff_hot and clamp_1v8 at ss_cold / ff_hot where the table
-  says so; mismatch of the fast path's behaviour (only the knee's).
+- Not run: the crossings; load_1v0 at tt with the new limiter (the shunt's current at 1.5 V is
+  in the knee bench's i_1v52_na: 34 nA at tt); limiter_loop at ss_cold with the final deck;
+  mismatch of the fast path's behaviour (only the knee's).
 
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
 
