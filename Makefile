@@ -77,3 +77,9 @@ clean:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m tupwell.crossings --jobs 2 --out build/crossings
+
+# the limiter's knee with the real reference over 30 fixed-seed mismatch samples (typical corner),
+# once, outside CI's run of the same bench; the spread is kept in doc/design-notes.md
+.PHONY: limiter-mismatch
+limiter-mismatch:
+	signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30 --out build/sim/limiter_mismatch
