@@ -2,20 +2,21 @@ Limiter loop stability while clamping at 1.8 V amplitude, RF running (row: limit
 * The whole IP from the RF source at the EMF of the typical clamp_1v8 point, VOUT loaded by
 * 75 kohm and 100 pF as in startup. One transient, two phases (design-review R12; second review,
 * case 2; F2):
-*   phase 0, 0-17 us, EN high (10 kohm to a bench source that follows VRECT): switch closed;
-*   phase 1, 17-37 us, EN low (the same source at VSS, 10 ns edge): switch open, C_R alone.
+*   phase 0, 0-36 us, EN high (10 kohm to a bench source that follows VRECT): switch closed;
+*   phase 1, 36-56 us, EN low (the same source at VSS, 10 ns edge): switch open, C_R alone.
 * The run starts from .ic at the typical corner's clamping state (VRECT 1.818 V, NG 1.115 V, as
-* the overdrive run ends at tt) and has 11 us to settle before the first step, and 14 us after
-* EN falls (8 us left VRECT drifting 6.8 mV over 2 us at tt). Other corners
-* need another NG (~1.06 V ff_hot to ~1.18 V ss_cold) and the approach to the knee runs on the
-* OTA's slow integral path: an .ic of NG = 1.10 V left VRECT drifting 19 mV over 2 us at
-* ss_cold after 11 us, NG = 0.95 V 15 mV at tt after 7 us, and a start in which a bench current
-* source held VRECT at the knee in the operating point and handed over to the RF source in 1 us
-* 55 mV at tt (design notes). The rectifier's hold caps and PG start from .ic. Each
-* phase is settled when the 1-us means of VRECT 2 us apart agree within 1 mV (an error
-* otherwise). Then a 20 uA current step (about 7 % of the shunt's current) is drawn from VRECT
-* by a bench source with 10 ns edges, at 11 us (phase 0) and 31 us (phase 1); it is released
-* as EN falls. The closed loop's output impedance has a zero at its low dominant pole, so VRECT
+* the overdrive run ends at tt) and has 30 us to settle before the first step, and 14 us after
+* EN falls (8 us left VRECT drifting 6.8 mV over 2 us at tt). Other corners need another NG
+* (~1.07 V ff_hot to ~1.17 V ss_cold) and the approach to the knee runs on the OTA's slow
+* integral path: with 11 us before the first step (a 37 us run) ff_hot drifted 1.5 mV and
+* ss_cold 18 mV over 2 us; with 30 us ff_hot settles (0.06 mV) and ss_cold still drifts 1.5 mV.
+* Earlier starts (an .ic of NG = 1.10 V, NG = 0.95 V, and a bench current source holding VRECT
+* at the knee in the operating point) did worse (design notes). The rectifier's hold caps and PG
+* start from .ic. Each phase is settled when the 1-us means of VRECT 2 us apart agree within
+* 1 mV (an error otherwise). Then a 20 uA current step (about 7 % of the shunt's current) is
+* drawn from VRECT by a bench source with 10 ns edges, at 30 us (phase 0) and 50 us (phase 1);
+* it is released as EN falls. The closed loop's output impedance has a zero at its low dominant
+* pole, so VRECT
 * dips and comes back as a damped sine: the overshoot OS is the excursion past the final value
 * over the first excursion, each read as a one-RF-period mean around its extremum (removing the
 * RF ripple). An estimate from the second-order relation:
@@ -26,12 +27,12 @@ Limiter loop stability while clamping at 1.8 V amplitude, RF running (row: limit
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
-Vctl ctl 0 PWL(0 1 17u 1 17.01u 0)
+Vctl ctl 0 PWL(0 1 36u 1 36.01u 0)
 Ben ens 0 V = v(vrect)*v(ctl)
 Ren EN ens 10k
 Rload VOUT 0 75k
 Cload VOUT 0 100p
-Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 31u 0 31.01u 20u)
+Istep VRECT 0 PWL(0 0 30u 0 30.01u 20u 36u 20u 36.01u 0 50u 0 50.01u 20u)
 .ic v(vrect)=1.818 v(xdut.vs1)=0.61 v(xdut.vs2)=1.22 v(pg)=1.818 v(xdut.xlim.ng)=1.115
 .save v(vrect) v(xdut.xlim.ng)
 .control
@@ -40,12 +41,17 @@ Istep VRECT 0 PWL(0 0 11u 0 11.01u 20u 17u 20u 17.01u 0 31u 0 31.01u 20u)
 alterparam emf = 1.1907
 reset
 let per = 1/915e6
-tran 40p 37u 0 40p
+tran 40p 56u 0 40p
+let t_end = time[length(time) - 1]
+if t_end < 55.99u
+  echo "error: the transient stopped at $&t_end s, before its stop time"
+  quit 1
+end
 let pm_lo = 1000
 let k = 0
 while k < 2
   * phase k: step at ts, settled over [ts - 3u, ts]
-  let ts = 11u + 20u*k
+  let ts = 30u + 20u*k
   let sa0 = ts - 3u
   let sa1 = ts - 2u
   let sb0 = ts - 1u

@@ -818,6 +818,54 @@ limiter would draw near the iout rows' 1.52 V.
   in the knee bench's i_1v52_na: 34 nA at tt); limiter_loop at ss_cold with the final deck;
   mismatch of the fast path's behaviour (only the knee's).
 
+### The whole IP after the merge (second-cut comparator, fast-path limiter, extracted rectifier)
+
+The runs above were made with the first-cut comparator and the rectifier's schematic. After the
+three parts were merged, startup, overdrive and limiter_loop ran again at the three corners
+(`signoff sim signoff/tupwell.toml BENCH --corner CORNER -j 1`, rectifier **extracted**, the
+other blocks schematic), with the benches' EMFs moved to the extracted typical points:
+startup 0.2962 V (load_1v0 at tt, extracted, in the layout runs), overdrive and limiter_loop
+1.1907 V (`signoff sim signoff/tupwell.toml clamp_1v8 --corner tt`, extracted, before the fast
+path; the first cut's schematic points were 0.27375 and 1.106 V).
+
+| bench: figure (row, limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup: vout_max_v (startup_vout_max, <= 2.0 V) | 1.918 | 1.861 | 1.940 |
+| startup: vout_v (function_tt, function) | 1.814 | 1.737 | 1.787 |
+| startup: pg_rise_us, pg_edges | 7.79, 1 | 9.22, 1 | 6.40, 1 |
+| overdrive: vout_max_v (<= 2.0 V) | 1.822 | 1.485 | 1.904 |
+| overdrive: vout_min_v (>= 1.2 V) | 1.801 | **1.143 (missed)** | 1.831 |
+| overdrive: vrect_max_v (<= 2.0 V) | 1.814 | 1.516 | 1.835 |
+| overdrive: vrect_pp_mv (<= 10 mV) | 9.41 | **31.9 (missed)** | 1.22 |
+| overdrive: vrect_peak_v, whole run (recorded) | 3.390 | 3.560 | 3.190 |
+| overdrive: vlvt_max_v (recorded; 1.8 V rating) | 2.110 | 2.169 | 2.073 |
+| overdrive: pg_rise_us | 3.55 | 4.24 | 2.82 |
+| limiter_loop: pm_deg (limiter_pm, >= 45 deg) | 68.4 (lower bound) | no figure | no figure |
+
+- **startup_vout_max is met at the three corners** in the merged design (1.918 / 1.861 /
+  1.940 V), where the limiter's own runs missed it at tt and ss_cold (2.118 / 2.254 V). Not
+  separated by runs; the changes between the two are the comparator's second cut (a resistor
+  divider whose tap follows VRECT, PG's rise near 1.40 V at every corner instead of up to 1.45 V)
+  and the EMF of the extracted point (0.2962 V against 0.27375 V).
+- **overdrive misses at ss_cold** (new failure, met in the limiter's own runs at 1.106 V EMF:
+  vout_min 1.779 V, pp 5.8 mV). From rest at 1.1907 V EMF VRECT peaks at 3.56 V while BV is low;
+  when BV rises the adaptive tail drives the shunt gate up fast while the tap is far above VREF,
+  and once VRECT is below the knee only the OTA's 2 I_U (~7 mV/us) brings the gate down: VRECT
+  sags, PG reads 0.74 V at 42 us (VRECT 1.48 V, i.e. PG is crossing), VOUT ends at 1.14-1.48 V
+  and VRECT is still climbing through the final window. The fix has to act in the other
+  direction too (a release path for NG below the knee, or a cap on NG's excursion); not built.
+  Listed in signoff/pending.
+- **limiter_loop with a longer settle** (fourth attempt at F2): phase 0's step moved from 11 to
+  30 us, phase 1's from 31 to 50 us (a 56 us run, ~13 min a corner alone;
+  `signoff sim signoff/tupwell.toml limiter_loop --corner C -j 1`, extracted rectifier). ff_hot
+  now settles (drift -0.06 mV before the first step) and gives a figure, which **misses**:
+  overshoot 0.251 with EN high, i.e. 43.3 deg, and 0.077 (61.3 deg) with EN low; pm_deg 43.3
+  against the locked 45 deg (the first cut's limiter-alone stand-in gave 64.3 deg at ff_hot,
+  10 kohm, switch closed; the adaptive tail's ~50 nA at ff_hot is the suspect, not shown by a
+  run). ss_cold still ends in the bench's own error (drift -1.54 mV over 2 us at 30 us, VRECT
+  1.847 V, NG 1.171 V). tt was not rerun with the 56 us deck here (68.4 deg with the 37 us one).
+  Listed in signoff/pending.
+
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
 
 All runs: `python3 -m tupwell.spice CORNER DECK CELLS --out build/monitor/...` (schematic, estimated wire loads).
@@ -1211,3 +1259,72 @@ No block stopped working or missed a row at a crossing, so no crossing row was a
 spread is worth knowing: at ss_cold with low passives the hysteresis is 90 mV against 105.5 mV at
 ss_cold (high passives), since the lower pg_ref resistor raises I_U and so speeds the latch; the
 idle drain at ff_hot with high passives is 468.6 nA (drain_1v5 is a typical-corner row).
+
+**Rerun on the merged design** (2026-12-24, `make crossings` on the commit that merged the
+limiter's fast path, the second-cut comparator, pg_ref's detector leak at L = 16 and the drawn
+rectifier; the rectifier bench simulates its schematic, the blocks are schematics): 21 runs,
+0 failed, 0 figures missed, 29 s wall with two runs at once. Its table, as printed:
+
+| block | crossing | figure | value | limit (row) | verdict |
+|---|---|---|---|---|---|
+| rectifier | ss_cold_rclow | iout_ua | 34.81 | >= 20 (iout_1v0) | ok |
+| rectifier | ss_cold_rclow | pce_pct | 53.81 | >= 30 (pce_1v0) | ok |
+| rectifier | ss_cold_rclow | stack_ratio | 2.919 | >= 2.7 (stack_ratio) | ok |
+| rectifier | ff_hot_rchigh | iout_ua | 44.74 | >= 20 (iout_1v0) | ok |
+| rectifier | ff_hot_rchigh | pce_pct | 52.66 | >= 30 (pce_1v0) | ok |
+| rectifier | ff_hot_rchigh | stack_ratio | 2.942 | >= 2.7 (stack_ratio) | ok |
+| rectifier | tt_rchigh | iout_ua | 41.38 | >= 20 (iout_1v0) | ok |
+| rectifier | tt_rchigh | pce_pct | 53.67 | >= 30 (pce_1v0) | ok |
+| rectifier | tt_rchigh | stack_ratio | 2.94 | >= 2.7 (stack_ratio) | ok |
+| rectifier | tt_rclow | iout_ua | 41.15 | >= 20 (iout_1v0) | ok |
+| rectifier | tt_rclow | pce_pct | 53.73 | >= 30 (pce_1v0) | ok |
+| rectifier | tt_rclow | stack_ratio | 2.925 | >= 2.7 (stack_ratio) | ok |
+| limiter | ss_cold_rclow | i_1v50_na | 5.8 | - | - |
+| limiter | ss_cold_rclow | i_1v52_na | 6.587 | <= 2000 (plan budget) | ok |
+| limiter | ss_cold_rclow | i_1v97_ua | 2424 | >= 400 (plan budget) | ok |
+| limiter | ff_hot_rchigh | i_1v50_na | 222.7 | - | - |
+| limiter | ff_hot_rchigh | i_1v52_na | 246.6 | <= 2000 (plan budget) | ok |
+| limiter | ff_hot_rchigh | i_1v97_ua | 2179 | >= 400 (plan budget) | ok |
+| limiter | tt_rchigh | i_1v50_na | 30.92 | - | - |
+| limiter | tt_rchigh | i_1v52_na | 34.45 | <= 2000 (plan budget) | ok |
+| limiter | tt_rchigh | i_1v97_ua | 2368 | >= 400 (plan budget) | ok |
+| limiter | tt_rclow | i_1v50_na | 30.92 | - | - |
+| limiter | tt_rclow | i_1v52_na | 34.45 | <= 2000 (plan budget) | ok |
+| limiter | tt_rclow | i_1v97_ua | 2368 | >= 400 (plan budget) | ok |
+| pg_ref | ss_cold_rclow | iref_na | 17.87 | >= 10 (ref_startup) | ok |
+| pg_ref | ss_cold_rclow | pg_max_v | 0.007836 | <= 0.3 (ref_pg_low) | ok |
+| pg_ref | ff_hot_rchigh | iref_na | 18.1 | >= 10 (ref_startup) | ok |
+| pg_ref | ff_hot_rchigh | pg_max_v | 0.001665 | <= 0.3 (ref_pg_low) | ok |
+| pg_ref | tt_rchigh | iref_na | 14.84 | >= 10 (ref_startup) | ok |
+| pg_ref | tt_rchigh | pg_max_v | 0.003415 | <= 0.3 (ref_pg_low) | ok |
+| pg_ref | tt_rclow | iref_na | 20.2 | >= 10 (ref_startup) | ok |
+| pg_ref | tt_rclow | pg_max_v | 0.003476 | <= 0.3 (ref_pg_low) | ok |
+| pg_comp | ss_cold_rclow | rise_v | 1.402 | 1.23..1.47 (pg_rise) | ok |
+| pg_comp | ss_cold_rclow | fall_v | 1.312 | >= 1.2 (pg_fall) | ok |
+| pg_comp | ss_cold_rclow | hyst_v | 0.09043 | 0.06..0.14 (pg_hyst) | ok |
+| pg_comp | ss_cold_rclow | early_v | 4.266e-05 | <= 0.3 (pg_low_ramp) | ok |
+| pg_comp | ff_hot_rchigh | rise_v | 1.403 | 1.23..1.47 (pg_rise) | ok |
+| pg_comp | ff_hot_rchigh | fall_v | 1.308 | >= 1.2 (pg_fall) | ok |
+| pg_comp | ff_hot_rchigh | hyst_v | 0.0945 | 0.06..0.14 (pg_hyst) | ok |
+| pg_comp | ff_hot_rchigh | early_v | 1.715e-06 | <= 0.3 (pg_low_ramp) | ok |
+| pg_comp | tt_rchigh | rise_v | 1.397 | 1.23..1.47 (pg_rise) | ok |
+| pg_comp | tt_rchigh | fall_v | 1.301 | >= 1.2 (pg_fall) | ok |
+| pg_comp | tt_rchigh | hyst_v | 0.09566 | 0.06..0.14 (pg_hyst) | ok |
+| pg_comp | tt_rchigh | early_v | 7.697e-06 | <= 0.3 (pg_low_ramp) | ok |
+| pg_comp | tt_rclow | rise_v | 1.402 | 1.23..1.47 (pg_rise) | ok |
+| pg_comp | tt_rclow | fall_v | 1.32 | >= 1.2 (pg_fall) | ok |
+| pg_comp | tt_rclow | hyst_v | 0.0817 | 0.06..0.14 (pg_hyst) | ok |
+| pg_comp | tt_rclow | early_v | 7.635e-06 | <= 0.3 (pg_low_ramp) | ok |
+| idle | ss_cold_rclow | drain_na | 272.6 | - | - |
+| idle | ss_cold_rclow | iref_na | 21.09 | - | - |
+| idle | ff_hot_rchigh | drain_na | 541.8 | - | - |
+| idle | ff_hot_rchigh | iref_na | 20.21 | - | - |
+| idle | tt_rchigh | drain_na | 267.2 | <= 600 (drain_1v5) | ok |
+| idle | tt_rchigh | iref_na | 17.74 | - | - |
+| idle | tt_rclow | drain_na | 339.7 | <= 600 (drain_1v5) | ok |
+| idle | tt_rclow | iref_na | 23.35 | - | - |
+| rectifier | ff_hot, VRECT held at 1.2 V | iout_ua | 53.91 | >= 20 (iout_1v0) | ok |
+| rectifier | ff_hot, VRECT held at 1.2 V | pce_pct | 43.03 | >= 30 (pce_1v0) | ok |
+| rectifier | ff_hot, VRECT held at 1.2 V | stack_ratio | 2.881 | >= 2.7 (stack_ratio) | ok |
+
+crossings: 21 runs, 0 failed, 0 figures missed
