@@ -433,7 +433,7 @@ startup at ss_cold and ff_hot, limiter_loop.
 
 - Fault 1 (`tests/faults/stage3_body_on_vss.patch`, signoff/tupwell.toml, `build = "make gds"`,
   fails spec:stack_ratio): the patch now changes the layout script too (stage 3 drawn without its
-  deep n-well and ring, its p-tap not joined to the source). In a copy of the worktree under /tmp
+  deep n-well and ring, its p-tap not joined to the source). In a scratch copy of the project under /tmp
   with the patch applied and `make gds`: `signoff run signoff/rectifier.toml --only drc,lvs` passes
   (LVS matches the patched schematic; the extraction lists stage 3's NMOS bodies on VSS);
   `signoff sim signoff/tupwell.toml load_1v0 --corner tt` (extracted) gives stack_ratio 2.244
