@@ -80,8 +80,8 @@ Plan review (R1-R13)
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high
        and Iref >= 10 nA
-     - built; drain at tt in the CI run (README); 295.2 nA with the second-cut comparator in the
-       monitor runs (first cut 154.7 nA), against 600 nA
+     - built; CI run: drain 297.3 nA at tt with Iref 20.1 nA and PG high (first cut 154.7 nA), against
+       600 nA
    * - R8
      - start-up read at one instant can hide a hiccup
      - ``startup``: lowest VOUT over the final 22 us after PG's last edge, PG's edges printed;
@@ -112,7 +112,7 @@ Plan review (R1-R13)
      - limiter stability judged with an ideal stand-in
      - ``limiter_loop``: the whole IP clamping with RF running, a 20 uA step at VRECT, PM from the
        overshoot (an estimate, said so), EN high and EN low
-     - at tt 68.4 deg (whole-IP runs, the 37 us bench; a lower bound); ff_hot 43.3 deg, missed; ss_cold no figure: see F2
+     - CI run: 71.8 deg at tt (a lower bound), 43.3 deg at ff_hot (missed); ss_cold no figure: see F2
    * - R13
      - planted faults that cannot be caught
      - ``[[fault]]`` entries: fault 1 (``tests/faults/stage3_body_on_vss.patch``, schematic and
@@ -121,7 +121,7 @@ Plan review (R1-R13)
        ``signoff/rectifier.toml``
      - faults 1 and 3 caught by hand in patched copies (stack_ratio 2.244 / 2.144 / 2.396
        extracted; LVS fails on the VS1 port; layout runs) and by signoff's faults check in the
-       CI run; fault 2 (model) pending (``fault-2``)
+       CI run (faults 1 of 1 passed in each configuration); fault 2 (model) pending (``fault-2``)
 
 Second review of the plan
 -------------------------
@@ -162,8 +162,9 @@ Review of the first cut (F1-F4)
        ``overdrive_vrect_max``, ``overdrive_vrect_pp``; row ``startup_vout_max`` over the whole
        run after PG's first rise; every corner
      - fixed by an adaptive tail in the limiter's OTA (``cells/limiter.spice``). Start-up
-       vout_max_v 1.918 / 1.861 / 1.940 V (whole-IP runs, extracted rectifier); overdrive: see
-       the design notes and the CI run. Open beside it: VRECT reaches ~3 V for ~4 us at a start
+       vout_max_v 1.918 / 1.861 / 1.940 V (whole-IP runs and CI run, extracted rectifier);
+       overdrive met at tt and ff_hot, missed at ss_cold (vout_min 1.143 V, VRECT p-p 31.9 mV, CI
+       run; ``signoff/pending``). Open beside it: VRECT reaches ~3 V for ~4 us at a start
        from rest at the clamp EMF while BV is low, ~2.1 V across the rectifier's 1.8 V devices
        (``signoff/pending: lvt-overvoltage``)
    * - F2
@@ -211,9 +212,10 @@ Review of the plan for the layout and the model (P1-P5)
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest
        and VRECT's highest value and peak-to-peak there are rows
-     - built; figures in the design notes and the CI run
+     - built; it caught the ss_cold sag after an overdrive (PG crossing, VOUT 1.143 V, CI run),
+       listed in ``signoff/pending``
    * - P5
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one
        transient; ``.ci/run`` prints its wall time
-     - wall time of the CI run in the README
+     - CI run 1732 s (28.9 min) with both configurations and both faults (README)

@@ -8,10 +8,13 @@ is transistor level:
 - a rectifier of three stacked cross-coupled CMOS stages (nfet/pfet_01v8_lvt, L = 0.35 um) with
   **body isolation**: each stage's NMOS sits in its own p-well over deep n-well, body on the
   stage's lower rail, so the upper stages see no body effect; MIM coupling and hold capacitors;
+  drawn (`layout/rectifier.py`, gdstk), DRC- and LVS-clean, and simulated from its extraction;
 - a shunt limiter: an OTA compares a tap of a native diode stack with the reference and drives
-  an NMOS shunt; a bare stack holds VRECT while the reference is not valid;
+  an NMOS shunt, with an adaptive tail that speeds the shunt gate up once VRECT is well past the
+  knee; a bare stack holds VRECT while the reference is not valid;
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
-  5 V NMOS) with start-up and a bias-valid output, and a comparator with hysteresis;
+  5 V NMOS) with start-up and a bias-valid output, and a comparator (poly-resistor divider,
+  cross-coupled PMOS latch) with ~90 mV of hysteresis;
 - a PMOS load switch driven by NAND(PG, EN) with a soft start.
 
 ## Block diagram
@@ -40,56 +43,80 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 
 ## Results at the typical corner
 
-All figures below are from the **schematic** (estimated wire loads; the rectifier is not drawn
-yet, so nothing is extracted), printed by `signoff run signoff/tupwell.toml` in `.ci/run` on a
-fresh clone on 2026-12-23, typical corner (tt, 27 C); the bench and figure are named beside each.
-The other corners' figures are in that run's `build/signoff/tupwell/spec/table.md`; what is not
-met is in `signoff/pending`.
+All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit c39e683), typical
+corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is
+judged there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance
+extraction by signoff: signoff's table calls the run "schematic" because the other blocks are
+schematics); the limiter, the reference, the comparator and the switch are **schematics** with
+estimated wire loads. The corners' figures are in that run's
+`build/signoff/tupwell/spec/table.md`; what is not met is in `signoff/pending`.
 
-| figure | at tt | limit (row) | bench: figure |
-|---|---|---|---|
-| current into VOUT at 1.5 V, 1.0 V amplitude | 42.2 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
-| PCE at that point | 53.6 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
-| stack ratio VRECT/VS1 | 2.920 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
-| smallest coupling ratio, stages 2-3 (R1) | 0.9905 | plan: >= 0.975 | load_1v0: kappa_min |
-| VRECT ripple at that point | 0.13 mV p-p | plan: <= 10 mV | load_1v0: ripple_mv |
-| source EMF for 1.0 V at the pins | 0.274 V | - (used by startup) | load_1v0: emf_v |
-| current into VOUT at 1.5 V, 0.8 V amplitude | 12.8 uA | stretch >= 20 uA (missed) | load_0v8: iout_ua |
-| current into VOUT held at 2.0 V, 1.8 V amplitude | -971 uA (VRECT 1.876 V) | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua, vrect_v |
-| PG rising threshold | 1.396 V | 1.23-1.47 V (pg_rise) | pg_ramp: rise_v |
-| PG falling threshold, hysteresis | 1.225 V, 171 mV | plan: ~100 mV (open) | pg_ramp: fall_v, hyst_v |
-| PG's highest value on the ramp below 1.23 V | 7.7 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
-| PG rise over 30 mismatch samples | 1.381-1.411 V | 1.23-1.47 V (pg_rise_mismatch) | pg_ramp: rise_v |
-| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 154.7 nA | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
-| reference current after a step and a ramp to 1.2 V | 17.3 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
-| PG's highest value during those | 3.4 mV | <= 0.3 V (project row ref_pg_low) | ref_start: pg_max_v |
-| start-up: PG rise, edges | 7.8 us, 1 edge | - | startup: pg_rise_us, pg_edges |
-| start-up: lowest VOUT in the final 22 us | 2.017 V | >= 1.5 V (function_tt) | startup: vout_v |
-| start-up: highest VOUT in the final 22 us | 2.192 V | <= 2.0 V (project row startup_vout_max, missed) | startup: vout_max_v |
-| limiter loop phase margin, lower of EN high and EN low (estimate, a lower bound: no overshoot resolved in the 6 us after the step) | 63.1 deg (EN high; 72.0 EN low) | >= 45 deg (limiter_pm; open at ss_cold and ff_hot) | limiter_loop: pm_deg |
-| loss-model PCE error | not built | <= 5 pp (model_pce) | - |
-
+| figure | at tt | three corners | limit (row) | bench: figure |
+|---|---|---|---|---|
+| current into VOUT at 1.5 V, 1.0 V amplitude | 42.85 uA | 36.59-44.72 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
+| PCE at that point | 53.55 % | 51.80-53.55 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
+| stack ratio VRECT/VS1 | 2.899 | 2.896-2.899 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
+| smallest coupling ratio, stages 2-3 (R1) | 0.988 | - | plan: >= 0.975 | load_1v0: kappa_min |
+| VRECT ripple at that point | 0.13 mV p-p | - | plan: <= 10 mV | load_1v0: ripple_mv |
+| source EMF for 1.0 V at the pins | 0.296 V | - | - (used by startup) | load_1v0: emf_v |
+| rectifier alone, VRECT held at 1.5 V | 43.40 uA, ratio 2.897 | 36.97-45.63 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
+| rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: SIGNOFF PASS | drc, lvs |
+| current into VOUT at 1.5 V, 0.8 V amplitude | 12.70 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
+| current into VOUT held at 2.0 V, 1.8 V amplitude | -974 uA (VRECT 1.876 V) | -1010 to -914 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua, vrect_v |
+| limiter knee (1 uA, slow ramp, real reference) | 1.834 V | 1.782-1.841 V; 30 samples 1.803-1.868 V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
+| PG rising threshold | 1.399 V | 1.399-1.409 V; 30 samples 1.375-1.417 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
+| PG falling threshold | 1.310 V | 1.294-1.327 V; 30 samples >= 1.279 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
+| PG hysteresis (1 V/ms ramp) | 88.7 mV | 81.9-105.5 mV; 30 samples 71.2-108.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
+| PG's highest value on the ramp below 1.23 V | 7.7 uV | <= 43 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
+| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 297.3 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| reference current after a step and a ramp to 1.2 V | 17.0 nA | 13.3-24.2 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
+| start-up: PG rise, edges | 7.8 us, 1 edge | one edge at each corner | - | startup: pg_rise_us, pg_edges |
+| start-up: lowest VOUT in the final 22 us | 1.814 V | 1.737-1.814 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
+| start-up: highest VOUT from PG's rise on | 1.918 V | 1.861-1.940 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
+| overdrive: highest VOUT over the run | 1.822 V | 1.485-1.904 V | <= 2.0 V (project row) | overdrive: vout_max_v |
+| overdrive: lowest VOUT 20 us after EN rises | 1.801 V | **1.143 V at ss_cold (missed)** | >= 1.2 V (project row) | overdrive: vout_min_v |
+| overdrive: VRECT peak-to-peak there | 9.4 mV | **31.9 mV at ss_cold (missed)** | <= 10 mV (project row) | overdrive: vrect_pp_mv |
+| overdrive: VRECT's peak from rest (BV low) | 3.39 V (2.11 V across an lvt device) | up to 3.56 V (2.17 V) | recorded, listed (lvt-overvoltage) | overdrive: vrect_peak_v, vlvt_max_v |
+| limiter loop phase margin, lower of EN high and EN low (estimate from the overshoot) | 71.8 deg (EN low; 73.1 EN high) | **43.3 deg at ff_hot (missed)**, no figure at ss_cold | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| loss-model PCE error | not built | - | <= 5 pp (model_pce) | - |
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on this machine kind; `signoff help`). Its
-configuration is `signoff/tupwell.toml`, which includes the locked specification rows
-`signoff/tupwell.limits.toml` unchanged. Only a run whose last line is **SIGNOFF PASS** is
-signed off. Today the run ends in SIGNOFF OPEN: every row or part not met yet stands in
-`signoff/pending`, with its figure and reason, and is still run and printed.
+The project needs the `signoff` command (installed on this machine kind; `signoff help`). It has
+two configurations, run side by side by `make test`:
+- `signoff/tupwell.toml` (kind models) includes the locked specification rows
+  `signoff/tupwell.limits.toml` unchanged, judges every block at transistor level, the
+  rectifier from its capacitance extraction, and plants fault 1 (stage 3's body on VSS, in the
+  schematic and the layout script, caught by stack_ratio);
+- `signoff/rectifier.toml` (kind analog) holds the drawn rectifier to zero DRC errors (the kit's
+  KLayout deck and Magic's full rules), an LVS match and its own rows (bench `rect_dc`), and
+  plants fault 3 (the VS1 label off its metal).
+Only a run whose last line is **SIGNOFF PASS** is signed off. Today the tupwell run ends in
+SIGNOFF OPEN: every row or part not met yet stands in `signoff/pending`, with its figure and
+reason, and is still run and printed.
 
 ## Commands
 
     make          # the design point: load_1v0 at the typical corner, printing its table
-    make test     # pytest, then `signoff run` whole on each configuration in signoff/, then signoff/pending
+    make test     # pytest, then `signoff run` whole on each configuration in signoff/ (side by side), then signoff/pending
 
-`.ci/run` installs what the project uses (PyPI: numpy, pytest, matplotlib) and calls
-`make test`. Design targets: `make tables` (gm/ID and on-resistance tables of the rectifier's
-devices), `make limiter-sweep` (limiter knee at three corners), `make monitor-sweep` (monitor DC
-sweep, ss_cold first), `make rect-dev`, `make limiter-dev`.
+`.ci/run` installs what the project uses (PyPI: numpy, pytest, matplotlib, gdstk) and calls
+`make test`. Design targets: `make gds` (the rectifier's layout, `build/gds/rectifier.gds`),
+`make layout-png` (`doc/rectifier_layout.png`), `make tables` (gm/ID and on-resistance tables of
+the rectifier's devices), `make limiter-sweep` (limiter knee at three corners), `make
+limiter-mismatch` (the knee over 30 mismatch samples), `make monitor-sweep` (monitor DC sweep,
+ss_cold first), `make crossings` (each block's shortest bench at the crossings beyond the three
+corners), `make rect-dev`, `make limiter-dev`. Documents are in `doc/`: the design notes
+(`doc/design-notes.md`, each failure with its cause and fix), the review table
+(`doc/design_review.rst`) and the layout plot.
 
 ## Run time
 
-The whole of `.ci/run` (pytest, then `signoff run signoff/tupwell.toml`: every bench at three
-corners, 30 mismatch samples of pg_ramp, and planted fault 1) took 1286 s (21.5 min) of wall
-time on this 8-core machine, 82 min of CPU, on 2026-12-23; its verdict was SIGNOFF OPEN.
+The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
+bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee,
+planted fault 1; DRC, LVS, rect_dc at three corners and planted fault 3 in
+`signoff/rectifier.toml`) took 1732 s (28.9 min) of wall time on this 8-core machine on
+2026-12-24 (commit c39e683); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
+(rectifier), with both faults caught. The long poles are the whole-IP transients (startup,
+overdrive, limiter_loop: ~12-17 min each at a corner), then fault 1's three load runs.

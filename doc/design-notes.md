@@ -863,7 +863,9 @@ path; the first cut's schematic points were 0.27375 and 1.106 V).
   against the locked 45 deg (the first cut's limiter-alone stand-in gave 64.3 deg at ff_hot,
   10 kohm, switch closed; the adaptive tail's ~50 nA at ff_hot is the suspect, not shown by a
   run). ss_cold still ends in the bench's own error (drift -1.54 mV over 2 us at 30 us, VRECT
-  1.847 V, NG 1.171 V). tt was not rerun with the 56 us deck here (68.4 deg with the 37 us one).
+  1.847 V, NG 1.171 V). With the 56 us deck the CI run (`.ci/run` on a fresh clone, commit
+  c39e683) gave 71.8 deg at tt (73.1 EN high, 71.8 EN low; a lower bound), 43.3 deg at ff_hot and
+  the same error at ss_cold.
   Listed in signoff/pending.
 
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
