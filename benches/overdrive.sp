@@ -33,6 +33,11 @@ reset
 let tstop = 45u
 let tw0 = 42u
 tran 40p $&tstop 0 40p uic
+let t_end = time[length(time) - 1]
+if t_end < 0.999*tstop
+  echo "error: the transient stopped at $&t_end s, before its stop time"
+  quit 1
+end
 let m_vomax = -1
 let m_vomin = -1
 let m_vrmax = -1

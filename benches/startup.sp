@@ -28,6 +28,11 @@ let tstop = 40u
 let twin = 22u
 let tw0 = tstop - twin
 tran 40p $&tstop 0 40p uic
+let t_end = time[length(time) - 1]
+if t_end < 0.999*tstop
+  echo "error: the transient stopped at $&t_end s, before its stop time"
+  quit 1
+end
 let pgn = v(pg) - 0.5*v(vrect)
 let m_rise = -1
 meas tran m_rise when pgn=0 rise=1 from=100n
