@@ -7,9 +7,11 @@ rect_dc: the rectifier alone from the RF source, 1.0 V amplitude at the pins, VR
 * A secant search on the EMF (at most 5 transients) brings the pin amplitude (max - min)/2 of
 * v(RFP) - v(RFN) over the last 200 cycles within 0.5 % of 1.0 V; an error if it does not.
 * Settled when the last two 100-cycle means of the current (0.5 %), VS1 and VS2 (1 mV) agree;
-* an error otherwise. Figures over the last 100 cycles: iout_ua, stack_ratio (VRECT/VS1),
-* pce_pct (1.5 V * iout over v*i averaged at the pins), vs1_v, vs2_v, the amplitude at each
-* stage's pins (amp_v, amp_s2_v, amp_s3_v) and kappa_min (smaller stage-pin over pin amplitude).
+* an error otherwise; the deck prints emf_v, vs1_v, vs2_v and the drifts. It writes rect.raw
+* for the post, the project's measurement (python3 -m tupwell.measure, as the load benches),
+* which prints iout_ua, pce_pct (1.5 V * iout over v*i averaged at the pins), stack_ratio
+* (VRECT/VS1), ripple and the amplitude at each stage's pins (amp_v, amp_s2_v, amp_s3_v) with
+* kappa_min, over the last 200 whole RF cycles.
 * Each transient must reach its stop time (a measure over a window past the data reads 0 in
 * ngspice rather than failing), and every measure is preset to a sentinel and checked, so a
 * missing window or event ends the run in an error.
@@ -19,7 +21,7 @@ Xr RFP RFN VS1 VS2 VRECT 0 rectifier
 Vr VRECT 0 {vrect}
 .ic v(vs1)={vrect/3} v(vs2)={2*vrect/3} v(xr.x2)={vrect/2} v(xr.y2)={vrect/2}
 + v(xr.x3)={5*vrect/6} v(xr.y3)={5*vrect/6}
-.save v(rfp) v(rfn) i(vsp) i(vsn) i(vr) v(vs1) v(vs2) v(xr.x2) v(xr.y2) v(xr.x3) v(xr.y3)
+.save v(rfp) v(rfn) i(vsp) i(vsn) i(vr) v(vrect) v(vs1) v(vs2) v(xr.x2) v(xr.y2) v(xr.x3) v(xr.y3)
 
 .control
 set noaskquit
@@ -28,7 +30,6 @@ let tstop = 800*per
 let tw0 = tstop - 200*per
 let tw1 = tstop - 100*per
 let amp_target = 1.0
-let vr_v = 1.5
 let e = 0.2644
 let eprev = 0
 let aprev = 0
@@ -78,41 +79,20 @@ if found = 0
   quit 1
 end
 setplot $s_plot
-let pin = v(rfp)*i(vsp) + v(rfn)*i(vsn)
-let v2 = v(xr.x2) - v(xr.y2)
-let v3 = v(xr.x3) - v(xr.y3)
 let m_i1 = bad
 let m_i2 = bad
 let m_s1a = bad
 let m_s1b = bad
 let m_s2a = bad
 let m_s2b = bad
-let m_pin = bad
-let m_2max = bad
-let m_2min = bad
-let m_3max = bad
-let m_3min = bad
 meas tran m_i1 avg i(vr) from=$&tw0 to=$&tw1
 meas tran m_i2 avg i(vr) from=$&tw1 to=$&tstop
 meas tran m_s1a avg v(vs1) from=$&tw0 to=$&tw1
 meas tran m_s1b avg v(vs1) from=$&tw1 to=$&tstop
 meas tran m_s2a avg v(vs2) from=$&tw0 to=$&tw1
 meas tran m_s2b avg v(vs2) from=$&tw1 to=$&tstop
-meas tran m_pin avg pin from=$&tw1 to=$&tstop
-meas tran m_2max max v2 from=$&tw0 to=$&tstop
-meas tran m_2min min v2 from=$&tw0 to=$&tstop
-meas tran m_3max max v3 from=$&tw0 to=$&tstop
-meas tran m_3min min v3 from=$&tw0 to=$&tstop
 if m_i1 = bad or m_i2 = bad or m_s1a = bad or m_s1b = bad or m_s2a = bad or m_s2b = bad
   echo "error: a settling measure is missing"
-  quit 1
-end
-if m_pin = bad or m_2max = bad or m_2min = bad or m_3max = bad or m_3min = bad
-  echo "error: a figure's measure is missing"
-  quit 1
-end
-if m_pin <= 0 or m_s1b <= 0
-  echo "error: no input power or no first-stage output"
   quit 1
 end
 let d_i = m_i2 - m_i1
@@ -122,25 +102,11 @@ let i_tol = 0.005*abs(m_i2)
 if i_tol < 0.05e-6
   let i_tol = 0.05e-6
 end
-let a2 = (m_2max - m_2min)/2
-let a3 = (m_3max - m_3min)/2
-let amp_out = const.a
-let kap = a2/amp_out
-if a3 < a2
-  let kap = a3/amp_out
-end
-let iout_out = m_i2*1e6
-let ratio_out = vr_v/m_s1b
-let pce_out = 100*vr_v*m_i2/m_pin
 let emf_out = const.e
 let drift_i = d_i*1e6
 let drift_s1 = d_s1*1e3
 let drift_s2 = d_s2*1e3
 echo "emf_v = $&emf_out"
-echo "amp_v = $&amp_out"
-echo "amp_s2_v = $&a2"
-echo "amp_s3_v = $&a3"
-echo "kappa_min = $&kap"
 echo "vs1_v = $&m_s1b"
 echo "vs2_v = $&m_s2b"
 echo "drift_iout_ua = $&drift_i"
@@ -150,8 +116,6 @@ if abs(d_i) > i_tol or abs(d_s1) > 1e-3 or abs(d_s2) > 1e-3
   echo "error: not settled: successive 100-cycle means differ beyond 0.5 % / 1 mV"
   quit 1
 end
-echo "iout_ua = $&iout_out"
-echo "stack_ratio = $&ratio_out"
-echo "pce_pct = $&pce_out"
+write rect.raw v(rfp) v(rfn) i(vsp) i(vsn) v(vrect) i(vr) v(vs1) v(xr.x2) v(xr.y2) v(xr.x3) v(xr.y3)
 .endc
 .end

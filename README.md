@@ -60,7 +60,7 @@ estimated wire loads. The corners' figures are in that run's
 | smallest coupling ratio, stages 2-3 (R1) | 0.988 | - | plan: >= 0.975 | load_1v0: kappa_min |
 | VRECT ripple at that point | 0.13 mV p-p | - | plan: <= 10 mV | load_1v0: ripple_mv |
 | source EMF for 1.0 V at the pins | 0.296 V | - | - (used by startup) | load_1v0: emf_v |
-| rectifier alone, VRECT held at 1.5 V | 43.40 uA, ratio 2.897 | 36.97-45.63 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
+| rectifier alone, VRECT held at 1.5 V (`signoff run signoff/rectifier.toml` after the CI run, once rect_dc's figures came from `tupwell.measure`; the CI run gave 43.40 uA at tt) | 43.42 uA, ratio 2.897 | 36.99-45.65 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
 | rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: SIGNOFF PASS | drc, lvs |
 | current into VOUT at 1.5 V, 0.8 V amplitude | 12.70 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
 | current into VOUT held at 2.0 V, 1.8 V amplitude | -974 uA (VRECT 1.876 V) | -1010 to -914 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua, vrect_v |

@@ -393,6 +393,12 @@ the L-match absorbs (the EMF that the search finds rises by 2-9 %).
 
 ### Rectifier alone: rect_dc (row rect_iout >= 30 uA, rect_stack_ratio >= 2.85)
 
+(These runs were made while rect_dc computed its own figures over the last 100 cycles. It now
+writes a raw file and its figures come from the project's measurement, `python3 -m
+tupwell.measure`, over the last 200 whole cycles, as in the load benches; `signoff run
+signoff/rectifier.toml` afterwards, extracted: 43.42 / 36.99 / 45.65 uA and stack ratio 2.897 /
+2.895 / 2.896 at tt / ss_cold / ff_hot, PCE 53.95 % at tt; DRC, LVS and fault 3 passed.)
+
 `signoff sim signoff/rectifier.toml rect_dc --corner C` (extracted) and the same with
 `--schematic`; source.inc, 1.0 V at the pins (EMF searched), VRECT held at 1.5 V:
 
