@@ -232,7 +232,7 @@ def stage(lay, k, wells):
     return yn
 
 
-def build(fault=None):
+def build():
     lay = Layout("rectifier")
     wells = {"pwell": [], "dnwell": [], "ring_outer": [], "nwell": []}
     yn = [stage(lay, k, wells) for k in range(3)]
