@@ -7,6 +7,8 @@
 * tail a current that grows exponentially as the tap passes VREF and reaches uA once VRECT is a
 * few hundred mV past the knee; the pair still decides the sign, so the extra tail only makes the
 * OTA slew NG faster toward the right side. Off while BV is low (XTG) and capped (XTL).
+* Release path (overdrive bench): a copy of the pair's tap-side current against a quarter of
+* I_U; when it stays under, an inverter turns on a pull-down on NG (see its devices below).
 * Back-up path: a bare PMOS/NMOS diode stack mirrored into XSB, knee ~2.1 V at tt (1 uA);
 * it protects VRECT while BV is low.
 * BV low: XBP holds the OTA mirror off and XBN (through the inverter on BV) holds NG at VSS, so
@@ -83,6 +85,25 @@ XTL na VBN nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=
 * XTG: BV low (reference not valid) turns the fast path off with the OTA
 XTG nb2 BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
 
+* ---- release path: pulls NG down once the OTA's tap-side branch has gone quiet. XL3 copies the
+* pair's tap-side current I1 into q against XQ's ~I_U/4 sink; when I1 falls under that, q falls,
+* the inverter XRP/XRN raises rl and XRL discharges NG. It is there for the state that the
+* overdrive bench showed (design notes): after a fast drop from ~3.5 V, the shunt gate was left
+* high and pinned VRECT near 1.2 V at ss_cold, where the OTA's tail (in triode) gave NG only
+* ~10 nA of pull-down. What it does and does not do (runs in the design notes):
+* - it cannot act while NG sits at its floor: there the VREF-side device has no drain voltage,
+*   the whole tail flows through the tap side, and q is high (at idle, harmless: NG is low);
+* - after the drop it acts only once the mirror gate pm has recovered from the fast path's uA
+*   and VBN from the reference's own overdrive: ~9 us later at ss_cold (overdrive, 13 us);
+* - while clamping q is high and XRL is off; at idle it adds ~5 nA (idle_1v5, tt).
+XL3 q pm VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
+* W = 1, L = 8: a quarter of one tail device (W = 2, L = 4), ~I_U/4
+XQ q VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XRP rl q VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XRN rl q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+* W = 1, L = 4: ~0.5-3 uA with rl at VRECT = 1.2-1.6 V, NG down at ~0.1-0.5 V/us
+XRL NG rl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+
 * ---- shunt: >= 400 uA at VRECT = 1.97 V with NG ~1.1-1.3 V at every corner
 XSH VRECT NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125
 
@@ -116,6 +137,8 @@ CWnt nt VSS 3f
 CWpm pm VSS 3f
 CWng NG VSS 5f
 CWbvb bvb VSS 2f
+CWq q VSS 2f
+CWrl rl VSS 2f
 CWnb nb VSS 3f
 CWb2 b2 VSS 2f
 CWs8 s8 VSS 1f

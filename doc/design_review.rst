@@ -161,16 +161,19 @@ Review of the first cut (F1-F4)
      - bench ``overdrive`` with the project rows ``overdrive_vout_max``, ``overdrive_vout_min``,
        ``overdrive_vrect_max``, ``overdrive_vrect_pp``; row ``startup_vout_max`` over the whole
        run after PG's first rise; every corner
-     - fixed by an adaptive tail in the limiter's OTA (``cells/limiter.spice``). Start-up
-       vout_max_v 1.918 / 1.861 / 1.940 V (whole-IP runs and CI run, extracted rectifier);
-       overdrive met at tt and ff_hot, missed at ss_cold (vout_min 1.143 V, VRECT p-p 31.9 mV, CI
-       run; ``signoff/pending``). Open beside it: VRECT reaches ~3 V for ~4 us at a start
-       from rest at the clamp EMF while BV is low, ~2.1 V across the rectifier's 1.8 V devices
-       (``signoff/pending: lvt-overvoltage``)
+     - partly fixed: an adaptive tail in the limiter's OTA, then a release path on the shunt gate
+       (``cells/limiter.spice``). Start-up vout_max_v 1.922 / 1.861 / 1.942 V (tt / ss_cold /
+       ff_hot, whole-IP runs, extracted rectifier); overdrive met at tt and ff_hot, and VOUT's
+       lowest value now met at ss_cold (1.680 V, was 1.143 V); VRECT's peak-to-peak at ss_cold
+       20.26 mV against 10 mV stands in ``signoff/pending`` with three attempts (design notes).
+       Open beside it: VRECT reaches ~3.5 V for ~4 us at a start from rest at the clamp EMF while
+       BV is low, ~2.1 V across the rectifier's 1.8 V devices (``signoff/pending:
+       lvt-overvoltage``); PG stays high for ~8 us after the drop at ss_cold
+       (``signoff/pending: pg-high-after-drop``)
    * - F2
      - ``limiter_pm`` has no figure at ss_cold and ff_hot
      - ``limiter_loop`` at three corners
-     - open: see ``signoff/pending`` (tupwell:spec:limiter_pm) for the figures and the four
+     - open: see ``signoff/pending`` (tupwell:spec:limiter_pm) for the figures and the five
        attempts
    * - F3
      - hysteresis far above 100 mV; PG falls below the output range
@@ -212,8 +215,9 @@ Review of the plan for the layout and the model (P1-P5)
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest
        and VRECT's highest value and peak-to-peak there are rows
-     - built; it caught the ss_cold sag after an overdrive (PG crossing, VOUT 1.143 V, CI run),
-       listed in ``signoff/pending``
+     - built; it caught the ss_cold sag after an overdrive (VOUT 1.143 V, then VRECT still
+       climbing in the final window: 20.26 mV p-p with the release path), listed in
+       ``signoff/pending``
    * - P5
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one

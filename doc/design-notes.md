@@ -874,6 +874,73 @@ path; the first cut's schematic points were 0.27375 and 1.106 V).
   the same error at ss_cold.
   Listed in signoff/pending.
 
+### After the merge: the sag after an overdrive at ss_cold (release path; native pair tried)
+
+Runs: `signoff sim signoff/tupwell.toml BENCH --corner C -j 1 --out build/sim/NAME` (rectifier
+**extracted**, the other blocks schematic), with a development copy of `benches/overdrive.sp`
+that also saved the limiter's nodes and printed 0.5-us means (not kept); its figures are the
+bench's own. Probes of the limiter and pg_ref alone (VRECT from a source, or a current-source
+stand-in for the rectifier, `python3 -m tupwell.spice CORNER DECK cells/limiter.spice
+cells/pg_ref.spice`, scratch decks under build/dbg/, not kept) are named as such.
+
+**What the timeline showed** (overdrive, ss_cold, the merged design): VRECT sits at 3.50 V while
+BV is low; BV rises at ~3.4 us with VBN still overdriven by the reference's start-up (VBN 1.0-1.5
+V against 0.79 V settled), so the OTA's tail and the adaptive tail's cap (both mirrored from VBN)
+carry tens of uA: NG reaches 1.34 V within 0.5 us, and VRECT falls from 3.5 to 1.18 V in
+~1 us. Then NG stays at 1.19 V for ~30 us with VRECT at 1.12-1.44 V (above NG only by tens of mV
+at first): the shunt pins VRECT, and the OTA, whose VREF-side device needs a Vgs close to VREF,
+works with its tail node at 20-50 mV, its tail in triode, and gives NG ~10 nA of pull-down,
+about what CF feeds in as VRECT creeps up (~7 mV/us x 1 pF). PG stayed high through it (VRECT
+1.18 V; the comparator's own state after the fall, not looked into further). This is design
+failure 4 above, now in the whole IP.
+
+**Attempt 2: a release path** (kept; `cells/limiter.spice`, XL3, XQ, XRP, XRN, XRL): a copy of
+the pair's tap-side current against ~I_U/4 switches a pull-down on NG through an inverter. The
+probe (VRECT from a source: 3.5 V, then 1.15 V; ss_cold) showed why it is slow: after the fast
+path's uA the mirror gate pm sits at ~0.2 V and recovers only through XL1's subthreshold current,
+and VBN itself recovers from the reference's overdrive over ~20 us (0.69 -> 0.77 V), so the sink
+is weak; q fell ~15 us after the drop. It also cannot act at NG's floor (the VREF-side device has
+no drain voltage there and the whole tail flows through the tap side: q is high at idle; the
+idle probe with the native pair of attempt 3 read I1 = 29 nA of the 40 nA tail). In the whole IP it released NG once, ~9 us after
+the drop, and VRECT came back:
+
+| overdrive (extracted rectifier) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vout_max_v (<= 2.0 V) | 1.815 | 1.700 | 1.905 |
+| vout_min_v (>= 1.2 V) | 1.794 | 1.680 (was 1.143) | 1.831 |
+| vrect_max_v (<= 2.0 V) | 1.799 | 1.704 | 1.835 |
+| vrect_pp_mv (<= 10 mV) | 2.36 (was 9.41) | **20.26 (missed; was 31.9)** | 1.30 |
+
+At ss_cold VRECT is still climbing through the final window (1.686 -> 1.699 V over 42-44 us,
+NG flat at 1.173 V): the slow approach from below the knee, failure 4 again. The other rows
+with the release path (same runs): startup vout_max_v 1.922 / 1.861 / 1.942 V and vout_v
+1.813 / 1.736 / 1.786 V (tt / ss_cold / ff_hot); limiter_loop pm_deg 72.0 at tt (a lower
+bound); limiter_knee 1.8344 V at tt, 30 samples 1.8067-1.8594 V; idle_1v5 drain 302.3 nA (5 nA
+more, XQ); clamp_1v8 -914.0 uA at ss_cold.
+
+**Attempt 3: a native input pair** (tried, not kept). Natives (nfet_05v0_nvt, W = 20, L = 2,
+body on VSS) need a Vgs of ~0.2 V, so the tail node sits at ~0.4 V and the tail gives its full
+2 I_U at every corner; with it the release path's copy was made 4x (XL3 W = 8) against an I_U
+sink (XQ W = 2, L = 4). Overdrive at ss_cold met every row: vout_min 1.765 V, vrect_max 1.771 V,
+VRECT p-p **2.30 mV**, vout_max 1.786 V (the release acted ~3 us after the drop). But NG's floor is
+now that tail node (0.44 V at idle, tt; idle probe), and the fast path's XTA, whose drain is the
+tail node, gets ~0.4 V of drain where it had 15 mV: the idle probe (limiter and pg_ref at 1.5 V)
+drew 175 / 599 nA at tt / ff_hot against 111 / 331 nA, the knee at 1 uA fell to **1.654 V at
+ff_hot** (30 samples there 1.632-1.679 V, 9 under 1.65 V), and startup at tt **missed**
+function_tt (vout_v 1.4999 V) and startup_vout_max (2.041 V); ss_cold 1.608 / 1.854 V and ff_hot
+1.733 / 1.897 V met; idle_1v5 351.8 nA at tt, clamp_1v8 -944.7 / -1027.9 uA at ss_cold /
+ff_hot. Smaller natives (W = 4, L = 8; idle probe: floor 0.37 V) and a smaller XTA (W = 4 or 2:
+ff_hot idle 400 / 386 nA) were probed at idle only. Rejected for the start-up miss at tt;
+the next step is a native pair with the adaptive tail moved off the tail node's new headroom.
+
+Attempt 1 was the adaptive tail itself (the section before). overdrive_vrect_pp at ss_cold
+stands in `signoff/pending` with these three attempts and its best figure, 20.26 mV.
+
+**limiter_pm, attempt 5**: the adaptive tail's gate moved from the tap to the next node down (s4)
+so that at ff_hot it adds ~30x less near the knee: startup at tt missed startup_vout_max
+(2.266 V, vout_v 2.038 V) and limiter_loop at ff_hot ended in the bench's settling error
+(phase 1). Rejected.
+
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
 
 All runs: `python3 -m tupwell.spice CORNER DECK CELLS --out build/monitor/...` (schematic, estimated wire loads).
