@@ -44,7 +44,7 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit c39e683), typical
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit bedc962), typical
 corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is
 judged there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance
 extraction by signoff: signoff's table calls the run "schematic" because the other blocks are
@@ -69,16 +69,16 @@ estimated wire loads. The corners' figures are in that run's
 | PG falling threshold | 1.310 V | 1.294-1.327 V; 30 samples >= 1.279 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
 | PG hysteresis (1 V/ms ramp) | 88.7 mV | 81.9-105.5 mV; 30 samples 71.2-108.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
 | PG's highest value on the ramp below 1.23 V | 7.7 uV | <= 43 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
-| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 297.3 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 302.3 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
 | reference current after a step and a ramp to 1.2 V | 17.0 nA | 13.3-24.2 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
 | start-up: PG rise, edges | 7.8 us, 1 edge | one edge at each corner | - | startup: pg_rise_us, pg_edges |
-| start-up: lowest VOUT in the final 22 us | 1.814 V | 1.737-1.814 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
-| start-up: highest VOUT from PG's rise on | 1.918 V | 1.861-1.940 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
-| overdrive: highest VOUT over the run | 1.822 V | 1.485-1.904 V | <= 2.0 V (project row) | overdrive: vout_max_v |
-| overdrive: lowest VOUT 20 us after EN rises | 1.801 V | **1.143 V at ss_cold (missed)** | >= 1.2 V (project row) | overdrive: vout_min_v |
-| overdrive: VRECT peak-to-peak there | 9.4 mV | **31.9 mV at ss_cold (missed)** | <= 10 mV (project row) | overdrive: vrect_pp_mv |
+| start-up: lowest VOUT in the final 22 us | 1.813 V | 1.736-1.813 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
+| start-up: highest VOUT from PG's rise on | 1.922 V | 1.861-1.942 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
+| overdrive: highest VOUT over the run | 1.815 V | 1.700-1.905 V | <= 2.0 V (project row) | overdrive: vout_max_v |
+| overdrive: lowest VOUT 20 us after EN rises | 1.794 V | 1.680-1.831 V | >= 1.2 V (project row) | overdrive: vout_min_v |
+| overdrive: VRECT peak-to-peak there | 2.4 mV | **20.3 mV at ss_cold (missed)** | <= 10 mV (project row) | overdrive: vrect_pp_mv |
 | overdrive: VRECT's peak from rest (BV low) | 3.39 V (2.11 V across an lvt device) | up to 3.56 V (2.17 V) | recorded, listed (lvt-overvoltage) | overdrive: vrect_peak_v, vlvt_max_v |
-| limiter loop phase margin, lower of EN high and EN low (estimate from the overshoot) | 71.8 deg (EN low; 73.1 EN high) | **43.3 deg at ff_hot (missed)**, no figure at ss_cold | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| limiter loop phase margin, lower of EN high and EN low (estimate from the overshoot) | 72.0 deg (EN low; 73.1 EN high) | **42.1 deg at ff_hot (missed)**, no figure at ss_cold | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
 | loss-model PCE error | not built | - | <= 5 pp (model_pce) | - |
 
 ## Sign-off
@@ -116,7 +116,8 @@ corners), `make rect-dev`, `make limiter-dev`. Documents are in `doc/`: the desi
 The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
 bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee,
 planted fault 1; DRC, LVS, rect_dc at three corners and planted fault 3 in
-`signoff/rectifier.toml`) took 1732 s (28.9 min) of wall time on this 8-core machine on
-2026-12-24 (commit c39e683); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
+`signoff/rectifier.toml`) took 1504 s (25.1 min) of wall time on this 8-core machine on
+2026-12-24 (commit bedc962), with other simulations sharing the machine for part of it (the
+run before, at commit c39e683 on an otherwise idle machine, took 1732 s); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
 (rectifier), with both faults caught. The long poles are the whole-IP transients (startup,
 overdrive, limiter_loop: ~12-17 min each at a corner), then fault 1's three load runs.
