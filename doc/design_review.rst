@@ -112,7 +112,8 @@ Plan review (R1-R13)
      - limiter stability judged with an ideal stand-in
      - ``limiter_loop``: the whole IP clamping with RF running, a 20 uA step at VRECT, PM from the
        overshoot (an estimate, said so), EN high and EN low
-     - CI run: 71.8 deg at tt (a lower bound), 43.3 deg at ff_hot (missed); ss_cold no figure: see F2
+     - CI run at commit bedc962: 72.0 deg at tt (a lower bound), 42.1 deg at ff_hot (missed; 43.3
+       before the release path); ss_cold no figure: see F2
    * - R13
      - planted faults that cannot be caught
      - ``[[fault]]`` entries: fault 1 (``tests/faults/stage3_body_on_vss.patch``, schematic and

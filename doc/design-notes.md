@@ -936,6 +936,11 @@ the next step is a native pair with the adaptive tail moved off the tail node's 
 Attempt 1 was the adaptive tail itself (the section before). overdrive_vrect_pp at ss_cold
 stands in `signoff/pending` with these three attempts and its best figure, 20.26 mV.
 
+The CI run on a fresh clone at commit bedc962 (release path in) gave the same overdrive and
+start-up figures as these runs, limiter_loop 72.0 deg at tt and **42.1 deg at ff_hot** (EN high,
+overshoot 0.265; 60.5 deg EN low; 43.3 deg before the release path), and the same settling error
+at ss_cold.
+
 **limiter_pm, attempt 5**: the adaptive tail's gate moved from the tap to the next node down (s4)
 so that at ff_hot it adds ~30x less near the knee: startup at tt missed startup_vout_max
 (2.266 V, vout_v 2.038 V) and limiter_loop at ff_hot ended in the bench's settling error
