@@ -10,6 +10,8 @@
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
 #   make crossings      each block's shortest bench at the crossings beyond the three corners
+#   make grounded       the grounded-body stack and the isolated one, alone, at the design point (tt)
+#   make model-sweep    the loss model's sweeps, isolated against grounded body (tupwell/sweeps.py)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -83,3 +85,31 @@ crossings:
 .PHONY: limiter-mismatch
 limiter-mismatch:
 	signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30 --out build/sim/limiter_mismatch
+
+# The grounded-body stack (cells/rectifier_gnd.spice, NMOS bodies on VSS) and the isolated
+# rectifier, each alone in the same bench (benches/grounded.sp: source.inc, 1.0 V at the pins with
+# the EMF searched, VRECT held at 1.5 V), schematic, typical corner; the isolated run is a copy of
+# the deck with the instance line alone changed (build/grounded/grounded_iso.sp). Each run's
+# figures come from the project's measurement on its raw file. Fails when a run or the copy fails.
+GROUNDED_POST := $(PYTHON) -m tupwell.measure --vout vrect --iout 'i(vr)' --stage s2=xr.x2,xr.y2 --stage s3=xr.x3,xr.y3
+.PHONY: grounded
+grounded:
+	@mkdir -p build/grounded
+	sed 's/^Xr RFP RFN VS1 VS2 VRECT 0 rectifier_gnd$$/Xr RFP RFN VS1 VS2 VRECT 0 rectifier/' \
+	  benches/grounded.sp > build/grounded/grounded_iso.sp
+	@grep -q '^Xr RFP RFN VS1 VS2 VRECT 0 rectifier$$' build/grounded/grounded_iso.sp || \
+	  { echo "grounded: the isolated copy of benches/grounded.sp has no rectifier instance"; exit 1; }
+	$(PYTHON) -m tupwell.spice tt benches/grounded.sp cells/rect_stage_gnd.spice \
+	  cells/rectifier_gnd.spice --out build/grounded/gnd_tt > build/grounded/gnd_tt.log
+	$(PYTHON) -m tupwell.spice tt build/grounded/grounded_iso.sp cells/rect_stage.spice \
+	  cells/rectifier.spice --out build/grounded/iso_tt > build/grounded/iso_tt.log
+	@for s in gnd iso; do \
+	  echo "== $$s: stack alone, tt, schematic (benches/grounded.sp; build/grounded/$${s}_tt)"; \
+	  grep -E '^(search|emf_v|vs1_v|vs2_v|drift_)' build/grounded/$${s}_tt.log || exit 1; \
+	  $(GROUNDED_POST) build/grounded/$${s}_tt/grounded.raw || exit 1; done
+
+# The loss model's sweeps (tupwell/sweeps.py on tupwell/model.py): PCE and current against
+# amplitude, output voltage, load current and stage count, isolated and grounded body side by side.
+.PHONY: model-sweep
+model-sweep:
+	$(PYTHON) -m tupwell.sweeps --corner tt --out build/model-sweep
