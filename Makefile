@@ -109,7 +109,15 @@ grounded:
 	  $(GROUNDED_POST) build/grounded/$${s}_tt/grounded.raw || exit 1; done
 
 # The loss model's sweeps (tupwell/sweeps.py on tupwell/model.py): PCE and current against
-# amplitude, output voltage, load current and stage count, isolated and grounded body side by side.
+# amplitude, output voltage, load current and stage count, isolated and grounded body side by side,
+# all from the model, with tupwell.vth's kit sweep printed beside the parameters' V_TH(V_SB).
+# MODEL_PARAMS is the model's parameter file, written by its block runs at one corner.
+MODEL_PARAMS ?= build/model/tt/params.json
 .PHONY: model-sweep
 model-sweep:
-	$(PYTHON) -m tupwell.sweeps --corner tt --out build/model-sweep
+	@test -f $(MODEL_PARAMS) || { echo "model-sweep: no parameter file $(MODEL_PARAMS) (the model's block runs write it; set MODEL_PARAMS=...)"; exit 1; }
+	@mkdir -p build/model-sweep
+	$(PYTHON) -m tupwell.sweeps $(MODEL_PARAMS) --jobs 2 --vth-check \
+	  --png build/model-sweep/model_sweep.png > build/model-sweep/sweeps.txt || \
+	  { cat build/model-sweep/sweeps.txt; exit 1; }
+	@cat build/model-sweep/sweeps.txt
