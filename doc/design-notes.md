@@ -1403,3 +1403,104 @@ rectifier; the rectifier bench simulates its schematic, the blocks are schematic
 | rectifier | ff_hot, VRECT held at 1.2 V | stack_ratio | 2.881 | >= 2.7 (stack_ratio) | ok |
 
 crossings: 21 runs, 0 failed, 0 figures missed
+
+## Grounded-body stack
+
+The usual stack that body isolation is measured against: `cells/rectifier_gnd.spice` (three
+stages of `cells/rect_stage_gnd.spice`, the same devices, sizes, C_c = 3.0 pF and C_h = 2.1 pF as
+the product rectifier) with every NMOS body on VSS (a port VSUB on the stage, tied to VSS) and no
+deep n-well. Stage 1 is unchanged (its lower rail is VSS); the NMOS of stages 2 and 3 see
+V_SB = VS1 and VS2. It is a comparison cell for these notes and the loss model, not part of the
+IP, not drawn and not in sign-off. All runs below: ngspice-45, one thread, **schematic** (no wire
+loads), through `python3 -m tupwell.spice`; no figure here is from the model or an extraction.
+
+### The pair at the design point (`make grounded`)
+
+`make grounded` runs `benches/grounded.sp` at tt twice: as written (the grounded stack,
+`python3 -m tupwell.spice tt benches/grounded.sp cells/rect_stage_gnd.spice
+cells/rectifier_gnd.spice --out build/grounded/gnd_tt`) and as a copy with the instance line
+alone changed to the product `rectifier` (`build/grounded/grounded_iso.sp`, cells rect_stage.spice
+and rectifier.spice, `--out build/grounded/iso_tt`), then `python3 -m tupwell.measure
+build/grounded/*/grounded.raw --vout vrect --iout 'i(vr)' --stage s2=xr.x2,xr.y2 --stage
+s3=xr.x3,xr.y3` on each. The bench is rect_dc's: the stack alone from source.inc, 1.0 V peak
+differential at the pins with the EMF searched (0.5 %), VRECT held at 1.5 V, 1200 RF cycles,
+figures over the last 200 whole cycles. Neither run carries well junctions (the isolated stack's
+are the parent's), so the pair differs in the NMOS bodies alone.
+
+| tt, schematic | isolated | grounded body | change |
+|---|---|---|---|
+| current into VRECT (1.5 V) | 42.96 uA | 26.78 uA | -37.7 % |
+| PCE | 53.73 % | 51.49 % | -2.2 pp |
+| stack ratio VRECT/VS1 | 2.932 | 2.258 | -0.674 (row stack_ratio >= 2.7 missed) |
+| VS1, VS2 | 0.5116, 1.0058 V | 0.6644, 1.2366 V | |
+| stage voltages 1 / 2 / 3 | 0.512 / 0.494 / 0.494 V | 0.664 / 0.572 / 0.263 V | |
+| input power at the pins | 119.94 uW | 78.02 uW | |
+| pin amplitude, kappa_min | 0.9996 V, 0.9922 | 0.9989 V, 0.9921 | |
+| EMF for 1.0 V at the pins | 0.2838 V | 0.2382 V | |
+| drift of the last two 100-cycle means (I, VS1, VS2) | -0.001 uA, 0, 0 mV | 0.00002 uA, 0.013, 0.054 mV | |
+
+The isolated half reproduces `signoff sim signoff/rectifier.toml rect_dc --corner tt
+--schematic` (42.95 uA, 2.932, 53.71 %, "Rectifier alone: rect_dc" above), so the bench is the
+same measurement. The same two decks at the other corners, by hand (`python3 -m tupwell.spice
+CORNER benches/grounded.sp ...` and the copy, same cells; not part of `make grounded`):
+
+| corner | iout uA iso / gnd | PCE % iso / gnd | stack ratio iso / gnd | VS1, VS2 V gnd |
+|---|---|---|---|---|
+| ss_cold | 35.96 / 21.04 | 53.92 / 52.25 | 2.935 / 2.159 | 0.6949, 1.2867 |
+| ff_hot | 45.70 / 32.05 | 52.84 / 50.44 | 2.925 / 2.403 | 0.6243, 1.1687 |
+
+Thresholds behind it (`python3 -m tupwell.vth --corner tt`, the kit's nfet_01v8_lvt, W = 2 um,
+L = 0.35 um, V_DS = 50 mV, extrapolated at the largest gm less V_DS/2; constant current at
+100 nA * W/L beside it):
+
+| V_SB V | 0 | 0.3 | 0.5 | 0.7 | 1.0 | 1.2 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| V_TH extrapolated, tt | 0.5472 | 0.5952 | 0.6232 | 0.6487 | 0.6831 | 0.7039 | 0.7324 |
+| V_TH constant current, tt | 0.5090 | 0.5591 | 0.5881 | 0.6143 | 0.6495 | 0.6707 | 0.6997 |
+
+At V_SB = 0: 0.5923 V at ss_cold, 0.4950 V at ff_hot; the rise to 1.4 V is 176 mV at both
+(`--corner ss_cold`, `--corner ff_hot`). In the grounded stack at tt, stage 2's NMOS sit at
+V_SB = 0.664 V (V_TH 0.644 V, +97 mV) and stage 3's at 1.237 V (0.708 V, +160 mV), interpolated
+from that sweep at the measured VS1 and VS2.
+
+Reading (analysis, not a run): the stages carry one current, so the weak upper stages set it;
+the stack settles where stage 1 takes more of the output (0.664 V) and stage 3, whose NMOS need
+the most drive, only 0.263 V. Each stage's resistive-switch ceiling PCE_max(m) (architecture,
+"Rectifier budget") at its measured m = V_s/A gives a stack ceiling
+1.5 V / sum(V_s,k / PCE_max,k) = 55.8 % for both stacks (71.3 / 62.7 / 31.2 % per stage grounded,
+56.9 / 55.2 / 55.2 % isolated), which is why PCE falls by only 2.2 pp while the current falls by
+38 %: at a held output the body effect costs current (width), not conversion ceiling. The
+stack-ratio row (2.7) is what catches it, as planted fault 1 (stage 3 alone grounded: 2.24
+extracted) already shows.
+
+### Design failures met
+
+1. **One deck for both stacks by `.if` stopped on the kit's models.** The first grounded.sp chose
+   the stack by a parameter (`.if (iso == 1)` ... `.else` ... `.endif`); ngspice then stopped
+   with 'Undefined parameter [crdlm2]' (and crdlm1..5, rrdl, cp1f, ...) and 'fatal error' before
+   any analysis, at tt (`python3 -m tupwell.spice tt benches/grounded.sp ...`). Cause: with `.if`
+   in the deck ngspice evaluates the parameters of every model in the kit's files, some of which
+   refer to parameters that the combined set never defines (a `.if (1 == 0)` does the same; the
+   same deck without the `.if` runs). Fix: the deck names the grounded stack, and `make grounded`
+   writes the isolated copy with the instance line changed by sed and checks that it changed.
+
+### The loss model's sweeps (`make model-sweep`)
+
+`make model-sweep MODEL_PARAMS=<the model's parameter file>` runs `python3 -m tupwell.sweeps
+MODEL_PARAMS --jobs 2 --vth-check --png build/model-sweep/model_sweep.png`: from the model
+(`tupwell/model.py`), isolated and grounded body side by side, PCE and current against amplitude
+0.7-1.8 V (the rectifier with VRECT held at 1.5 V, and the whole IP with VOUT held), against the
+held VRECT 1.2-2.0 V and against load current 5-60 uA at 1.0 V amplitude, and against stage
+count 1-5 at 1.0 V and VRECT 1.5 V; `--vth-check` prints tupwell.vth's sweep beside the
+parameters' V_TH(V_SB). Points that the model refuses are printed as '-' with its reason. Not run
+on this branch: the model and its parameter file are not here yet; the figures go here after the
+merge. (The script was exercised with the model's module as it stood and a parameter file made
+for that purpose outside the project; those numbers are not results and are not kept.) Each
+point of the model's `rect_at_vrect` took about 68 s then, so the whole sweep (about 100 points)
+is roughly an hour on two processes.
+
+### Not done
+
+- The grounded stack is not in the whole IP (`tupwell.spice`), not drawn, not extracted, and not
+  run with mismatch; its corners beyond tt were run by hand, above.
+- Model figures for the grounded stack (pricing against this bench): after the merge.
