@@ -1478,10 +1478,10 @@ extracted) already shows.
 1. **One deck for both stacks by `.if` stopped on the kit's models.** The first grounded.sp chose
    the stack by a parameter (`.if (iso == 1)` ... `.else` ... `.endif`); ngspice then stopped
    with 'Undefined parameter [crdlm2]' (and crdlm1..5, rrdl, cp1f, ...) and 'fatal error' before
-   any analysis, at tt (`python3 -m tupwell.spice tt benches/grounded.sp ...`). Cause: with `.if`
-   in the deck ngspice evaluates the parameters of every model in the kit's files, some of which
-   refer to parameters that the combined set never defines (a `.if (1 == 0)` does the same; the
-   same deck without the `.if` runs). Fix: the deck names the grounded stack, and `make grounded`
+   any analysis, at tt (`python3 -m tupwell.spice tt benches/grounded.sp ...`). Cause, as far as
+   shown: with `.if` in the deck, ngspice's parameter pass reaches model lines of the kit's files
+   that refer to parameters which the combined set never defines, and which a deck without `.if`
+   leaves alone (a `.if (1 == 0)` stops the same way; the same deck without the `.if` runs). Fix: the deck names the grounded stack, and `make grounded`
    writes the isolated copy with the instance line changed by sed and checks that it changed.
 
 ### The loss model's sweeps (`make model-sweep`)
