@@ -111,11 +111,13 @@ grounded:
 # The loss model's sweeps (tupwell/sweeps.py on tupwell/model.py): PCE and current against
 # amplitude, output voltage, load current and stage count, isolated and grounded body side by side,
 # all from the model, with tupwell.vth's kit sweep printed beside the parameters' V_TH(V_SB).
-# MODEL_PARAMS is the model's parameter file, written by its block runs at one corner.
-MODEL_PARAMS ?= build/model/tt/params.json
+# MODEL_PARAMS is the model's parameter file, written by its block runs at one corner (the model
+# bench's params.json; by default the one that a tt run left under build/sim/model_tt).
+MODEL_PARAMS ?= $(firstword $(wildcard build/sim/model_tt/params.json build/sim/model_tt/*/params.json \
+  build/sim/model_tt/*/*/params.json))
 .PHONY: model-sweep
 model-sweep:
-	@test -f $(MODEL_PARAMS) || { echo "model-sweep: no parameter file $(MODEL_PARAMS) (the model's block runs write it; set MODEL_PARAMS=...)"; exit 1; }
+	@test -n "$(MODEL_PARAMS)" && test -f "$(MODEL_PARAMS)" || { echo "model-sweep: no parameter file '$(MODEL_PARAMS)' (the model bench writes params.json, e.g. signoff sim signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_tt; or set MODEL_PARAMS=...)"; exit 1; }
 	@mkdir -p build/model-sweep
 	$(PYTHON) -m tupwell.sweeps $(MODEL_PARAMS) --jobs 2 --vth-check \
 	  --png build/model-sweep/model_sweep.png > build/model-sweep/sweeps.txt || \
