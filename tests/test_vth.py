@@ -1,7 +1,6 @@
 """tupwell.vth: the threshold definitions on curves with known answers, refused inputs, and a
 real sweep of the kit's nfet_01v8_lvt through ngspice (which fails, not skips, without ngspice).
 """
-import math
 import shutil
 
 import numpy as np
