@@ -49,7 +49,7 @@ PINS = {"rfp", "rfn"}
 # EMF first guesses (V) for the search of load.inc, from this bench's runs at each corner
 # (extracted rectifier); the search corrects them, so a stale guess costs transients, not truth.
 EMF_FIRST = {
-    "tt": {0.8: 0.1692, 1.0: 0.2962, 1.4: 0.62},
+    "tt": {0.8: 0.1692, 1.0: 0.2962, 1.4: 0.7029},
     "ss_cold": {0.8: 0.16, 1.0: 0.2716, 1.4: 0.60},
     "ff_hot": {0.8: 0.17, 1.0: 0.3158, 1.4: 0.66},
 }
