@@ -10,6 +10,7 @@
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
 #   make crossings      each block's shortest bench at the crossings beyond the three corners
+#   make model          the loss model against the whole IP's transistors, bench model, three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -83,3 +84,11 @@ crossings:
 .PHONY: limiter-mismatch
 limiter-mismatch:
 	signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30 --out build/sim/limiter_mismatch
+
+# the loss model (tupwell/model.py, parameters from block runs at each corner) against the whole
+# IP's transistors at 0.8, 1.0 and 1.4 V amplitude (bench model, row model_pce), one corner after
+# the other, each in its own folder
+.PHONY: model
+model: gds
+	@for c in $(CORNERS); do \
+	  signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; done

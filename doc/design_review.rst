@@ -3,11 +3,11 @@ Tupwell design review table
 
 The project's one review table: each finding of the plan's design review (R1-R13), the second
 review's two cases, the review of the first cut (F1-F4) and the review of the plan for the layout
-and the model (P1-P5; P3 belongs to the loss model, not built yet), with the test or run that
-shows it and where it stands. "Run" names a command of this repository. Each figure says whether
-it is from the schematic or from the extracted rectifier (drawn by ``layout/rectifier.py``,
-capacitance extraction by signoff; the other blocks are always schematics). Nothing here is from
-the loss model (not built yet). What is not met stands in ``signoff/pending``.
+and the model (P1-P5), with the test or run that shows it and where it stands. "Run" names a
+command of this repository. Each figure says whether it is from the schematic or from the extracted
+rectifier (drawn by ``layout/rectifier.py``, capacitance extraction by signoff; the other blocks
+are always schematics) or from the loss model (``tupwell/model.py``, P3 only). What is not met
+stands in ``signoff/pending``.
 
 Runs named below:
 
@@ -211,6 +211,17 @@ Review of the plan for the layout and the model (P1-P5)
      - the monitor's budget contradicts pg_fall
      - ``pg_rise``, ``pg_hyst``, ``pg_fall`` at three corners and 30 samples
      - met (monitor runs): rise 1.369-1.423 V and fall >= 1.278 V over 300 samples at tt
+   * - P3
+     - model_pce would be judged on a different circuit
+     - command bench ``model`` (``benches/model/bench.py``; ``cell`` lists every leaf): the
+       transistor side is the whole IP (extracted rectifier, the other blocks as schematics, the
+       parent's junctions) from ``source.inc``, EN high, VOUT held at 1.5 V through
+       ``benches/load.inc``; the model's parameters come from block runs of the same netlist;
+       ``signoff sim signoff/tupwell.toml model --corner C -j 1 --out build/sim/model_C``; planted
+       fault 2 (``tests/faults/stage2_cc_both_rfp.patch``)
+     - met: pce_err_pp 0.065 / 0.554 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
+       design notes, "Loss model"); fault 2 at tt by hand in a scratch copy: extracted PCE
+       -6.68 % at 0.8 V against the model's 63.01 %
    * - P4
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest

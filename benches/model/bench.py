@@ -50,8 +50,8 @@ PINS = {"rfp", "rfn"}
 # (extracted rectifier); the search corrects them, so a stale guess costs transients, not truth.
 EMF_FIRST = {
     "tt": {0.8: 0.1692, 1.0: 0.2962, 1.4: 0.7029},
-    "ss_cold": {0.8: 0.16, 1.0: 0.2716, 1.4: 0.60},
-    "ff_hot": {0.8: 0.17, 1.0: 0.3158, 1.4: 0.66},
+    "ss_cold": {0.8: 0.1523, 1.0: 0.2716, 1.4: 0.6708},
+    "ff_hot": {0.8: 0.1882, 1.0: 0.3158, 1.4: 0.7135},
 }
 STAGES = "--stage s2=xdut.xrect.x2,xdut.xrect.y2 --stage s3=xdut.xrect.x3,xdut.xrect.y3"
 

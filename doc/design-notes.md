@@ -8,8 +8,8 @@ the rectifier drawn by `layout/rectifier.py` and extracted by signoff (capacitan
 other blocks as schematics ("Rectifier layout and extraction" and later sections). The sections
 written before the layout carried estimated wire loads in the rectifier's schematic; those were
 removed when it was drawn, so its later schematic figures differ slightly. Scratch decks named
-under `build/` were development copies, not kept in the repository. Nothing here is from the
-loss model (not built yet).
+under `build/` were development copies, not kept in the repository. Figures of the loss model
+(`tupwell/model.py`) are only in its own section, "Loss model", and say so.
 
 ## Whole IP and benches
 
@@ -1403,3 +1403,150 @@ rectifier; the rectifier bench simulates its schematic, the blocks are schematic
 | rectifier | ff_hot, VRECT held at 1.2 V | stack_ratio | 2.881 | >= 2.7 (stack_ratio) | ok |
 
 crossings: 21 runs, 0 failed, 0 figures missed
+
+## Loss model (`tupwell/model.py`) and its bench `model` (row model_pce)
+
+A Python model of the rectifier's losses, after "Design of a rectifier for radio-frequency power
+harvesting in CMOS technology" (2010), chapter 3 "Model", with its parameters from block
+simulations of the netlist under test at each corner, and the command bench `model`
+(`benches/model/bench.py`, decks `benches/model/*.sp`) that holds it against the whole IP's
+transistors (row model_pce, design-review P3). Every figure in this section names the run that made
+it and says **model** (tupwell/model.py on block-run parameters) or **extracted** (the whole IP with
+the rectifier from its capacitance extraction, the other blocks schematics).
+
+### Equations (one stage, then the stack, then the IP)
+
+- **Node voltages** (3.1 "Operating voltages"): the stage between VLO = 0 and VHI = V_s sees
+  v = A cos(wt) differentially; X = c + v/2, Y = c - v/2, c the DC level of X and Y. The thesis
+  takes c = V_s/2 (equal pairs); here c is solved so that no DC flows into X and Y (the floating
+  source and C_c pass none), which puts it from 35 mV below to 8 mV above V_s/2 at the corners (model
+  runs below).
+- **Devices**: the four devices' currents come from the kit's I-V at the corner (a 2-D table a
+  device, gate and drain relative to the rail, body on the rail, as in a body-isolated stage),
+  read in asinh(i / 1 pA) so that one 20 mV grid holds strong inversion and subthreshold. This
+  replaces the thesis's square law and its Taylor expansion (3.23-3.30): at this design point the
+  stages run at V_s ~ 0.49-0.54 V against a pair threshold of 0.50-0.60 V, below the thesis's own
+  validity condition V_DC > V_TH (3.20), where the square law has no current to give.
+- **Regions** (3.1): forward |v| > V_s; reverse |v| <= V_s with (V_s + |v|)/2 > V_TH (3.2.3, the
+  on pair conducting backwards in strong inversion until t_sb, eq. 3.36); subthreshold the rest
+  (the off pair's leakage and the on pair below threshold).
+- **Charge balance** (3.2 "Charge conservation", 3.4): I_o T = 2 dQ_d - 4 dQ_i - dQ_sb. dQ_d
+  (3.2.2 "Forward region") and dQ_sb are integrals of the stage's current over their regions (512
+  points a period); dQ_i (3.2.3 "Reverse region") is the **triangle** of the thesis: height the
+  peak reverse current I_m at t_im, half-base t_im - t_d, dQ_i = I_m (t_im - t_d) (3.42; for the
+  square law I_m = k_T (V_DC - V_TH)^2 / 6 at t_im = acos((V_DC + 2 V_TH)/(3 A))/w, 3.40-3.41,
+  `reverse_peak_square_law`, held by pytest).
+- **Power** (3.3 "Power"): P_in = <X i_X + Y i_Y> = V_s I_o + P_c, the loss P_c from the same
+  regions, the reverse loss again a triangle (height the peak loss power, 3.61). Stage PCE =
+  V_s I_o / P_in.
+- **Gate and junction charge, kappa** (3.5 "Parasitic capacitance"): the coupled node's
+  capacitance C_side (gates, overlaps and junctions of its four devices, the X-Y part twice since
+  Y moves the other way, and the wiring) carries no net charge over a cycle; it divides the drive
+  of stages 2..N: kappa = C_c / (C_c + C_side), A_k = kappa A.
+- **Ripple**: I_o T / (2 C) on a stage's hold capacitor and on the reservoir is printed as the
+  check of the constant-V_s assumption (3.1); it is an upper bound, since the stages conduct in
+  phase and the middle rails' ripple cancels (at most 0.9 mV on VRECT at 1.4 V, model).
+- **Stack** (3.4 "Multi-stage rectifier"): one current I through n = 1..5 stages; stage k's V_s,k
+  solves I_o,k(V_s,k) = I at its own amplitude; the top is the sum. Thresholds: body-isolated
+  (this design) V_TH at V_SB = 0 for every stage; grounded bodies (`grounded=True`) shift stage k's
+  NMOS threshold by V_TH(V_SB = V_LO,k) - V_TH(0) from the kit sweep (`vth_shift`). Model at tt,
+  rectifier alone into 1.5 V from 1.0 V: 41.97 uA, PCE 54.03 % isolated; 29.63 uA, 52.09 %
+  grounded (stage voltages 0.634 / 0.526 / 0.340 V).
+- **The IP** (VOUT held at 1.5 V): the stack's current I flows into VRECT, where the limiter, the
+  monitor and the switch draw I at the VRECT that the block run's table gives; I_OUT is that
+  table's current into VOUT; PCE = 1.5 V x I_OUT / P_in.
+- **Ceiling**, printed beside each PCE: PCE_max(m) = m <(sin - m)+> / <sin (sin - m)+>, m =
+  V_OUT / (N A), in closed form (`ceiling`), 67.70 / 55.75 / 41.24 % at 0.8 / 1.0 / 1.4 V. A stage
+  of ideal switches that conduct only in the forward region reaches it exactly (pytest).
+
+API (module docstring): `load_params`, `Model.stage`, `Model.stack`, `Model.rect_at_vrect`,
+`Model.rect_at_load`, `Model.ip`, `sweep_amplitude`, `sweep_load`, `sweep_stages`, each with the
+stage count n and `grounded`; `python3 -m tupwell.model PARAMS.json [--amp ...] [--stages N]
+[--grounded]`. Tests: `python3 -m pytest -q tests/test_model.py` (21 passed): the ceiling's
+closed form against the integrals and at the plan's points; the ideal-switch stage at the
+ceiling with I_o = (G/2) A <(|cos| - m)+> (this test first failed on its own expected value,
+which missed the second half cycle: the model was right, the factor 2 was the test's);
+unequal pairs move c toward the stronger rail, in both orders; the pins' power is what the
+devices take; the triangle of the square-law reverse peak against 3.40-3.42 (and not its
+integral); kappa of two capacitors; the device table's grid points, interpolation and bad grids;
+missing, garbled and short parameter files; V_TH(V_SB) interpolation and its range; the bench's
+reading of the coupled nodes, the rail-side device card, a mixed-size or missing rectifier, and
+the schematic's hierarchy.
+
+### Parameters and the block runs that give them (`benches/model/bench.py`)
+
+All from the netlist that signoff gives the bench ($SIGNOFF_NETLIST: the rectifier's extraction,
+the other blocks' schematics) at the corner of $SIGNOFF_HEADER, never from a load bench:
+- `devices.sp`: the stage's nfet (W 2, L 0.35 um) and pfet (W 6, L 0.35 um), geometry copied from
+  the netlist (the rail-side diffusion as the source), I-V tables on -1.2..2.4 V (nfet) and
+  -2.4..1.2 V (pfet) in 20 mV steps; V_TH by linear extrapolation at the largest gm at 50 mV, with
+  k_T = gm/V_DS; the nfet's V_TH at V_SB = 0..2 V.
+- `caps.sp`: each distinct cap_mim_m3_1 unit of the netlist (coupling, hold; the reservoir from
+  cells/tupwell.spice) alone at 915 MHz; the coupled node's device capacitance at 16 phases of the
+  cycle for A = 0.6..1.8 V. C_c of a coupled node = its MIM units plus every netlist capacitor
+  between it and a pin (the extraction's 129 fF plate overlap); its wiring = the other netlist
+  capacitors on it (14.0 fF extracted).
+- `rest.sp`: limiter, pg_ref, pg_comp and load_switch, EN on VRECT through 10 kohm, VOUT held at
+  1.5 V, uic from 0 V, VRECT ramped to 1.5 V and stepped to 1.51 .. 1.70 V; the current into VRECT
+  and into VOUT at each level; PG must be high.
+
+| parameter (block runs of `signoff sim ... model --corner C`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V_TH nfet / pfet (V, V_SB = 0) | 0.551 / 0.489 | 0.596 / 0.594 | 0.499 / 0.383 |
+| k_T nfet / pfet (uA/V2, W 2 / 6 um) | 1433 / 1252 | 1539 / 1326 | 1267 / 1142 |
+| C_c (pF, MIM + overlap) | 3.148 | 3.511 | 2.803 |
+| C_side at 1.0 V (fF, devices + 14.0 fF wiring) | 42.6 | 40.8 | 45.6 |
+| kappa at 1.0 V | 0.9867 | 0.9886 | 0.9841 |
+| C_hold, C_R (pF) | 2.067, 87.97 | 2.319, 98.34 | 1.829, 78.09 |
+| drain at VRECT 1.50 V (uA); switch slope (ohm, 1.50-1.52 V) | 0.303; 206 | 0.214; 233 | 0.632; 189 |
+
+### Model against the transistors (row model_pce, at most 5 pp)
+
+`signoff sim signoff/tupwell.toml model --corner C -j 1 --out build/sim/model_C`; PCE in %,
+**model** against **extracted** (the transistors: whole IP from source.inc, EN high, VOUT held at
+1.5 V, pin amplitude within 0.5 %, PCE from `tupwell.measure` over the last 200 cycles):
+
+| corner | 0.8 V model / extracted | 1.0 V model / extracted | 1.4 V model / extracted | ceiling 0.8 / 1.0 / 1.4 | pce_err_pp | I_OUT at 1.0 V model / extracted (uA) | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 63.01 / 62.99 | 53.61 / 53.55 | 39.73 / 39.67 | 67.70 / 55.75 / 41.24 | 0.065 | 41.42 / 42.84 | 3 min 41 s |
+| ss_cold | 63.77 / 64.32 | 53.60 / 53.55 | 39.58 / 39.52 | same | 0.554 | 34.92 / 36.57 | 5 min 4 s |
+| ff_hot | 55.86 / 56.03 | 51.72 / 51.79 | 39.43 / 39.52 | same | 0.173 | 43.84 / 44.70 | 4 min 48 s |
+
+The model's current is 2-5 % low at every point (e.g. 12.11 against 12.70 uA at 0.8 V, tt) while
+its PCE is within 0.6 pp: the current is set by the on-resistance at the edge of the conduction
+angle, where the quasi-static table and the charge the transistors carry through their own
+capacitances differ, but the efficiency is set by the ratio of the stage voltage to the drive,
+which both share. Where the loss goes (model, tt, 1.0 V, stage 2): forward conduction 17.74 uW of
+the stage's 38.4 uW input, subthreshold 0.10 uW, reverse 0 (V_s 0.493 V under the pair's
+threshold 0.551 V: the reverse region is empty); at ff_hot the off pair's leakage costs 0.80 uW
+a stage at 1.0 V (5.5 of 21.3 fC of forward charge at 0.8 V), the reason for the ff_hot 0.8 V PCE
+of 56 % against the 67.7 % ceiling, and stage 1 (V_s 0.52 V over V_TH 0.499 V) has a reverse
+triangle of 0.28 fC against 0.16 fC integrated (the triangle overstates the peak, as the thesis
+says of its own, 3.2.4).
+
+### Design failures met (cause, fix, run)
+
+1. **A deck token in a comment.** The first caps run ended in 'unknown parameter (stands)': the
+   runner replaced the placeholder for the MIM units in the deck's header comment too, which put
+   device cards inside the comment's continuation. Fix: the placeholders stand only in cards.
+2. **Loop variables destroyed with their plot.** 'no such variable' in the same deck: vectors made
+   with `let` live in the current plot, which each `ac` replaces. Fix: `foreach` over literal
+   values.
+3. **Y's capacitance had the wrong sign.** Y is driven at AC phase 180 deg; -Im(I_Y) divided by
+   +0.5 V gave -C. Fix: C_Y = Im(I_Y)/(w x 0.5 V) with the sign of its drive.
+4. **PG read after the end of the block run** ('out of interval' at 130 us): read at 129 us.
+5. **The model took 3 minutes.** Nested bisections (the DC level c, each stage's V_s, the stack's
+   current) made ~1 M table reads. Fix: a bracketed secant (Illinois) for each root and a cache of
+   solved stages: 2.2 s for the three amplitudes, the same figures to four digits.
+6. **Fault 2's first layout failed DRC** (Magic capm.11, 97 items at x = 68.68 um): with stage 2's
+   Y-side plate on RFP, the RFN bus 1.30 um from its capm is unrelated metal (1.34 um needed). Fix
+   in the patch: the RFN bus drawn 0.1 um narrower (DRC clean, LVS match in the patched copy).
+
+### Planted fault 2 (`tests/faults/stage2_cc_both_rfp.patch`, row spec:model_pce)
+
+Stage 2's two coupling capacitors both on RFP: XCc2n's bottom plate on RFP in the schematic, and
+in the layout script its plate bridged to the RFP bus on met5 (the RFN bus 0.1 um narrower).
+In a scratch copy of the project under /tmp with the patch applied and `make gds`:
+`signoff run signoff/rectifier.toml --only drc,lvs` passes (DRC clean, 19 devices and 6 ports
+match). The model reads C_c from the capacitances on each coupled node, which the slip does not
+change, so its PCE stays; the transistors lose stage 2's differential drive.
