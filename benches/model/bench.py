@@ -324,9 +324,8 @@ def parameters(base, header, netlist, corner):
 
 # ---------------------------------------------------------------- the transistors
 
-def transistor(base, header, netlist, corner, a):
+def transistor(base, header, netlist, a, emf):
     body = (ROOT / "benches/load.inc").read_text().replace("$ROOT", str(ROOT))
-    emf = EMF_FIRST.get(corner, EMF_FIRST["tt"])[a]
     deck = (f"model: whole IP at {a} V amplitude, VOUT held at {VOUT} V (benches/load.inc)\n"
             f".param vhold={VOUT}\n.control\nlet amp_target = {a}\nlet emf_first = {emf}\n"
             f"let vhold_v = {VOUT}\nlet sign_check = 0\n.endc\n" + body)
@@ -340,9 +339,9 @@ def transistor(base, header, netlist, corner, a):
     fig = dict(re.findall(r"(?m)^(\w+) = (\S+)", p.stdout))
     emf_v = re.findall(r"(?m)^emf_v = (\S+)", log)
     searches = len(re.findall(r"(?m)^search: transient", log))
-    if "pce_pct" not in fig:
-        raise BenchError(f"measure printed no pce_pct for {folder}/load.raw")
-    return float(fig["pce_pct"]), fig, (emf_v[0] if emf_v else "?"), searches
+    if "pce_pct" not in fig or not emf_v:
+        raise BenchError(f"no pce_pct or emf_v for {folder}")
+    return float(fig["pce_pct"]), fig, emf_v[0], searches
 
 
 def main():
@@ -367,9 +366,15 @@ def main():
             models[a] = 100 * r.pce
             for line in M.report(r, model):
                 print(line)
-        errs = []
+        errs, scale = [], 1.0
+        guesses = EMF_FIRST.get(corner, EMF_FIRST["tt"])
         for a in AMPS:
-            pce_t, fig, emf, n = transistor(base, header, netlist, corner, a)
+            # a circuit whose input differs from the design's (a planted fault) moves every
+            # amplitude's EMF alike: where the last search ended more than 5 % from its guess,
+            # the next guess is scaled by the same factor, so that load.inc's 5 transients suffice
+            pce_t, fig, emf, n = transistor(base, header, netlist, a, guesses[a] * scale)
+            if abs(float(emf) / (guesses[a] * scale) - 1) > 0.05:
+                scale = float(emf) / guesses[a]
             t = M.tag(a)
             print(f"pce_tran_{t} = {pce_t:.4f}")
             print(f"tran_iout_{t}_ua = {float(fig['iout_ua']):.4f}")
