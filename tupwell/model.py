@@ -48,13 +48,19 @@ are equal resistors that conduct only in the forward region, m = V_s / A:
 API (all voltages in V, currents in A, powers in W, capacitances in F):
   p = load_params(path)                         parameters written by benches/model/bench.py
   m = Model(p)                                  (grounded=False: body-isolated stages)
-  m.stage(a, v_s, k=1, v_lo=0.0)               StageResult of stage k at amplitude a (pins)
+  m.stage(a, v_s, k=1, v_lo=0.0, grounded=False) StageResult of stage k at amplitude a (pins)
   m.stack(a, i, n=3, grounded=False)           StackResult: stage voltages, top, P_in, PCE
   m.rect_at_vrect(a, vrect, n=3, grounded=False) the stack delivering into a held VRECT
   m.rect_at_load(a, i_load, n=3, grounded=False) the stack delivering a given current
   m.ip(a, vout=1.5, n=3, grounded=False)       IpResult: the whole IP, VOUT held (the model bench)
   ceiling(m), kappa(c_c, c_side)               closed forms
   sweep_amplitude(m, amps, ...), sweep_load(m, a, loads, ...), sweep_stages(m, a, vrect, ns)
+  vth_shift(p, v_sb)                           V_TH(V_SB) - V_TH(0) of the stage's nfet (kit sweep)
+The parameter file is the bench's $SIGNOFF_DIR/params.json (one a corner). A grounded-body stack
+is priced from the same file: the devices are the same, only the NMOS bodies move, e.g.
+  m.rect_at_vrect(1.0, 1.5, n=3, grounded=True)  against  m.rect_at_vrect(1.0, 1.5, n=3)
+Every function raises ModelError for a point that it cannot reach (e.g. a stage that cannot
+deliver the current asked, a V_SB outside the kit sweep, an IP point outside the block run).
 
     python3 -m tupwell.model PARAMS.json [--amp 0.8 1.0 1.4] [--vout 1.5] [--stages 3]
                                           [--grounded]
