@@ -1508,9 +1508,15 @@ the other blocks' schematics) at the corner of $SIGNOFF_HEADER, never from a loa
 
 | corner | 0.8 V model / extracted | 1.0 V model / extracted | 1.4 V model / extracted | ceiling 0.8 / 1.0 / 1.4 | pce_err_pp | I_OUT at 1.0 V model / extracted (uA) | wall time |
 |---|---|---|---|---|---|---|---|
-| tt | 63.01 / 62.99 | 53.61 / 53.55 | 39.73 / 39.67 | 67.70 / 55.75 / 41.24 | 0.065 | 41.42 / 42.84 | 3 min 41 s |
-| ss_cold | 63.77 / 64.32 | 53.60 / 53.55 | 39.58 / 39.52 | same | 0.554 | 34.92 / 36.57 | 5 min 4 s |
-| ff_hot | 55.86 / 56.03 | 51.72 / 51.79 | 39.43 / 39.52 | same | 0.173 | 43.84 / 44.70 | 4 min 48 s |
+| tt | 63.01 / 62.99 | 53.61 / 53.55 | 39.73 / 39.67 | 67.70 / 55.75 / 41.24 | 0.064 | 41.42 / 42.84 | 1 min 57 s |
+| ss_cold | 63.77 / 64.32 | 53.60 / 53.55 | 39.58 / 39.52 | same | 0.549 | 34.92 / 36.57 | 2 min 13 s |
+| ff_hot | 55.86 / 56.03 | 51.72 / 51.79 | 39.43 / 39.40 | same | 0.173 | 43.84 / 44.70 | 2 min 15 s |
+
+Runs on 2026-12-24 at the commit that added `make model` and the adaptive EMF guess; tt alone,
+ss_cold and ff_hot side by side; each transistor point converged in one transient from the EMF
+table in `bench.py` (the first runs, with guesses only at 1.0 V, took 3-5 transients at 0.8 and
+1.4 V and 3 min 41 s to 5 min 4 s a corner, with the same figures within 0.01 pp). The block runs
+and the model take ~5 s of each corner.
 
 The model's current is 2-5 % low at every point (e.g. 12.11 against 12.70 uA at 0.8 V, tt) while
 its PCE is within 0.6 pp: the current is set by the on-resistance at the edge of the conduction
@@ -1549,4 +1555,13 @@ in the layout script its plate bridged to the RFP bus on met5 (the RFN bus 0.1 u
 In a scratch copy of the project under /tmp with the patch applied and `make gds`:
 `signoff run signoff/rectifier.toml --only drc,lvs` passes (DRC clean, 19 devices and 6 ports
 match). The model reads C_c from the capacitances on each coupled node, which the slip does not
-change, so its PCE stays; the transistors lose stage 2's differential drive.
+change, so its PCE stays; the transistors lose stage 2's differential drive. `signoff sim
+signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_fault2_tt` in that copy (the
+bench as committed before the adaptive EMF guess): model 63.01 / 53.61 / 39.73 % (model, the
+clean figures to 0.001 pp), extracted -6.68 / -1.40 / 21.13 % at 0.8 / 1.0 / 1.4 V (kappa_min
+0.0003: stage 2's X2 - Y2 swing is gone; the IP no longer lifts VRECT above the held VOUT at
+0.8 and 1.0 V, so the switch carries current back from VOUT); pce_err_pp 69.69: row model_pce
+missed, the fault caught. PG stayed high and every run settled, so the bench printed its
+figures; the EMF searches took 3, 4 and 5 transients (load.inc allows 5), 8 min 45 s. Since
+then the bench scales the next amplitude's first guess by how far the last search moved from
+its own (more than 5 %), which leaves the clean runs at one transient each.
