@@ -1445,7 +1445,7 @@ the rectifier from its capacitance extraction, the other blocks schematics).
   of stages 2..N: kappa = C_c / (C_c + C_side), A_k = kappa A.
 - **Ripple**: I_o T / (2 C) on a stage's hold capacitor and on the reservoir is printed as the
   check of the constant-V_s assumption (3.1); it is an upper bound, since the stages conduct in
-  phase and the middle rails' ripple cancels (at most 0.9 mV on VRECT at 1.4 V, model).
+  phase and the middle rails' ripple cancels (at most 1.05 mV on VRECT, ff_hot at 1.4 V, model).
 - **Stack** (3.4 "Multi-stage rectifier"): one current I through n = 1..5 stages; stage k's V_s,k
   solves I_o,k(V_s,k) = I at its own amplitude; the top is the sum. Thresholds: body-isolated
   (this design) V_TH at V_SB = 0 for every stage; grounded bodies (`grounded=True`) shift stage k's
@@ -1519,14 +1519,15 @@ table in `bench.py` (the first runs, with guesses only at 1.0 V, took 3-5 transi
 and the model take ~5 s of each corner.
 
 The model's current is 2-5 % low at every point (e.g. 12.11 against 12.70 uA at 0.8 V, tt) while
-its PCE is within 0.6 pp: the current is set by the on-resistance at the edge of the conduction
-angle, where the quasi-static table and the charge the transistors carry through their own
-capacitances differ, but the efficiency is set by the ratio of the stage voltage to the drive,
-which both share. Where the loss goes (model, tt, 1.0 V, stage 2): forward conduction 17.74 uW of
+its PCE is within 0.6 pp. The cause of the current's offset was not looked into (candidates:
+the quasi-static table leaves out the charge that the devices carry through their own
+capacitances, and the DC level c is held over the cycle where the pins' common mode moves); the
+PCE is set mostly by the ratio of the stage voltage to its drive, which the model and the
+transistors share. Where the loss goes (model, tt, 1.0 V, stage 2): forward conduction 17.74 uW of
 the stage's 38.4 uW input, subthreshold 0.10 uW, reverse 0 (V_s 0.493 V under the pair's
 threshold 0.551 V: the reverse region is empty); at ff_hot the off pair's leakage costs 0.80 uW
-a stage at 1.0 V (5.5 of 21.3 fC of forward charge at 0.8 V), the reason for the ff_hot 0.8 V PCE
-of 56 % against the 67.7 % ceiling, and stage 1 (V_s 0.52 V over V_TH 0.499 V) has a reverse
+a stage at 1.0 V (5.9 of 21.3 fC of stage 1's forward charge at 0.8 V), in the model the reason
+for the ff_hot 0.8 V PCE of 56 % against the 67.7 % ceiling, and stage 1 (V_s 0.52 V over V_TH 0.499 V) has a reverse
 triangle of 0.28 fC against 0.16 fC integrated (the triangle overstates the peak, as the thesis
 says of its own, 3.2.4).
 
