@@ -405,7 +405,7 @@ class Model:
         rest = np.asarray(p.rest, float)
         if rest.ndim != 2 or rest.shape[1] != 3 or len(rest) < 3:
             raise ModelError("parameters: the rest-of-IP table needs >= 3 rows of 3 values")
-        if np.any(np.diff(rest[:, 0]) <= 0) or np.any(np.diff(rest[:, 1]) <= 0):
+        if np.any(np.diff(rest, axis=0) <= 0):
             raise ModelError("parameters: the rest-of-IP currents do not rise with VRECT")
         self.rest = rest
 
