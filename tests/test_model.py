@@ -218,3 +218,19 @@ def test_schematic_hierarchy_is_flattened():
     c = bench.coupling(mims, caps)
     assert sorted(c) == ["x2", "x3", "y2", "y3"]
     assert [u[1] for u in c["y2"]["units"]] == ["rfn"]
+
+
+def test_a_block_table_that_does_not_rise_fails():
+    g = np.round(np.arange(-0.2, 0.41, 0.02), 6).tolist()
+    iv = (np.outer(np.ones(len(g)), g) * 1e-5).tolist()
+    rest = [[1.50, 0.3e-6, 0.0], [1.52, 97e-6, 96e-6], [1.54, 195e-6, 195e-6]]
+    p = M.Params(corner="tt", grid_n=g, iv_n=iv, grid_p=g, iv_p=iv, vth_n=0.55, vth_p=0.49,
+                 vth_sb=[[0.0, 0.55], [1.0, 0.69]], k_n=1e-3, k_p=1e-3, c_c=[3e-12],
+                 c_side=[[0.6, 4e-14], [1.8, 5e-14]], c_hold=2e-12, c_r=88e-12, rest=rest,
+                 rest_vout=1.5)
+    M.Model(p)
+    for bad in ([[1.50, 0.3e-6, 0.0], [1.52, 97e-6, 96e-6], [1.54, 90e-6, 195e-6]],
+                [[1.50, 0.3e-6, 0.0], [1.52, 97e-6, 96e-6], [1.54, 195e-6, 95e-6]],
+                rest[:2]):
+        with pytest.raises(M.ModelError):
+            M.Model(M.Params(**{**p.__dict__, "rest": bad}))

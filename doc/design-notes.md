@@ -1462,14 +1462,15 @@ the rectifier from its capacitance extraction, the other blocks schematics).
 API (module docstring): `load_params`, `Model.stage`, `Model.stack`, `Model.rect_at_vrect`,
 `Model.rect_at_load`, `Model.ip`, `sweep_amplitude`, `sweep_load`, `sweep_stages`, each with the
 stage count n and `grounded`; `python3 -m tupwell.model PARAMS.json [--amp ...] [--stages N]
-[--grounded]`. Tests: `python3 -m pytest -q tests/test_model.py` (21 passed): the ceiling's
+[--grounded]`. Tests: `python3 -m pytest -q tests/test_model.py` (22 passed): the ceiling's
 closed form against the integrals and at the plan's points; the ideal-switch stage at the
 ceiling with I_o = (G/2) A <(|cos| - m)+> (this test first failed on its own expected value,
 which missed the second half cycle: the model was right, the factor 2 was the test's);
 unequal pairs move c toward the stronger rail, in both orders; the pins' power is what the
 devices take; the triangle of the square-law reverse peak against 3.40-3.42 (and not its
 integral); kappa of two capacitors; the device table's grid points, interpolation and bad grids;
-missing, garbled and short parameter files; V_TH(V_SB) interpolation and its range; the bench's
+missing, garbled and short parameter files; a block table that does not rise in VRECT or in
+either current, or has two rows; V_TH(V_SB) interpolation and its range; the bench's
 reading of the coupled nodes, the rail-side device card, a mixed-size or missing rectifier, and
 the schematic's hierarchy.
 
