@@ -220,8 +220,8 @@ Review of the plan for the layout and the model (P1-P5)
        ``signoff sim signoff/tupwell.toml model --corner C -j 1 --out build/sim/model_C``; planted
        fault 2 (``tests/faults/stage2_cc_both_rfp.patch``)
      - met: pce_err_pp 0.065 / 0.554 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
-       design notes, "Loss model"); fault 2 at tt by hand in a scratch copy: extracted PCE
-       -6.68 % at 0.8 V against the model's 63.01 %
+       design notes, "Loss model"); fault 2 by hand in a scratch copy: pce_err_pp 69.69 /
+       67.68 / 69.15 pp (extracted PCE -6.68 % at 0.8 V, tt, against the model's 63.01 %)
    * - P4
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest

@@ -1566,4 +1566,10 @@ clean figures to 0.001 pp), extracted -6.68 / -1.40 / 21.13 % at 0.8 / 1.0 / 1.4
 missed, the fault caught. PG stayed high and every run settled, so the bench printed its
 figures; the EMF searches took 3, 4 and 5 transients (load.inc allows 5), 8 min 45 s. Since
 then the bench scales the next amplitude's first guess by how far the last search moved from
-its own (more than 5 %), which leaves the clean runs at one transient each.
+its own (more than 5 %), which leaves the clean runs at one transient each. With that bench, the
+same copy at the other corners (`--corner ss_cold` / `ff_hot`, `--out
+build/sim/model_fault2_C`, side by side): extracted -3.92 / -1.21 / 19.42 % (ss_cold) and -13.29 /
+-5.36 / 21.77 % (ff_hot) against the model's 63.77 / 53.60 / 39.58 % and 55.86 / 51.72 / 39.43 %;
+pce_err_pp 67.68 and 69.15, caught at both; searches 3, 3, 4 and 4, 3, 3 transients, 7 min 16 s
+and 7 min 10 s. So signoff's faults check, which reruns the row at every corner, finds figures at
+each (not run here: `signoff run` whole, which plants the fault itself).
