@@ -12,6 +12,7 @@
 #   make crossings      each block's shortest bench at the crossings beyond the three corners
 #   make grounded       the grounded-body stack and the isolated one, alone, at the design point (tt)
 #   make model-sweep    the loss model's sweeps, isolated against grounded body (tupwell/sweeps.py)
+#   make model          the loss model against the whole IP's transistors, bench model, three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -123,3 +124,10 @@ model-sweep:
 	  --png build/model-sweep/model_sweep.png > build/model-sweep/sweeps.txt || \
 	  { cat build/model-sweep/sweeps.txt; exit 1; }
 	@cat build/model-sweep/sweeps.txt
+# the loss model (tupwell/model.py, parameters from block runs at each corner) against the whole
+# IP's transistors at 0.8, 1.0 and 1.4 V amplitude (bench model, row model_pce), one corner after
+# the other, each in its own folder
+.PHONY: model
+model: gds
+	@for c in $(CORNERS); do \
+	  signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; done
