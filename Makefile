@@ -13,6 +13,7 @@
 #   make grounded       the grounded-body stack and the isolated one, alone, at the design point (tt)
 #   make model-sweep    the loss model's sweeps, isolated against grounded body (tupwell/sweeps.py)
 #   make model          the loss model against the whole IP's transistors, bench model, three corners
+#   make width          the stage width that the stretch row would need at each corner (loss model)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -113,12 +114,13 @@ grounded:
 # amplitude, output voltage, load current and stage count, isolated and grounded body side by side,
 # all from the model, with tupwell.vth's kit sweep printed beside the parameters' V_TH(V_SB).
 # MODEL_PARAMS is the model's parameter file, written by its block runs at one corner (the model
-# bench's params.json; by default the one that a tt run left under build/sim/model_tt).
-MODEL_PARAMS ?= $(firstword $(wildcard build/sim/model_tt/params.json build/sim/model_tt/*/params.json \
-  build/sim/model_tt/*/*/params.json))
+# bench's params.json; by default the one that its tt run leaves under build/sim/model_tt, run
+# first when it is missing).
+MODEL_PARAMS ?= build/sim/model_tt/spec/model/tt/params.json
 .PHONY: model-sweep
-model-sweep:
-	@test -n "$(MODEL_PARAMS)" && test -f "$(MODEL_PARAMS)" || { echo "model-sweep: no parameter file '$(MODEL_PARAMS)' (the model bench writes params.json, e.g. signoff sim signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_tt; or set MODEL_PARAMS=...)"; exit 1; }
+model-sweep: gds
+	@test -f "$(MODEL_PARAMS)" || signoff sim signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_tt
+	@test -f "$(MODEL_PARAMS)" || { echo "model-sweep: no parameter file '$(MODEL_PARAMS)' (the model bench at tt writes it)"; exit 1; }
 	@mkdir -p build/model-sweep
 	$(PYTHON) -m tupwell.sweeps $(MODEL_PARAMS) --jobs 2 --vth-check \
 	  --png build/model-sweep/model_sweep.png > build/model-sweep/sweeps.txt || \
@@ -131,3 +133,13 @@ model-sweep:
 model: gds
 	@for c in $(CORNERS); do \
 	  signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; done
+
+# The stage width that the stretch row (20 uA into 1.5 V from 0.8 V) would need at each corner,
+# and its cost at the clamp point, from the loss model (tupwell/width.py) on the model bench's
+# parameter files of the three corners (the bench is run first where one is missing).
+.PHONY: width
+width: gds
+	@for c in $(CORNERS); do f=build/sim/model_$$c/spec/model/$$c/params.json; \
+	  test -f $$f || signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; \
+	  test -f $$f || { echo "width: no $$f"; exit 1; }; done
+	$(PYTHON) -m tupwell.width $(foreach c,$(CORNERS),build/sim/model_$(c)/spec/model/$(c)/params.json)

@@ -6,7 +6,7 @@ review's two cases, the review of the first cut (F1-F4) and the review of the pl
 and the model (P1-P5), with the test or run that shows it and where it stands. "Run" names a
 command of this repository. Each figure says whether it is from the schematic or from the extracted
 rectifier (drawn by ``layout/rectifier.py``, capacitance extraction by signoff; the other blocks
-are always schematics) or from the loss model (``tupwell/model.py``, P3 only). What is not met
+are always schematics) or from the loss model (``tupwell/model.py``, R3 and P3). What is not met
 stands in ``signoff/pending``.
 
 Runs named below:
@@ -52,9 +52,11 @@ Plan review (R1-R13)
        (``make limiter-mismatch``); clamp_1v8 -989 / -928 / -1024 uA (limiter's own runs)
    * - R3
      - PCE budget above the physical ceiling
-     - ``load_1v0`` schematic and extracted; the model's ceiling (not built)
-     - PCE 53.73 % extracted at tt, 51.96 % at the worst corner (ff_hot), against the 55.8 %
-       ceiling at m = 0.5 (layout runs); the model is pending (``loss-model``)
+     - ``load_1v0`` schematic and extracted; the model bench ``model`` prints the
+       resistive-switch ceiling beside each model PCE
+     - met: PCE 53.55 % extracted at tt, 51.79 % at the worst corner (ff_hot; CI run at commit
+       bedc962), under the model's ceiling of 55.75 % at 1.0 V, tt (67.70 / 41.24 % at 0.8 /
+       1.4 V; model bench, ``signoff sim signoff/tupwell.toml model --corner tt``)
    * - R4
      - monitor has no headroom at ss_cold
      - ``make monitor-sweep`` (DC sweep 0-2.0 V at ss_cold first); row ``pg_rise`` at ss_cold

@@ -239,7 +239,7 @@ def device_runs(base, header, ncard, pcard):
     iv_n = -table(folder / "nfet_iv.dat", len(gn), len(gn))      # [g][d], into the drain
     iv_p = -table(folder / "pfet_iv.dat", len(gp), len(gp))
     vg = np.round(np.arange(321) * 0.005, 6)
-    sb = np.arange(9) * 0.25
+    sb = np.arange(13) * 0.25       # V_SB 0 .. 3.0 V, as devices.sp sweeps it
     ivth = -table(folder / "nfet_vth.dat", len(sb), len(vg))
     vth_sb = [[float(s), float(vth_extrapolated(vg, ivth[k], 0.05)[0])] for k, s in enumerate(sb)]
     vth_n, k_n = vth_extrapolated(vg, ivth[0], 0.05)

@@ -7,9 +7,10 @@ model devices: I-V and threshold runs of the rectifier stage's nfet and pfet (lo
 * 1. I-V: each device with its body on its rail terminal (source node 0), as in a body-isolated
 *    stage: the gate and the other terminal swept over a 2-D grid relative to the rail; the
 *    current into that terminal is -i(V).
-* 2. Threshold: drain at 50 mV, gate swept, body biased V_SB = 0 .. 2.0 V below the source (nfet;
-*    the grounded-body stack's NMOS) and V_SB = 0 (pfet); tupwell/model.py reads V_TH by
-*    linear extrapolation at the largest gm.
+* 2. Threshold: drain at 50 mV, gate swept, body biased V_SB = 0 .. 3.0 V below the source (nfet;
+*    the grounded-body stack's NMOS: its top stage's rail reaches ~2.9 V at 1.8 V amplitude in
+*    the model's sweeps, past the device's 1.8 V rating: the kit's model is read there as it is)
+*    and V_SB = 0 (pfet); tupwell/model.py reads V_TH by linear extrapolation at the largest gm.
 XMn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt @NFET@
 Vgn gn 0 0
 Vdn dn 0 0
@@ -29,7 +30,7 @@ dc Vdn @NLO@ @NHI@ @STEP@ Vgn @NLO@ @NHI@ @STEP@
 wrdata nfet_iv.dat i(Vdn)
 dc Vdp @PLO@ @PHI@ @STEP@ Vgp @PLO@ @PHI@ @STEP@
 wrdata pfet_iv.dat i(Vdp)
-dc Vgt 0 1.6 0.005 Vbt 0 -2.0 -0.25
+dc Vgt 0 1.6 0.005 Vbt 0 -3.0 -0.25
 wrdata nfet_vth.dat i(Vdt)
 dc Vgq 0 -1.6 -0.005
 wrdata pfet_vth.dat i(Vdq)

@@ -1491,24 +1491,138 @@ extracted) already shows.
 
 ### The loss model's sweeps (`make model-sweep`)
 
-`make model-sweep MODEL_PARAMS=<the model's parameter file>` runs `python3 -m tupwell.sweeps
-MODEL_PARAMS --jobs 2 --vth-check --png build/model-sweep/model_sweep.png`: from the model
-(`tupwell/model.py`), isolated and grounded body side by side, PCE and current against amplitude
-0.7-1.8 V (the rectifier with VRECT held at 1.5 V, and the whole IP with VOUT held), against the
-held VRECT 1.2-2.0 V and against load current 5-60 uA at 1.0 V amplitude, and against stage
-count 1-5 at 1.0 V and VRECT 1.5 V; `--vth-check` prints tupwell.vth's sweep beside the
-parameters' V_TH(V_SB). Points that the model refuses are printed as '-' with its reason. Not run
-on this branch: the model and its parameter file are not here yet; the figures go here after the
-merge. (The script was exercised with the model's module as it stood and a parameter file made
-for that purpose outside the project; those numbers are not results and are not kept.) Each
-point of the model's `rect_at_vrect` took about 68 s then, so the whole sweep (about 100 points)
-is roughly an hour on two processes.
+`make model-sweep` runs `python3 -m tupwell.sweeps build/sim/model_tt/spec/model/tt/params.json
+--jobs 2 --vth-check --png build/model-sweep/model_sweep.png` (the model bench at tt is run
+first when its parameter file is missing): from the **model** (`tupwell/model.py`), isolated and
+grounded body side by side, PCE and current against amplitude 0.7-1.8 V (the rectifier with
+VRECT held at 1.5 V, and the whole IP with VOUT held), against the held VRECT 1.2-2.0 V and
+against load current 5-60 uA at 1.0 V amplitude, and against stage count 1-5 at 1.0 V and VRECT
+1.5 V; `--vth-check` prints tupwell.vth's sweep beside the parameters' V_TH(V_SB). Points that
+the model refuses are printed as '-' with its reason. The parameters are the model bench's block
+runs at tt on the netlist that signoff gives it (the rectifier **extracted**). Run on 2026-12-24
+after the merge, 14 s with two processes (the model's root finding had been made faster since the
+68 s a point noted above); the grounded stack's V_SB sweep in `benches/model/devices.sp` was
+widened from 2.0 to 3.0 V first, since its upper stages' rails pass 2.0 V above 1.1 V amplitude
+(the kit's model is read there as it is, past the device's 1.8 V rating). The tables as printed:
+
+```
+## PCE and current against amplitude: rectifier alone, VRECT held at 1.5 V, 3 stages (model, corner tt, parameters build/sim/model_tt/spec/model/tt/params.json)
+       A V       iso I uA      iso PCE %       gnd I uA      gnd PCE %
+       0.7          4.331          69.06          0.955          43.64
+       0.8         12.468          64.69          5.362          56.07
+       0.9         25.052          59.10         15.001          55.48
+         1         41.974          54.03         29.625          52.09
+       1.1         63.121          49.66         48.756          48.44
+       1.2         88.324          45.90         72.001          45.04
+       1.3        117.372          42.66         99.001          42.00
+       1.4        149.911          39.84        129.312          39.32
+       1.5        185.491          37.38        162.296          36.93
+       1.6        223.652          35.22        197.692          34.82
+       1.7        263.890          33.29        236.876          32.96
+       1.8        305.618          31.58        278.904          31.28
+
+## PCE and current into VOUT against amplitude: whole IP, VOUT held at 1.5 V, 3 stages (model, corner tt, parameters build/sim/model_tt/spec/model/tt/params.json)
+       A V       iso I uA      iso PCE %    iso VRECT V       gnd I uA      gnd PCE %    gnd VRECT V
+       0.7          4.001          63.89         1.5008          0.631          28.83         1.5001
+       0.8         12.110          63.01         1.5025          5.028          52.67         1.5010
+       0.9         24.625          58.33         1.5051         14.630          54.27         1.5030
+         1         41.417          53.61         1.5086         29.164          51.51         1.5060
+       1.1         62.362          49.39         1.5129         48.142          48.10         1.5100
+       1.2         87.280          45.71         1.5180         71.153          44.82         1.5147
+       1.3        115.955          42.52         1.5239         97.846          41.84         1.5202
+       1.4        148.046          39.73         1.5304        127.778          39.18         1.5263
+       1.5        183.108          37.29         1.5375        160.375          36.83         1.5329
+       1.6        220.713          35.13         1.5450        195.203          34.74         1.5399
+       1.7        260.391          33.22         1.5528        233.354          32.87         1.5475
+       1.8        301.597          31.51         1.5610        274.637          31.21         1.5557
+
+## PCE and current against output voltage: rectifier alone, A = 1.0 V, VRECT held, 3 stages (model, corner tt, parameters build/sim/model_tt/spec/model/tt/params.json)
+   VRECT V       iso I uA      iso PCE %       gnd I uA      gnd PCE %
+       1.2         49.739          43.69         37.014          42.71
+       1.3         47.343          47.20         34.531          45.95
+       1.4         44.761          50.66         32.072          49.09
+       1.5         41.974          54.03         29.625          52.09
+       1.6         38.981          57.29         27.170          54.94
+       1.7         35.732          60.36         24.741          57.56
+       1.8         32.097          63.05         22.326          59.89
+       1.9         28.171          65.21         19.915          61.82
+         2         24.159          66.77         17.539          63.34
+
+## VRECT and PCE against load current: rectifier alone, A = 1.0 V, 3 stages (model, corner tt, parameters build/sim/model_tt/spec/model/tt/params.json)
+      I uA    iso VRECT V      iso PCE %    gnd VRECT V      gnd PCE %
+         5         2.4457          46.47         2.4495          47.91
+        10         2.3336          60.98         2.2884          61.15
+        15         2.2255          66.26         2.1029          64.09
+        20         2.1009          67.34         1.8966          61.76
+        25         1.9795          66.54         1.6894          57.30
+        30         1.8548          64.33         1.4848          51.65
+        40         1.5667          56.22         1.0821          38.77
+        50         1.1886          43.29         0.7034          25.59
+        60         0.6868          25.23         0.3498          12.84
+
+## PCE and current against stage count: rectifier alone, A = 1.0 V, VRECT held at 1.5 V (model, corner tt, parameters build/sim/model_tt/spec/model/tt/params.json)
+    stages       iso I uA      iso PCE %       gnd I uA      gnd PCE %
+         1              -              -              -              -
+         2         14.246          65.79         13.056          64.85
+         3         41.974          54.03         29.625          52.09
+         4         51.198          41.08              -              -
+         5         55.650          33.02              -              -
+  iso at stages = 1: 1 stages at A = 1.0 V do not reach 1.5 V
+  gnd at stages = 1: 1 stages at A = 1.0 V do not reach 1.5 V
+  gnd at stages = 4: no sign change of the balance in [-0.3, 0.301]
+  gnd at stages = 5: no sign change of the balance in [-0.3, 0.301]
+
+## stages at the design point (A = 1.0 V, VRECT 1.5 V, model)
+  iso: I 41.974 uA, PCE 54.03 %, stack ratio 2.888; stage 1 V_s 0.5194 V (V_LO 0.000 V), stage 2 V_s 0.4903 V (V_LO 0.519 V), stage 3 V_s 0.4903 V (V_LO 1.010 V)
+  gnd: I 29.625 uA, PCE 52.09 %, stack ratio 2.367; stage 1 V_s 0.6337 V (V_LO 0.000 V), stage 2 V_s 0.5260 V (V_LO 0.634 V), stage 3 V_s 0.3403 V (V_LO 1.160 V)
+```
+
+### The grounded stack priced by the model beside its bench
+
+| tt, VRECT held at 1.5 V, 1.0 V at the pins | isolated, model | isolated, bench | grounded, model | grounded, bench |
+|---|---|---|---|---|
+| current | 41.97 uA | 42.96 uA | 29.63 uA | 26.78 uA |
+| PCE | 54.03 % | 53.73 % | 52.09 % | 51.49 % |
+| stack ratio | 2.888 | 2.932 | 2.367 | 2.258 |
+| stage voltages | 0.519 / 0.490 / 0.490 V | 0.512 / 0.494 / 0.494 V | 0.634 / 0.526 / 0.340 V | 0.664 / 0.572 / 0.263 V |
+
+Model: `make model-sweep` above (parameters from the extracted rectifier); bench: `make grounded`
+(schematic, no wire loads). The model prices the grounded stack's loss of current at -29 %
+against the bench's -38 %, and its PCE within 0.6 pp; it puts less of the output on stage 1 and
+more on stage 3 than the bench does (V_TH(V_SB) from the kit sweep, each stage's amplitude
+kappa A with the isolated stack's kappa). Not run: the grounded stack at other corners in the
+model, and its cause of the 9-point current gap (not looked into).
 
 ### Not done
 
 - The grounded stack is not in the whole IP (`tupwell.spice`), not drawn, not extracted, and not
   run with mismatch; its corners beyond tt were run by hand, above.
-- Model figures for the grounded stack (pricing against this bench): after the merge.
+
+### Width for the stretch row (`make width`, loss model)
+
+`make width` runs `python3 -m tupwell.width` on the model bench's parameter files of the three
+corners (rectifier **extracted** in their block runs): every device of each stage s times wider
+(W_p = 3 W_n kept), the model's device tables times s, the coupled node's device capacitance
+times s (its wiring kept), C_c and C_h unchanged; the smallest s that gives 20 uA into 1.5 V from
+0.8 V at the pins, and the rectifier's current into VRECT held at 1.88 V from 1.8 V (the clamp
+point, which the limiter's shunt takes). Figures are the model's (its current runs 2-5 % under
+the transistors' at 1.0 V, so the widths are a little high):
+
+| corner | I_OUT at 0.8 V, W_n = 2 um | W_n for 20 uA | PCE 0.8 / 1.0 V there | kappa at 1.0 V | I_rect at the clamp point, 2 um -> that W_n |
+|---|---|---|---|---|---|
+| tt | 12.11 uA | 3.37 um (x1.68) | 63.80 / 53.93 % | 0.9808 | 279.4 -> 463.8 uA |
+| ss_cold | 8.84 uA | **4.65 um (x2.33)** | 65.32 / 54.12 % | 0.9790 | 270.4 -> 614.2 uA |
+| ff_hot | 13.36 uA | 3.03 um (x1.52) | 56.64 / 52.05 % | 0.9785 | 273.4 -> 409.6 uA |
+
+Meeting the stretch row at every corner needs W_n = 4.65 um (W_p = 14 um), set by ss_cold; at
+that width the rectifier's current at the clamp point grows ~2.3x, to ~610-640 uA at the three
+corners (by the same scaling). Not resized: the shunt itself could take it (2.3-2.4 mA at 1.97 V
+in the crossings' limiter runs), but the limiter's loop is already short of margin at ff_hot
+(limiter_pm 42.1 deg, pending) and its crossover rises with the clamp current, the overdrive rows
+at ss_cold are open, and the drawn core, its extraction and every extracted row would have to be
+redone; the stretch row gates nothing. It stays listed (signoff/pending: stretch-iout_0v8) with
+this width as the way to it once the limiter's margin is back.
+
 ## Loss model (`tupwell/model.py`) and its bench `model` (row model_pce)
 
 A Python model of the rectifier's losses, after "Design of a rectifier for radio-frequency power
