@@ -10,6 +10,8 @@
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
 #   make crossings      each block's shortest bench at the crossings beyond the three corners
+#   make datasheet      the datasheet's plots doc/ds_*.png from their own runs (tupwell/datasheet.py)
+#   make low-amplitude  the lowest amplitude for 20 and 10 uA into 1.5 V at the three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -83,3 +85,18 @@ crossings:
 .PHONY: limiter-mismatch
 limiter-mismatch:
 	signoff sim signoff/tupwell.toml limiter_knee --corner tt --samples 30 --out build/sim/limiter_mismatch
+
+# The datasheet's plots (doc/ds_*.png), each from runs that tupwell/datasheet.py makes itself
+# under build/datasheet/ (signoff sim with a scratch copy of the configuration, extracted
+# rectifier; python3 -m tupwell.spice for the schematic ones). DS_JOBS: runs at once (1 or 2);
+# DS_FLAGS: e.g. --reuse, --only quick, --model-params FILE. The start-up runs take ~15 min each.
+DS_JOBS ?= 1
+DS_FLAGS ?=
+.PHONY: datasheet low-amplitude
+datasheet: gds
+	$(PYTHON) -m tupwell.datasheet --jobs $(DS_JOBS) $(DS_FLAGS)
+
+# the lowest pin amplitude for continuous delivery of 20 and 10 uA into VOUT held at 1.5 V, at
+# tt, ss_cold and ff_hot (extracted rectifier); table in build/datasheet/low_amplitude.md
+low-amplitude: gds
+	$(PYTHON) -m tupwell.datasheet --low-amplitude --jobs $(DS_JOBS) $(DS_FLAGS)
