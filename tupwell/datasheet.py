@@ -9,8 +9,9 @@ schematic:
                         1.5 V, tt: extracted points of the whole IP (benches/datasheet/
                         load_point.sp, benches/load.inc's set-up, figures from tupwell.measure);
                         the loss model's line where tupwell.model and a parameter file are there
-  ds_pce_load.png       PCE against the delivered current, 1.0 V at the pins, VOUT held at
-                        1.2 to 1.8 V, tt, extracted (the same deck)
+  ds_pce_load.png       PCE and delivered current against the held VOUT (1.45 to 1.8 V),
+                        1.0 V at the pins, tt, extracted (the same deck), with PG's falling
+                        threshold from the PG ramp's run
   ds_pg_ramp.png        PG against VRECT on pg_ramp's 1 V/ms ramp with both thresholds,
                         tt, schematic (benches/datasheet/pg_ramp_wave.sp)
   ds_knee.png           the limiter's current against VRECT at tt, ss_cold and ff_hot,
@@ -78,7 +79,9 @@ EXTRACTED = "extracted rectifier, other blocks schematic"
 SCHEMATIC = "schematic"
 AMPS_TT = (0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.8)     # V at the pins, the PCE-amplitude plot
 AMPS_LOW = (0.7, 0.8, 0.9, 1.0)                   # V, the low-amplitude search's grid
-VHOLDS = (1.2, 1.35, 1.5, 1.65, 1.8)              # V, the PCE-load plot, 1.0 V at the pins
+# V, the PCE-load plot, 1.0 V at the pins: from just above PG's rising threshold (at 1.2 and
+# 1.35 V the held-output bench ends with PG low, design notes "Datasheet runs") to the knee
+VHOLDS = (1.45, 1.5, 1.65, 1.8)
 TARGETS_UA = (20.0, 10.0)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 EMF_TT_1V0 = 0.2962       # V, load_1v0 at tt, extracted (startup.sp's EMF)
@@ -320,8 +323,8 @@ def model_line(amps, params):
     """(amps, pce %, current uA) of the loss model at tt, or (None, reason)."""
     try:
         from tupwell import model
-    except ImportError as e:
-        return None, f"no model line: tupwell.model is not importable ({e})"
+    except ImportError:
+        return None, "no model line: tupwell.model is not importable"
     if not hasattr(model, MODEL_FUNCTION) or not hasattr(model, "load_params"):
         return None, f"no model line: tupwell.model has no {MODEL_FUNCTION}/load_params"
     if not params:
@@ -346,6 +349,7 @@ def plot_amplitude(pts, model_params):
         ax.plot(line[0], line[1], "-", color="C0", lw=1, label="PCE, model")
         ax2.plot(line[0], line[2], "-", color="C1", lw=1, label="current, model")
     ax2.axhline(20, color="0.6", lw=0.6, ls=":")
+    ax2.text(0.66, 21.5, "20 uA", color="0.4", fontsize=6.5)
     ax.set_xlabel("peak differential amplitude at RFP-RFN (V)")
     ax.set_ylabel("PCE (%)", color="C0")
     ax2.set_ylabel("current into VOUT (uA)", color="C1")
@@ -354,9 +358,9 @@ def plot_amplitude(pts, model_params):
     h1, l1 = ax.get_legend_handles_labels()
     h2, l2 = ax2.get_legend_handles_labels()
     ax.legend(h1 + h2, l1 + l2, loc="lower center", fontsize=7)
-    ax.set_title(f"PCE and current against pin amplitude, VOUT held at 1.5 V, tt\n{EXTRACTED}; "
-                 f"{why}", fontsize=8)
-    fig.subplots_adjust(bottom=0.26, top=0.86, right=0.88)
+    ax.set_title(f"PCE and current against pin amplitude, VOUT held at 1.5 V, tt\n"
+                 f"points: {EXTRACTED}\n{why}", fontsize=8)
+    fig.subplots_adjust(bottom=0.26, top=0.83, right=0.88)
     _save(fig, "ds_pce_amplitude.png",
           "Points: python3 -m tupwell.datasheet, each `signoff sim build/datasheet/tupwell.toml "
           "ds_load --corner tt -j 1 --at amp=A --at vhold=1.5 [--at emf0=E]` "
@@ -364,28 +368,38 @@ def plot_amplitude(pts, model_params):
     plt.close(fig)
 
 
-def plot_load(pts, failed):
+def plot_load(pts, failed, fall):
     plt = _plt()
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    i = [p["figures"]["iout_ua"] for p in pts]
+    pts = sorted(pts, key=lambda p: p["vhold"])
+    v = [p["vhold"] for p in pts]
     pce = [p["figures"]["pce_pct"] for p in pts]
-    ax.plot(i, pce, "o-", color="C0", lw=0.8)
-    for p, x, y in zip(pts, i, pce):
-        ax.annotate(f"VOUT {p['vhold']:.2f} V", (x, y), textcoords="offset points",
-                    xytext=(4, 4), fontsize=7)
-    ax.set_xlabel("current delivered into VOUT (uA)")
-    ax.set_ylabel("PCE (%)")
-    note = ""
-    if failed:
-        note = "".join(f"\nVOUT held at {v:.2f} V: no figure, the run ended in '{why[:70]}'"
-                       for v, why in failed)
-    ax.set_title(f"PCE against load, 1.0 V at the pins, VOUT held, tt\n{EXTRACTED}{note}",
-                 fontsize=8)
-    fig.subplots_adjust(bottom=0.24, top=0.85)
+    i = [p["figures"]["iout_ua"] for p in pts]
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    ax.plot(v, pce, "o-", color="C0", lw=0.8, label="PCE, extracted")
+    ax2 = ax.twinx()
+    ax2.plot(v, i, "s-", color="C1", lw=0.8, label="current into VOUT, extracted")
+    ax.axvspan(1.2, fall, color="0.9")
+    ax.text(1.21, 5, f"VRECT ~ VOUT below\nPG's falling threshold\n({fall:.3f} V, tt,\nschematic):"
+            "\nswitch open", fontsize=6.5, va="bottom")
+    ax.set_xlim(1.2, 1.85)
+    ax.set_ylim(0, 70)
+    ax.set_xlabel("VOUT held by the bench (V)")
+    ax.set_ylabel("PCE (%)", color="C0")
+    ax2.set_ylabel("current into VOUT (uA)", color="C1")
+    ax2.set_ylim(0, None)
+    h1, l1 = ax.get_legend_handles_labels()
+    h2, l2 = ax2.get_legend_handles_labels()
+    ax.legend(h1 + h2, l1 + l2, loc="lower right", fontsize=7)
+    note = "".join(f"\nVOUT held at {x:.2f} V: no figure, the run ended in '{why[:70]}'"
+                   for x, why in failed)
+    ax.set_title(f"PCE and current against the held output, 1.0 V at the pins, tt\n{EXTRACTED}"
+                 f"{note}", fontsize=8)
+    fig.subplots_adjust(bottom=0.24, top=0.86, right=0.88)
     _save(fig, "ds_pce_load.png",
           "Points: python3 -m tupwell.datasheet, each `signoff sim build/datasheet/tupwell.toml "
           "ds_load --corner tt -j 1 --at amp=1 --at vhold=V [--at emf0=E]` "
-          "(benches/datasheet/load_point.sp; figures from tupwell.measure)")
+          "(benches/datasheet/load_point.sp; figures from tupwell.measure). Threshold: "
+          "benches/datasheet/pg_ramp_wave.sp at tt")
     plt.close(fig)
 
 
@@ -461,8 +475,9 @@ def plot_wave(d, name, title):
 
 # ---------------------------------------------------------------- the parts
 
-def quick(reuse):
-    """PG ramp and the limiter's knee: schematic, seconds to a minute each."""
+def pg_ramp(reuse):
+    """The PG ramp's run at tt: (run, rise, fall), the thresholds read from its raw file and
+    checked against ngspice's own measures."""
     d = spice_run("tt", "benches/datasheet/pg_ramp_wave.sp",
                   ["cells/pg_ref.spice", "cells/pg_comp.spice", "cells/load_switch.spice"],
                   "pg_ramp/tt", reuse)
@@ -473,6 +488,12 @@ def quick(reuse):
         raise DatasheetError(f"PG thresholds from the raw file {rise:.4f}/{fall:.4f} V differ "
                              f"from ngspice's {n_rise:.4f}/{n_fall:.4f} V")
     print(f"pg_ramp tt: rise {rise:.4f} V, fall {fall:.4f} V (ngspice {n_rise:.4f}, {n_fall:.4f})")
+    return d, rise, fall
+
+
+def quick(reuse):
+    """PG ramp and the limiter's knee: schematic, seconds each."""
+    d, rise, fall = pg_ramp(reuse)
     plot_pg(d, rise, fall)
     runs = []
     for corner in CORNERS:
@@ -515,7 +536,7 @@ def load_plots(jobs, reuse, model_params):
     print_points("tt, 1.0 V at the pins", {p["vhold"]: p for p in held}, "VOUT")
     if len(held) < 3:
         raise DatasheetError("fewer than three held-output points")
-    plot_load(held, failed)
+    plot_load(held, failed, pg_ramp(reuse)[2])
     return pts
 
 
