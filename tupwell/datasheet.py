@@ -86,6 +86,9 @@ TARGETS_UA = (20.0, 10.0)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 EMF_TT_1V0 = 0.2962       # V, load_1v0 at tt, extracted (startup.sp's EMF)
 STARTUP_STOP = 40e-6      # s, startup.sp's run
+# s, the 0.7 V run: from rest PG first rises at ~31 us there and its first fall comes after
+# 40 us (a 40 us run showed one edge), so the run spans several bursts
+BURST_STOP = 120e-6
 MODEL_FUNCTION = "sweep_amplitude"   # tupwell.model's API (its docstring), with load_params
 
 
@@ -218,7 +221,9 @@ def signoff_sim(bench, corner, name, at=(), reuse=False):
     p = subprocess.run(args, cwd=ROOT, text=True, capture_output=True)
     runs = sorted((folder / "spec" / bench).glob("*/run.log")) if folder.exists() else []
     text = runs[0].read_text(errors="replace") if len(runs) == 1 else ""
-    bad = [l for l in text.splitlines() if l.lower().startswith("error:")]
+    # the decks' own errors (echo "error: ..." then quit 1); ngspice's "Error: measure ..." of a
+    # measure listed in the bench's may_fail is not one: signoff judges those (its exit code)
+    bad = [l for l in text.splitlines() if l.startswith("error:")]
     if p.returncode or len(runs) != 1 or bad:
         tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
         reason = bad[0] if bad else f"signoff sim exit {p.returncode}, {len(runs)} run folders"
@@ -460,8 +465,9 @@ def plot_wave(d, name, title):
     t = r["time"]
     step = max(1, len(t) // 20000)     # the plot needs no more points than its pixels
     fig, ax = plt.subplots(figsize=(6, 3.6))
-    for node, c in (("vrect", "C0"), ("vout", "C2"), ("pg", "C3")):
-        ax.plot(t[::step] * 1e6, measure.vector(r, node)[::step], color=c, lw=0.8,
+    for node, c, lw, ls in (("vrect", "C0", 1.6, "-"), ("vout", "C2", 0.9, "-"),
+                            ("pg", "C3", 0.8, "--")):
+        ax.plot(t[::step] * 1e6, measure.vector(r, node)[::step], color=c, lw=lw, ls=ls,
                 label=node.upper())
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
@@ -555,11 +561,11 @@ def startup_runs(jobs, reuse, p07=None):
     if p07 is None:
         p07 = load_point("tt", 0.7, 1.5, None, reuse)
     emf07 = round(p07["figures"]["emf_v"], 5)
-    todo = [("startup/tt", EMF_TT_1V0), ("low_amplitude/tt_0v7", emf07)]
+    todo = [("startup/tt", EMF_TT_1V0, STARTUP_STOP), ("low_amplitude/tt_0v7", emf07, BURST_STOP)]
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(signoff_sim, "ds_startup", "tt", name,
-                          [("emf_ds", emf), ("tstop_ds", STARTUP_STOP)], reuse)
-                for name, emf in todo]
+                          [("emf_ds", emf), ("tstop_ds", stop)], reuse)
+                for name, emf, stop in todo]
         (d1, d2) = [f.result() for f in futs]
     out = {}
     for d, name, what in ((d1, "ds_startup.png", "1.0 V at the pins"),
@@ -571,11 +577,14 @@ def startup_runs(jobs, reuse, p07=None):
             raise DatasheetError(f"{d['command']}: {len(edges)} PG edges in the raw file, "
                                  f"ngspice counted {int(n_edges)}")
         vmin, vmax = need(d, "vout_min_v", "vout_max_v")
-        title = (f"Start-up from rest, EMF {emf:.4f} V ({what} with VOUT held at 1.5 V), "
-                 f"VOUT on 75 kohm || 100 pF, tt\n{EXTRACTED}; PG crossed VRECT/2 "
+        title = (f"From rest, tt, EMF {emf:.4f} V ({what} with VOUT held at 1.5 V), "
+                 f"VOUT on 75 kohm || 100 pF\n{EXTRACTED}; PG crossed VRECT/2 "
                  f"{len(edges)} time(s)")
-        print(f"{name}: EMF {emf:.4f} V, {len(edges)} PG edges, first at "
-              f"{edges[0][0] * 1e6 if edges else float('nan'):.2f} us; VOUT {vmin:.3f}-{vmax:.3f} V "
+        vr, t = measure.vector(r, "vrect"), r["time"]
+        at = ", ".join(f"{'rise' if dd > 0 else 'fall'} {tc * 1e6:.2f} us (VRECT "
+                       f"{np.interp(tc, t, vr):.3f} V)" for tc, dd in edges[:12])
+        print(f"{name}: EMF {emf:.4f} V, {len(edges)} PG edges: {at}; VRECT peak "
+              f"{vr.max():.3f} V at {t[np.argmax(vr)] * 1e6:.2f} us; VOUT {vmin:.3f}-{vmax:.3f} V "
               f"over the last quarter [{d['command']}]")
         plot_wave(d, name, title)
         out[name] = (emf, edges, vmin, vmax)
