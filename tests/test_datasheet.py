@@ -86,8 +86,15 @@ def test_figures_from_output():
             "emf_v = 0.125537\niout_ua = 4.2626\npce_pct = 64.34\n")
     f = ds.figures(text)
     assert f == {"emf_v": 0.125537, "iout_ua": 4.2626, "pce_pct": 64.34}
+    # a figure printed twice with different values is refused where it is needed
+    f = ds.figures("iout_ua = 1\niout_ua = 2\npce_pct = 5\npce_pct = 5\n")
+    assert f["pce_pct"] == 5
+    d = {"command": "test", "figures": f}
+    assert ds.need(d, "pce_pct") == [5]
     with pytest.raises(ds.DatasheetError):
-        ds.figures("iout_ua = 1\niout_ua = 2\n")
+        ds.need(d, "iout_ua")
+    with pytest.raises(ds.DatasheetError):
+        ds.need(d, "amp_v")
 
 
 def test_emf_guess():

@@ -31,8 +31,9 @@ two runs nearest to it on either side. The current is tupwell.measure's iout_ua.
 
     python3 -m tupwell.datasheet [--jobs 1] [--reuse] [--only quick|load|startup]
     python3 -m tupwell.datasheet --low-amplitude [--jobs 1] [--reuse]
---reuse takes a run folder that this script finished before with the same command (its
-done.json, or failed.json with the run's error) instead of running it again. A held-output
+--reuse takes a run folder that this script made before with the same command (done.json,
+failed.json with the run's error, or exit.json: signoff's exit code, the run not yet read)
+instead of running it again. A held-output
 point whose run ends in the deck's error is printed and named on its plot; any other failed run
 or missing figure ends the script non-zero.
 """
@@ -106,17 +107,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 def figures(text):
-    """{name: value} from the `name = number` lines of a run's output; an error when a name is
-    printed twice with different values."""
+    """{name: value} from the `name = number` lines of a run's output; a name printed twice
+    with different values (a measure repeated in a loop) maps to None, which need() refuses."""
     out = {}
     for line in text.splitlines():
         m = FIGURE.match(line)
         if not m:
             continue
         name, value = m.group(1), float(m.group(2))
-        if name in out and out[name] != value:
-            raise DatasheetError(f"figure {name} printed twice: {out[name]} and {value}")
-        out[name] = value
+        out[name] = None if name in out and out[name] != value else value
     return out
 
 
@@ -217,17 +216,22 @@ def signoff_sim(bench, corner, name, at=(), reuse=False):
     if reuse and (f := _done(folder, cmd, "failed.json")):
         raise DatasheetError(f"{cmd}: {f['reason']} (an earlier run, {folder}/failed.json)",
                              f["reason"])
-    print(f"run: {cmd}", flush=True)
-    p = subprocess.run(args, cwd=ROOT, text=True, capture_output=True)
+    if reuse and (e := _done(folder, cmd, "exit.json")):
+        returncode, tail = e["returncode"], e["tail"]     # a finished run not yet evaluated
+    else:
+        print(f"run: {cmd}", flush=True)
+        p = subprocess.run(args, cwd=ROOT, text=True, capture_output=True)
+        returncode, tail = p.returncode, "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "exit.json").write_text(json.dumps({"command": cmd, "returncode": returncode,
+                                                      "tail": tail}))
     runs = sorted((folder / "spec" / bench).glob("*/run.log")) if folder.exists() else []
     text = runs[0].read_text(errors="replace") if len(runs) == 1 else ""
     # the decks' own errors (echo "error: ..." then quit 1); ngspice's "Error: measure ..." of a
     # measure listed in the bench's may_fail is not one: signoff judges those (its exit code)
     bad = [l for l in text.splitlines() if l.startswith("error:")]
-    if p.returncode or len(runs) != 1 or bad:
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
-        reason = bad[0] if bad else f"signoff sim exit {p.returncode}, {len(runs)} run folders"
-        folder.mkdir(parents=True, exist_ok=True)
+    if returncode or len(runs) != 1 or bad:
+        reason = bad[0] if bad else f"signoff sim exit {returncode}, {len(runs)} run folders"
         (folder / "failed.json").write_text(json.dumps({"command": cmd, "reason": reason}))
         raise DatasheetError(f"{cmd} failed: {reason}\n{tail}", reason)
     run = runs[0].parent
@@ -256,9 +260,9 @@ def spice_run(corner, deck, cells, name, reuse=False):
 
 
 def need(d, *names):
-    missing = [n for n in names if n not in d["figures"]]
+    missing = [n for n in names if d["figures"].get(n) is None]
     if missing:
-        raise DatasheetError(f"{d['command']}: no figure {', '.join(missing)}")
+        raise DatasheetError(f"{d['command']}: no single figure {', '.join(missing)}")
     return [d["figures"][n] for n in names]
 
 
@@ -510,7 +514,11 @@ def quick(reuse):
         (n_kv,) = need(d, "knee_v")
         if abs(kv - n_kv) > 2e-3:
             raise DatasheetError(f"knee at {corner}: {kv:.4f} V from the raw file, ngspice {n_kv:.4f} V")
-        print(f"knee {corner}: {kv:.4f} V (ngspice {n_kv:.4f})")
+        # the ramp below the knee, where VRECT rises monotonically
+        sel = (r["time"] >= 2e-3) & (measure.vector(r, "vr") < 1.7)
+        i15 = np.interp(1.5, measure.vector(r, "vr")[sel], measure.vector(r, "i(vm)")[sel])
+        print(f"knee {corner}: {kv:.4f} V (ngspice {n_kv:.4f}); current at VRECT = 1.5 V "
+              f"on the ramp {i15 * 1e9:.1f} nA")
         runs.append((corner, d, kv))
     plot_knee(runs)
     return {"pg": (rise, fall), "knee": {c: kv for c, _, kv in runs}}

@@ -1403,3 +1403,115 @@ rectifier; the rectifier bench simulates its schematic, the blocks are schematic
 | rectifier | ff_hot, VRECT held at 1.2 V | stack_ratio | 2.881 | >= 2.7 (stack_ratio) | ok |
 
 crossings: 21 runs, 0 failed, 0 figures missed
+
+## Datasheet runs
+
+`make datasheet` (`python3 -m tupwell.datasheet`) and `make low-amplitude` (`python3 -m
+tupwell.datasheet --low-amplitude`) run every simulation behind the datasheet's plots themselves,
+into `build/datasheet/`, ngspice-45 with one thread, on this branch's cells (the limiter with the
+release path of bedc962). The **extracted** runs (rectifier from signoff's capacitance
+extraction, the other blocks schematics) go through `signoff sim build/datasheet/tupwell.toml
+BENCH --corner C -j 1 --out build/datasheet/NAME --at ...`, where `build/datasheet/tupwell.toml`
+is a scratch copy of `signoff/tupwell.toml` that the script writes with two more benches (ds_load:
+`benches/datasheet/load_point.sp`, load_1v0's set-up with the amplitude `amp`, the held output
+`vhold` and the search's first EMF `emf0` as parameters, figures from `tupwell.measure`;
+ds_startup: `benches/datasheet/startup_wave.sp`, startup.sp's set-up with the EMF `emf_ds` and
+the stop time `tstop_ds` as parameters, writing VRECT, VOUT and PG only). The **schematic** ones
+go through `python3 -m tupwell.spice tt benches/datasheet/pg_ramp_wave.sp cells/pg_ref.spice
+cells/pg_comp.spice cells/load_switch.spice` and `python3 -m tupwell.spice CORNER
+benches/datasheet/knee_wave.sp cells/limiter.spice cells/pg_ref.spice` (pg_ramp's and
+limiter_knee's benches, writing only the plotted nodes). The script reads the thresholds, the
+knee and PG's edges from the raw files itself and stops unless they agree with ngspice's own
+measures within 2 mV (or the same edge count); its arithmetic has tests
+(`tests/test_datasheet.py`). Run on 2026-12-24; the runs of one `make` were staged with
+`--only quick|load|startup` and `--reuse`.
+
+**PG ramp and knee** (schematic): rise 1.3991 V, fall 1.3104 V, hysteresis 88.7 mV at tt;
+knee 1.8344 / 1.8412 / 1.7805 V at tt / ss_cold / ff_hot, as in CI's pg_ramp and limiter_knee.
+
+**PCE and current against amplitude**, VOUT held at 1.5 V, tt, extracted (ds_load, `--at
+amp=A --at vhold=1.5`; amp_v is the measured pin amplitude, held within 0.5 % of A):
+
+| amp_v V | EMF V | iout uA | PCE % | P_in uW | VRECT V | stack ratio | kappa_min | ripple mV |
+|---|---|---|---|---|---|---|---|---|
+| 0.7003 | 0.1255 | 4.263 | 64.34 | 9.94 | 1.501 | 2.938 | 0.9891 | 0.029 |
+| 0.7977 | 0.1679 | 12.42 | 63.11 | 29.5 | 1.503 | 2.924 | 0.9887 | 0.053 |
+| 0.8996 | 0.2260 | 25.56 | 58.27 | 65.8 | 1.505 | 2.911 | 0.9883 | 0.088 |
+| 0.9999 | 0.2969 | 43.02 | 53.51 | 120.6 | 1.509 | 2.898 | 0.9880 | 0.134 |
+| 1.199 | 0.4768 | 90.70 | 45.63 | 298.2 | 1.519 | 2.871 | 0.9879 | 0.253 |
+| 1.400 | 0.7040 | 154.4 | 39.64 | 584.2 | 1.532 | 2.842 | 0.9879 | 0.409 |
+| 1.800 | 1.255 | 316.4 | 31.41 | 1511 | 1.564 | 2.775 | 0.9878 | 0.789 |
+
+The 1.0 V point gives 43.02 uA and 53.51 % against CI's 42.85 uA and 53.55 % (commit c39e683,
+before the release path). The EMF is far from proportional to the amplitude below 1 V (the
+rectifier's input resistance rises as it conducts less): scaling the 1.0 V point's EMF to 0.7 V
+gave 0.869 V at the pins, so each search starts from the line through the two nearest finished
+points (`emf0`).
+
+**PCE against the held output**, 1.0 V at the pins, tt, extracted (`--at amp=1 --at
+vhold=V`): VOUT 1.45 V: 43.84 uA, 52.02 % (amp_v 0.9966 V); 1.5 V: 43.02 uA, 53.51 %; 1.65 V:
+38.28 uA, 58.17 %; 1.8 V: 32.87 uA, 62.26 % (VRECT 1.805 V, below the 1.834 V knee).
+- Design-run failure, VOUT held at 1.2 and 1.35 V: both runs ended in load.inc's 'not settled'
+  with PG low (6.7 and 5.4 uV), the switch open, 0.26 and 0.23 uA into VOUT and VRECT climbing
+  (1.744 -> 1.782 V and 1.849 -> 1.883 V over the last two 100-cycle windows). Cause: at 1.2 V
+  the held output pulls VRECT below PG's falling threshold (1.310 V at tt), so PG falls and opens
+  the switch, as designed: the IP does not deliver into 1.2 V held below that threshold. At
+  1.35 V VRECT sits inside the hysteresis window, where the comparator's state is set by the
+  bench's start (PG from .ic, its other nodes from the operating point), and it fell; why PG had
+  not risen again 1.7 us later with VRECT at 1.78-1.88 V was not looked into (the comparator's
+  delay on a fast VRECT, pending row pg-threshold-rate, is the candidate). Fix for the plot: the
+  held-output points start at 1.45 V, above the rising threshold; the plot shades the outputs
+  below PG's falling threshold.
+
+**Start-up** (ds_startup, `--at emf_ds=0.2962 --at tstop_ds=4e-05`, tt, extracted): one PG
+edge, PG rises at 7.79 us with VRECT at 2.462 V; VRECT peaks at 2.548 V at 8.58 us as the switch
+closes; VOUT's highest value 1.922 V at 21.2 us (read from the raw file afterwards); VOUT 1.813-1.824 V over the last
+10 us (startup.sp at tt in CI:
+7.8 us, one edge, vout_v 1.814 V).
+
+**Bursts at 0.7 V** (ds_startup, `--at emf_ds=0.12554 --at tstop_ds=0.00012`, tt, extracted;
+the EMF is the 0.7 V load point's): PG edges (the script's count from the raw file equals the
+deck's pg_edges = 5): rise 30.96 us (VRECT 1.675 V), fall 53.05 us (0.943 V), rise 71.00 us
+(1.687 V), fall 92.99 us (0.937 V), rise 111.24 us (1.687 V); VRECT's peak 1.743 V; VOUT
+0.041-0.553 V over the last 30 us. A first 40 us run showed one edge (PG's rise at 30.96 us) and
+was replaced by the 120 us run. PG rises ~0.28 V above and falls ~0.37 V below the thresholds of
+the 1 V/ms ramp: VRECT moves at tens of V/ms here, where the comparator's delay dominates
+(pending row pg-threshold-rate, which measured a fall at 1.166 V at 10 V/ms). At 0.7 V the IP
+gives 4.26 uA into 1.5 V, against the ~20 uA that 75 kohm takes there.
+- Design-run failure of the script: its first evaluation of this run stopped on m_edge, which
+  the deck's counting loop prints once per crossing with different values (an error of the
+  script's figure reader, which refused any name printed twice). Fix: a repeated name with
+  different values is kept as missing and refused only where a figure is needed; the finished
+  run was read again (its exit code recorded by hand as 0: the earlier version had passed that
+  check before it stopped). A second failure of the same kind: the first start-up runs were
+  marked failed on ngspice's own 'Error: measure m_edge ... failed', which the bench lists as
+  may_fail; the script now takes only the decks' own 'error:' lines and signoff's exit code.
+
+**Lowest amplitude for continuous delivery into 1.5 V** (`make low-amplitude`, i.e. `python3
+-m tupwell.datasheet --low-amplitude --jobs 1 --reuse`, extracted; VOUT held at 1.5 V): load
+points at 0.7, 0.8, 0.9 and 1.0 V at each corner, one more run at the amplitude interpolated for
+each target, then the answer interpolated between the nearest runs on either side (current
+and amplitude from `tupwell.measure`; table also in `build/datasheet/low_amplitude.md`):
+
+| corner | current into 1.5 V | lowest amplitude | between the runs at |
+|---|---|---|---|
+| tt | 20 uA | 0.861 V | 0.8577 V (19.59 uA), 0.8996 V (25.56 uA) |
+| tt | 10 uA | 0.773 V | 0.7704 V (9.70 uA), 0.7977 V (12.42 uA) |
+| ss_cold | 20 uA | 0.895 V | 0.8949 V (19.93 uA), 0.8993 V (20.54 uA) |
+| ss_cold | 10 uA | 0.806 V | 0.8036 V (9.67 uA), 0.8949 V (19.93 uA) |
+| ff_hot | 20 uA | 0.849 V | 0.8467 V (19.71 uA), 0.8997 V (27.45 uA) |
+| ff_hot | 10 uA | 0.764 V | 0.7616 V (9.79 uA), 0.7984 V (13.70 uA) |
+
+Grid points (amp_v, iout, PCE): ss_cold 0.7024 V 2.789 uA 68.18 %, 0.7978 V 9.151 uA 64.43 %,
+0.8993 V 20.54 uA 58.67 %, 0.9998 V 36.55 uA 53.56 %; ff_hot 0.7016 V 4.673 uA 47.96 %, 0.7984 V
+13.70 uA 56.02 %, 0.8997 V 27.45 uA 54.89 %, 0.9999 V 45.19 uA 51.70 %; tt as in the amplitude
+table above. The interpolation is linear on a convex current curve, so it errs slightly high;
+where the bracket is wide (ss_cold, 10 uA: 0.804-0.895 V) the lower run is 0.33 uA short, and
+the local slope of the two lower runs (0.7978 and 0.8036 V, 90 uA/V) puts 10 uA at 0.807 V
+against the 0.806 V interpolated. Not run: a second refinement
+run, and the search with any other held output or load.
+
+**Not done here:** the loss model's line on the amplitude plot (`tupwell.model` is not on this
+branch; the script draws it with `--model-params FILE` once the model and its bench's parameter
+file are there); the held-output plot at ss_cold and ff_hot; the start-up plot at ss_cold and
+ff_hot.
