@@ -19,9 +19,9 @@ the loss model (`tupwell.model`), which is not on this branch.
 | pin | direction | range | function |
 |---|---|---|---|
 | RFP, RFN | input | 0.7-1.8 V peak differential at 915 MHz | RF input; DC-coupled to stage 1, so the source must be floating (DC-free); an off-chip L-match (inductor Q = 20) sits between the 50 ohm source and the pins |
-| VRECT | output | 0-2.0 V (peaks above 2 V from rest at 1.8 V, see the limits) | top of the rectifier stack and C_R; supply of the limiter, the monitor and the switch |
-| VOUT | output | 1.2-2.0 V | switched output to the load (closed while PG and EN are high) |
-| PG | output | VSS or VRECT | power good, active high; low from VRECT = 0 until the reference is valid, rises at VRECT ~1.40 V, falls at ~1.31 V |
+| VRECT | output | 0-2.0 V in operation; from rest it passes 2 V before the limiter takes over (2.55 V at 1.0 V amplitude, 3.39 V at 1.8 V, tt) | top of the rectifier stack and C_R; supply of the limiter, the monitor and the switch |
+| VOUT | output | 1.2-2.0 V | switched output to the load (closed while PG and EN are high); below PG's falling threshold (~1.31 V) the switch opens, so held below it VOUT is not served |
+| PG | output | VSS or VRECT | power good, active high; low from VRECT = 0 until the reference is valid, rises at VRECT ~1.40 V and falls at ~1.31 V on a 1 V/ms ramp; on faster slopes later (see the bursts below) |
 | EN | input | VSS or VRECT | enable, active high, CMOS input with no pull: tie it (the benches tie it to VRECT through 10 kohm) |
 | VSS | ground | 0 V | ground and substrate |
 
@@ -206,6 +206,9 @@ What is not met or not built stands in `signoff/pending`, each with its figure:
   some samples (9.18 nA at tt, 6.68 nA at ss_cold).
 - **well-diodes-pw2dn**: the p-well/deep-n-well junctions are capacitances, not the kit's diode
   (which stalls ngspice); their fA leakage is left out.
+- Seen in the datasheet runs, not held by a row: from rest at 1.0 V amplitude VRECT peaks at
+  2.548 V (tt) before PG's rise; at 0.7 V with 75 kohm PG toggles with VRECT swinging
+  0.94-1.74 V, its edges far outside the 1 V/ms thresholds.
 - Only the rectifier is drawn; the limiter, the monitor, the switch and C_R are schematics.
 - The datasheet itself (this page) was listed as pending; its curves are made by `make
   datasheet`, the loss model's line excepted.
