@@ -14,6 +14,8 @@
 #   make model-sweep    the loss model's sweeps, isolated against grounded body (tupwell/sweeps.py)
 #   make model          the loss model against the whole IP's transistors, bench model, three corners
 #   make width          the stage width that the stretch row would need at each corner (loss model)
+#   make datasheet      the datasheet's plots doc/ds_*.png from their own runs (tupwell/datasheet.py)
+#   make low-amplitude  the lowest amplitude for 20 and 10 uA into 1.5 V at the three corners
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -143,3 +145,17 @@ width: gds
 	  test -f $$f || signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; \
 	  test -f $$f || { echo "width: no $$f"; exit 1; }; done
 	$(PYTHON) -m tupwell.width $(foreach c,$(CORNERS),build/sim/model_$(c)/spec/model/$(c)/params.json)
+# The datasheet's plots (doc/ds_*.png), each from runs that tupwell/datasheet.py makes itself
+# under build/datasheet/ (signoff sim with a scratch copy of the configuration, extracted
+# rectifier; python3 -m tupwell.spice for the schematic ones). DS_JOBS: runs at once (1 or 2);
+# DS_FLAGS: e.g. --reuse, --only quick, --model-params FILE. The start-up runs take ~15 min each.
+DS_JOBS ?= 1
+DS_FLAGS ?=
+.PHONY: datasheet low-amplitude
+datasheet: gds
+	$(PYTHON) -m tupwell.datasheet --jobs $(DS_JOBS) $(DS_FLAGS)
+
+# the lowest pin amplitude for continuous delivery of 20 and 10 uA into VOUT held at 1.5 V, at
+# tt, ss_cold and ff_hot (extracted rectifier); table in build/datasheet/low_amplitude.md
+low-amplitude: gds
+	$(PYTHON) -m tupwell.datasheet --low-amplitude --jobs $(DS_JOBS) $(DS_FLAGS)
