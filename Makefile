@@ -148,12 +148,14 @@ width: gds
 # The datasheet's plots (doc/ds_*.png), each from runs that tupwell/datasheet.py makes itself
 # under build/datasheet/ (signoff sim with a scratch copy of the configuration, extracted
 # rectifier; python3 -m tupwell.spice for the schematic ones). DS_JOBS: runs at once (1 or 2);
-# DS_FLAGS: e.g. --reuse, --only quick, --model-params FILE. The start-up runs take ~15 min each.
+# DS_FLAGS: e.g. --reuse, --only quick. The model's line on the amplitude plot takes the model
+# bench's tt parameters (MODEL_PARAMS, run first when missing). The start-up runs take ~15 min each.
 DS_JOBS ?= 1
 DS_FLAGS ?=
 .PHONY: datasheet low-amplitude
 datasheet: gds
-	$(PYTHON) -m tupwell.datasheet --jobs $(DS_JOBS) $(DS_FLAGS)
+	@test -f "$(MODEL_PARAMS)" || signoff sim signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_tt
+	$(PYTHON) -m tupwell.datasheet --jobs $(DS_JOBS) --model-params $(MODEL_PARAMS) $(DS_FLAGS)
 
 # the lowest pin amplitude for continuous delivery of 20 and 10 uA into VOUT held at 1.5 V, at
 # tt, ss_cold and ff_hot (extracted rectifier); table in build/datasheet/low_amplitude.md

@@ -946,6 +946,27 @@ so that at ff_hot it adds ~30x less near the knee: startup at tt missed startup_
 (2.266 V, vout_v 2.038 V) and limiter_loop at ff_hot ended in the bench's settling error
 (phase 1). Rejected.
 
+### limiter_pm at ff_hot: the adaptive tail's near-knee current shown as the cause (attempts 6, 7)
+
+Runs: `signoff sim signoff/tupwell.toml BENCH --corner C -j 1 --samples 0 --out build/sim/NAME`
+(rectifier extracted) on a scratch copy of the cell with a poly resistor (res_high_po, w = 0.35)
+between XTA's source and XTL, which cuts XTA's current where it is large (~1 uA at the knee at
+ff_hot) and leaves tens of nA nearly alone:
+
+| XTA source resistor | limiter_pm at ff_hot | knee at ff_hot | startup vout_max tt / ff_hot | startup vout_v tt / ff_hot |
+|---|---|---|---|---|
+| none (as built; CI run at bedc962) | 42.1 deg | 1.7805 V | 1.922 / 1.942 V | 1.813 / 1.786 V |
+| l = 140 um (~150 kohm) | **69.9 deg** | 1.8287 V | **2.217 / 2.022 V (missed)** | 1.749 / 1.767 V |
+| l = 35 um (~37 kohm) | **53.1 deg** | 1.8007 V | **2.160 V (missed)** / 1.991 V | 1.739 / 1.762 V |
+
+So the ff_hot margin is the adaptive tail's doing, as suspected: with its near-knee current cut
+the loop has 53-70 deg. But the start-up's overshoot at tt is held by the same device at uA
+(VRECT 2.0-2.4 V while the switch takes VOUT up), and any cut large enough for the margin lets
+VOUT pass 2.0 V at tt. Not kept. What would serve both: a fast path whose gain is set by the
+distance from the knee rather than by a device's threshold (e.g. tail current from a replica of
+the tap's excess over VREF), or a start-up that brings the reference up before VRECT overshoots;
+not built.
+
 ## Monitor (pg_ref, pg_comp, load_switch): design notes, first cut
 
 All runs: `python3 -m tupwell.spice CORNER DECK CELLS --out build/monitor/...` (schematic, estimated wire loads).
