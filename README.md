@@ -44,7 +44,7 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit bedc962), typical
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit bedc962; model_pce from the run at commit c614ae9, whose other figures were the same), typical
 corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is
 judged there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance
 extraction by signoff: signoff's table calls the run "schematic" because the other blocks are
@@ -79,7 +79,7 @@ estimated wire loads. The corners' figures are in that run's
 | overdrive: VRECT peak-to-peak there | 2.4 mV | **20.3 mV at ss_cold (missed)** | <= 10 mV (project row) | overdrive: vrect_pp_mv |
 | overdrive: VRECT's peak from rest (BV low) | 3.39 V (2.11 V across an lvt device) | up to 3.56 V (2.17 V) | recorded, listed (lvt-overvoltage) | overdrive: vrect_peak_v, vlvt_max_v |
 | limiter loop phase margin, lower of EN high and EN low (estimate from the overshoot) | 72.0 deg (EN low; 73.1 EN high) | **42.1 deg at ff_hot (missed)**, no figure at ss_cold | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
-| loss-model PCE error | not built | - | <= 5 pp (model_pce) | - |
+| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | 0.064 pp | 0.064-0.549 pp | <= 5 pp (model_pce) | model: pce_err_pp |
 
 ## Sign-off
 
@@ -88,7 +88,8 @@ two configurations, run side by side by `make test`:
 - `signoff/tupwell.toml` (kind models) includes the locked specification rows
   `signoff/tupwell.limits.toml` unchanged, judges every block at transistor level, the
   rectifier from its capacitance extraction, and plants fault 1 (stage 3's body on VSS, in the
-  schematic and the layout script, caught by stack_ratio);
+  schematic and the layout script, caught by stack_ratio) and fault 2 (stage 2's coupling
+  capacitors both on RFP, caught by model_pce against the loss model);
 - `signoff/rectifier.toml` (kind analog) holds the drawn rectifier to zero DRC errors (the kit's
   KLayout deck and Magic's full rules), an LVS match and its own rows (bench `rect_dc`), and
   plants fault 3 (the VS1 label off its metal).
@@ -107,17 +108,22 @@ reason, and is still run and printed.
 the rectifier's devices), `make limiter-sweep` (limiter knee at three corners), `make
 limiter-mismatch` (the knee over 30 mismatch samples), `make monitor-sweep` (monitor DC sweep,
 ss_cold first), `make crossings` (each block's shortest bench at the crossings beyond the three
-corners), `make rect-dev`, `make limiter-dev`. Documents are in `doc/`: the design notes
+corners), `make rect-dev`, `make limiter-dev`, `make model` (the loss model's bench at three
+corners), `make model-sweep` (the model's sweeps of amplitude, output, load and stage count,
+isolated against grounded body), `make grounded` (the grounded-body stack's schematic bench),
+`make width` (the stage width that the stretch row would need, from the model), `make datasheet`
+(the datasheet's plots `doc/ds_*.png`, generated from their own runs) and `make low-amplitude`.
+Documents are in `doc/`: the datasheet (`doc/datasheet.md`), the design notes
 (`doc/design-notes.md`, each failure with its cause and fix), the review table
-(`doc/design_review.rst`) and the layout plot.
+(`doc/design_review.rst`) and the plots.
 
 ## Run time
 
 The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
 bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee,
-planted fault 1; DRC, LVS, rect_dc at three corners and planted fault 3 in
-`signoff/rectifier.toml`) took 1504 s (25.1 min) of wall time on this 8-core machine on
-2026-12-24 (commit bedc962), with other simulations sharing the machine for part of it (the
-run before, at commit c39e683 on an otherwise idle machine, took 1732 s); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
-(rectifier), with both faults caught. The long poles are the whole-IP transients (startup,
-overdrive, limiter_loop: ~12-17 min each at a corner), then fault 1's three load runs.
+planted faults 1 and 2; DRC, LVS, rect_dc at three corners and planted fault 3 in
+`signoff/rectifier.toml`) took 1706 s (28.4 min) of wall time on this 8-core machine on
+2026-12-24 (commit c614ae9, with the model bench and planted fault 2; two datasheet simulations
+shared the machine for the whole run); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
+(rectifier), with the three faults caught. The long poles are the whole-IP transients (startup,
+overdrive, limiter_loop: ~12-17 min each at a corner), then the faults (428 s: fault 2 reruns the model bench at three corners).

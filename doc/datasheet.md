@@ -11,8 +11,8 @@ the other blocks are schematics with estimated wire loads.
 
 Every figure below says where it comes from: **extracted** = the whole IP with the rectifier from
 signoff's capacitance extraction and the other blocks as schematics (signoff's own table calls
-such a run "schematic"); **schematic** = every block involved is a schematic. Nothing here is from
-the loss model (`tupwell.model`), which is not on this branch.
+such a run "schematic"); **schematic** = every block involved is a schematic. **Model** = the loss model
+(`tupwell/model.py`), with its parameters from the model bench's block runs at tt.
 
 ## Pins
 
@@ -62,7 +62,7 @@ table and come from the named runs in `doc/design-notes.md`, not from CI.
 | pg_low_ramp | PG's highest value while VRECT < 1.23 V on the ramp | <= 0.3 V | 7.7 uV | <= 43 uV | schematic |
 | pg_low_ramp_mismatch | the same, 30 samples, tt | <= 0.3 V | not in README's table | - | schematic |
 | drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt only by the row) | <= 600 nA | 297.3 nA | (tt only) | schematic |
-| model_pce | loss-model PCE against extracted, 0.8/1.0/1.4 V | <= 5 pp | to be filled from the model bench's CI run | - | model |
+| model_pce | loss-model PCE against extracted, 0.8/1.0/1.4 V | <= 5 pp | 0.064 pp (tt) | 0.064-0.549 pp | model against extracted (CI run at commit c614ae9) |
 | pce_1v0_stretch | PCE at the iout_1v0 point (stretch, tt) | >= 45 % | 53.55 % | (tt only) | extracted |
 | iout_0v8_stretch | current into 1.5 V from 0.8 V (stretch, tt) | >= 20 uA | **12.70 uA (missed)** | (tt only) | extracted |
 | function_tt | start-up from rest, 75 kohm and 100 pF: lowest VOUT in the final 22 us (tt) | >= 1.5 V | 1.814 V | (tt only) | extracted |
@@ -122,9 +122,10 @@ commit bedc962 (the limiter with its release path), so they are design runs, not
 **PCE and current against pin amplitude**, VOUT held at 1.5 V, tt, **extracted** (whole IP,
 load_1v0's set-up at 0.7, 0.8, 0.9, 1.0, 1.2, 1.4 and 1.8 V). The current rises from 4.26 uA at
 0.7 V to 43.0 uA at 1.0 V and 316 uA at 1.8 V; PCE falls from 64.3 % to 53.5 % and 31.4 %, as
-the stage voltage becomes a smaller share of the amplitude. No model line: the loss model
-(`tupwell.model`) is not on this branch; the script draws its line once the module and its
-bench's parameter file are there (`make datasheet DS_FLAGS="--model-params FILE"`).
+the stage voltage becomes a smaller share of the amplitude. The line is the loss
+model's (`make datasheet` passes it the model bench's tt parameter file, rectifier extracted in
+its block runs); model_pce holds it within 0.064 pp of the transistors at 0.8, 1.0 and 1.4 V at
+tt (CI run at commit c614ae9).
 
 ![PCE against the held output](ds_pce_load.png)
 
@@ -192,8 +193,8 @@ What is not met or not built stands in `signoff/pending`, each with its figure:
   current. Three attempts are recorded.
 - **limiter_pm** missed at ff_hot (43.3 deg) and without a figure at ss_cold (the bench's
   settling error).
-- **model_pce**: the loss model and its bench are not built; no figure. Planted fault 2 needs
-  them; the grounded-body bench is not built either.
+- **model_pce**: met at the three corners (0.064-0.549 pp, CI run at commit c614ae9); planted
+  fault 2 is caught (signoff's faults check in that run).
 - **iout_0v8_stretch** (stretch, gates nothing): 12.70 uA against 20 uA at tt.
 - **lvt-overvoltage**: from rest at the clamp point's EMF VRECT reaches 3.39 / 3.56 / 3.19 V for
   ~4 us while BV is low, putting up to 2.17 V across the rectifier's 1.8 V devices; recorded, held
