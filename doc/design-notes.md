@@ -1892,7 +1892,9 @@ gives 4.26 uA into 1.5 V, against the ~20 uA that 75 kohm takes there.
   script's figure reader, which refused any name printed twice). Fix: a repeated name with
   different values is kept as missing and refused only where a figure is needed; the finished
   run was read again (its exit code recorded by hand as 0: the earlier version had passed that
-  check before it stopped). A second failure of the same kind: the first start-up runs were
+  check before it stopped). The committed plots are not from that reading: `make datasheet
+  DS_JOBS=2` was run again from an empty build/datasheet after the merge (commit c614ae9's
+  cells), every run fresh, and wrote all of them. A second failure of the same kind: the first start-up runs were
   marked failed on ngspice's own 'Error: measure m_edge ... failed', which the bench lists as
   may_fail; the script now takes only the decks' own 'error:' lines and signoff's exit code.
 
