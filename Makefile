@@ -118,7 +118,9 @@ grounded:
 # MODEL_PARAMS is the model's parameter file, written by its block runs at one corner (the model
 # bench's params.json; by default the one that its tt run leaves under build/sim/model_tt, run
 # first when it is missing).
-MODEL_PARAMS ?= build/sim/model_tt/spec/model/tt/params.json
+# model_params,C: the parameter file that the model bench's run at corner C leaves
+model_params = build/sim/model_$(1)/spec/model/$(1)/params.json
+MODEL_PARAMS ?= $(call model_params,tt)
 .PHONY: model-sweep
 model-sweep: gds
 	@test -f "$(MODEL_PARAMS)" || signoff sim signoff/tupwell.toml model --corner tt -j 1 --out build/sim/model_tt
@@ -141,10 +143,10 @@ model: gds
 # parameter files of the three corners (the bench is run first where one is missing).
 .PHONY: width
 width: gds
-	@for c in $(CORNERS); do f=build/sim/model_$$c/spec/model/$$c/params.json; \
+	@for c in $(CORNERS); do f=$(call model_params,$$c); \
 	  test -f $$f || signoff sim signoff/tupwell.toml model --corner $$c -j 1 --out build/sim/model_$$c || exit 1; \
 	  test -f $$f || { echo "width: no $$f"; exit 1; }; done
-	$(PYTHON) -m tupwell.width $(foreach c,$(CORNERS),build/sim/model_$(c)/spec/model/$(c)/params.json)
+	$(PYTHON) -m tupwell.width $(foreach c,$(CORNERS),$(call model_params,$(c)))
 # The datasheet's plots (doc/ds_*.png), each from runs that tupwell/datasheet.py makes itself
 # under build/datasheet/ (signoff sim with a scratch copy of the configuration, extracted
 # rectifier; python3 -m tupwell.spice for the schematic ones). DS_JOBS: runs at once (1 or 2);
