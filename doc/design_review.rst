@@ -1,9 +1,10 @@
 Tupwell design review table
 ===========================
 
-The project's one review table: each finding of the plan's design review (R1-R13), the second
-review's two cases, the review of the first cut (F1-F4) and the review of the plan for the layout
-and the model (P1-P5), with the test or run that shows it and where it stands. "Run" names a
+The project's one review table holds each finding of the plan's design review (R1-R13), the second
+review's two cases, the review of the first cut (F1-F4), the review of the plan for the layout and
+the model (P1-P5), the review of the second landing (F5-F10) and the review of the limiter's
+second-cut plan (L1-L5), each with the test or run that shows it and where it stands. "Run" names a
 command of this repository. Each figure says whether it is from the schematic or from the extracted
 rectifier (drawn by ``layout/rectifier.py``, capacitance extraction by signoff; the other blocks
 are always schematics) or from the loss model (``tupwell/model.py``, R3 and P3). What is not met
@@ -13,16 +14,17 @@ Runs named below:
 
 - *layout runs*: ``signoff run signoff/rectifier.toml --only drc,lvs``, ``signoff sim
   signoff/rectifier.toml rect_dc --corner C`` and ``signoff sim signoff/tupwell.toml load_1v0
-  --corner C`` (with and without ``--schematic``), made while the rectifier was drawn, 2026-12-24
-  (design notes, "Rectifier layout and extraction").
+  --corner C`` (with and without ``--schematic``), made while the rectifier was drawn (design
+  notes, section 2).
 - *monitor runs*: ``signoff sim signoff/tupwell.toml pg_ramp --corner C`` (each corner, and 30
-  and 300 samples at tt), ``ref_start`` and ``idle_1v5`` the same way (design notes, "Monitor,
-  second cut").
+  and 300 samples at tt), ``ref_start`` and ``idle_1v5`` the same way (design notes, section 4).
 - *whole-IP runs*: ``signoff sim signoff/tupwell.toml BENCH --corner C`` for startup, overdrive
   and limiter_loop at the three corners on the merged design (second-cut comparator, limiter with
-  its fast path, extracted rectifier), 2026-12-24 (design notes, limiter section, "The whole IP
-  after the merge").
-- *CI run*: ``.ci/run`` on a fresh clone (``make test``); its figures are in the README.
+  its fast path, extracted rectifier), and the same benches with the release path (design notes,
+  section 3.2).
+- *CI run*: ``.ci/run`` on a fresh clone (``make test``) at commit bedc962, whose figures are in the
+  README. model_pce, planted fault 2 and the wall time come from the CI run at commit c614ae9, whose
+  IP cells are the same.
 
 Plan review (R1-R13)
 --------------------
@@ -45,16 +47,17 @@ Plan review (R1-R13)
        schematic
    * - R2
      - limiter window impossible as budgeted
-     - ``make limiter-sweep`` (limiter alone, three corners; knee table in the design notes);
+     - ``make limiter-sweep`` (limiter alone, three corners);
        ``limiter_knee`` (limiter with the real reference) with the project rows ``limiter_knee``
        and ``limiter_knee_mismatch`` (1.65-1.95 V); rows ``clamp_1v8`` and ``iout_1v0``
      - met (schematic): knee 1.834 / 1.841 / 1.782 V, 30 samples at tt 1.803-1.868 V
-       (``make limiter-mismatch``); clamp_1v8 -989 / -928 / -1024 uA (limiter's own runs)
+       (``make limiter-mismatch``); clamp_1v8 -974 uA at tt and -1010 to -914 uA over the corners,
+       extracted (CI run)
    * - R3
      - PCE budget above the physical ceiling
      - ``load_1v0`` schematic and extracted; the model bench ``model`` prints the
        resistive-switch ceiling beside each model PCE
-     - met: PCE 53.55 % extracted at tt, 51.79 % at the worst corner (ff_hot; CI run at commit
+     - met: PCE 53.55 % extracted at tt, 51.80 % at the worst corner (CI run at commit
        bedc962), under the model's ceiling of 55.75 % at 1.0 V, tt (67.70 / 41.24 % at 0.8 /
        1.4 V; model bench, ``signoff sim signoff/tupwell.toml model --corner tt``)
    * - R4
@@ -70,7 +73,7 @@ Plan review (R1-R13)
        go)
      - met (monitor runs): early_v <= 43 uV at the corners; pg_max_v <= 7.7 mV. A start-up that
        never let go in one ff_hot mismatch sample was found and fixed (pg_ref's detector leak,
-       design notes, monitor second cut, open point a)
+       design notes, section 4.2)
    * - R6
      - VREF drift and the threshold chain
      - rows ``pg_rise``, ``pg_rise_mismatch`` (30 samples); the chain in ``cells/pg_comp.spice``
@@ -82,22 +85,21 @@ Plan review (R1-R13)
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high
        and Iref >= 10 nA
-     - built; CI run: drain 297.3 nA at tt with Iref 20.1 nA and PG high (first cut 154.7 nA), against
+     - built; CI run: drain 302.3 nA at tt with Iref 20.1 nA and PG high (first cut 154.7 nA), against
        600 nA
    * - R8
      - start-up read at one instant can hide a hiccup
      - ``startup``: lowest VOUT over the final 22 us after PG's last edge, PG's edges printed;
        ``vout_max_v`` now from PG's first rise to the end (project row ``startup_vout_max``)
-     - met (whole-IP runs, extracted rectifier): one PG edge at each corner; vout_v 1.814 /
-       1.737 / 1.787 V; vout_max_v 1.918 / 1.861 / 1.940 V
+     - met (CI run, extracted rectifier): one PG edge at each corner; vout_v 1.736-1.813 V;
+       vout_max_v 1.861-1.942 V
    * - R9
      - clamp sign and searches can fail silently
      - pytest ``tests/test_measure.py``; ``clamp_1v8`` fails unless the current's sign agrees
        with VRECT - 2.0 V; the EMF searches in ``benches/load.inc`` and ``benches/rect_dc.sp``
        end in an error after 5 transients, and each transient must reach its stop time (a
        measure over a window past the data reads 0 in ngspice)
-     - built; clamp_1v8 -956 uA with VRECT 1.878 V at tt, extracted (``signoff sim
-       signoff/tupwell.toml clamp_1v8 --corner tt``, before the limiter's fast path)
+     - built; clamp_1v8 -974 uA with VRECT 1.876 V at tt, extracted (CI run)
    * - R10
      - settling judged on the output current alone
      - ``benches/load.inc``: two successive 100-cycle means of I_out, VS1, VS2 and VRECT/VS1 must
@@ -115,16 +117,17 @@ Plan review (R1-R13)
      - ``limiter_loop``: the whole IP clamping with RF running, a 20 uA step at VRECT, PM from the
        overshoot (an estimate, said so), EN high and EN low
      - CI run at commit bedc962: 72.0 deg at tt (a lower bound), 42.1 deg at ff_hot (missed; 43.3
-       before the release path); ss_cold no figure: see F2
+       before the release path); ss_cold no figure: see F2, F6 and L4
    * - R13
      - planted faults that cannot be caught
      - ``[[fault]]`` entries: fault 1 (``tests/faults/stage3_body_on_vss.patch``, schematic and
        layout script, ``build = "make gds"``) -> ``spec:stack_ratio``; fault 3
        (``tests/faults/vs1_label_off_metal.patch``) -> ``lvs:rectifier`` in
-       ``signoff/rectifier.toml``
+       ``signoff/rectifier.toml``; fault 2 (``tests/faults/stage2_cc_both_rfp.patch``) ->
+       ``spec:model_pce``
      - faults 1 and 3 caught by hand in patched copies (stack_ratio 2.244 / 2.144 / 2.396
-       extracted; LVS fails on the VS1 port; layout runs) and by signoff's faults check in the
-       CI run (faults 1 of 1 passed in each configuration); fault 2 (model) pending (``fault-2``)
+       extracted; LVS fails on the VS1 port; layout runs), fault 2 by hand (pce_err_pp 69.69 /
+       67.68 / 69.15); all three caught by signoff's faults check in the CI run at commit c614ae9
 
 Second review of the plan
 -------------------------
@@ -146,7 +149,7 @@ Second review of the plan
    * - 2
      - limiter stability only with the load connected
      - ``limiter_loop`` steps with EN high and with EN low and reports the lower margin
-     - built (one transient, two phases); figure at tt only (F2)
+     - built (one transient, two phases); figures at tt and ff_hot, none at ss_cold (F2, F6)
 
 Review of the first cut (F1-F4)
 -------------------------------
@@ -176,7 +179,7 @@ Review of the first cut (F1-F4)
    * - F2
      - ``limiter_pm`` has no figure at ss_cold and ff_hot
      - ``limiter_loop`` at three corners
-     - open: see ``signoff/pending`` (tupwell:spec:limiter_pm) for the figures and the five
+     - open: see ``signoff/pending`` (tupwell:spec:limiter_pm) for the figures and the seven
        attempts
    * - F3
      - hysteresis far above 100 mV; PG falls below the output range
@@ -192,7 +195,7 @@ Review of the first cut (F1-F4)
      - the tree (one ``doc/``); ``tupwell/spice.py`` reads the corners from
        ``signoff/tupwell.limits.toml`` and makes the crossings from them (pytest
        ``tests/test_spice_corners.py``, ``tests/test_crossings.py``); ``make crossings``
-     - fixed; ``make crossings`` on the merged design: see the design notes ("The crossings")
+     - fixed; ``make crossings`` on the merged design: see the design notes, section 7.3
 
 Review of the plan for the layout and the model (P1-P5)
 -------------------------------------------------------
@@ -222,9 +225,10 @@ Review of the plan for the layout and the model (P1-P5)
        ``benches/load.inc``; the model's parameters come from block runs of the same netlist;
        ``signoff sim signoff/tupwell.toml model --corner C -j 1 --out build/sim/model_C``; planted
        fault 2 (``tests/faults/stage2_cc_both_rfp.patch``)
-     - met: pce_err_pp 0.065 / 0.554 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
-       design notes, "Loss model"); fault 2 by hand in a scratch copy: pce_err_pp 69.69 /
-       67.68 / 69.15 pp (extracted PCE -6.68 % at 0.8 V, tt, against the model's 63.01 %)
+     - met: pce_err_pp 0.064 / 0.549 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
+       design notes, section 5); fault 2 by hand in a scratch copy: pce_err_pp 69.69 /
+       67.68 / 69.15 pp (extracted PCE -6.68 % at 0.8 V, tt, against the model's 63.01 %), and
+       caught by signoff's faults check in the CI run at commit c614ae9
    * - P4
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest
@@ -236,4 +240,101 @@ Review of the plan for the layout and the model (P1-P5)
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one
        transient; ``.ci/run`` prints its wall time
-     - CI run 1732 s (28.9 min) with both configurations and both faults (README)
+     - CI run at commit c614ae9: 1706 s (28.4 min) with both configurations and the three faults,
+       two datasheet simulations sharing the machine (README); see F9 and L5
+
+Review of the second landing (F5-F10)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - id
+     - finding
+     - shown by
+     - where it stands
+   * - F5
+     - VOUT leaves the output range when the RF level rises
+     - bench ``rf_step``: the whole IP delivering at the design point's EMF into 75 kohm and
+       100 pF, EN high, the EMF rising to the clamp point's in 1 us; rows on VOUT's highest value
+       after the step (<= 2.0 V) and on VRECT settled inside 1.2-2.0 V with a peak-to-peak of at
+       most 10 mV and PG high, every corner. The same step in 100 ns is run once outside CI and
+       recorded
+     - open, because ``rf_step`` has not been run yet
+   * - F6
+     - the limiter's loop margin depends on a device threshold
+     - ``limiter_loop`` as three decks run side by side (heavy clamp with EN high and EN low,
+       light clamp with EN low), the step sized for a first excursion of at least 10 mV, a repeat
+       at half the step that agrees within 0.02, drift at most 3 % of the excursion, and an error
+       rather than a bound when the bench cannot resolve the margin. Locked row ``limiter_pm`` at
+       three corners
+     - open, because the three decks have not been run yet (the present limiter gives 42.1 deg at
+       ff_hot and no figure at ss_cold)
+   * - F7
+     - the rectifier's 1.8 V devices are driven past their range while BV is low
+     - a project row on the largest voltage across a terminal pair of the rectifier's 1.8 V
+       devices after BV rises (<= 1.95 V) in ``overdrive``, ``rf_step`` and ``startup``, every
+       corner. ``overdrive`` prints the peak before BV rises and its time above 1.95 V
+     - open, because the row and the prints have not been run yet (up to 2.17 V today while BV is
+       low, ``signoff/pending: lvt-overvoltage``)
+   * - F8
+     - documents drift from the design
+     - the design notes, the datasheet and this table
+     - rewritten. The design notes are short notes, one section a block, each failure with its
+       run, cause and fix, and the limiter's section ends at the figures in ``signoff/pending``.
+       The datasheet's sections are numbered and each row names its run. Notes, datasheet and
+       README cite the CI run at commit bedc962, with model_pce and the wall time from the run at
+       commit c614ae9. Not yet read at a review
+   * - F9
+     - CI runs past 30 minutes
+     - per-corner committed starting states, the 80 ps step checked against 40 ps on one corner
+       before it is used, and the CI wall time and each deck's seconds in the README
+     - open, because none of these has been run yet (the last CI run took 1706 s with other
+       simulations sharing the machine)
+   * - F10
+     - PG says good through a brown-out
+     - bench ``brownout`` (a resistive load step at the design point): time with PG high and VRECT
+       below 1.2 V at most 1 us, and recovery after the load returns, every corner
+     - open, because the bench is not built. It belongs to the sensitivity and brown-out work that
+       follows the limiter's second cut
+
+Review of the limiter's second-cut plan (L1-L5)
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - id
+     - finding
+     - shown by
+     - where it stands
+   * - L1
+     - an RF step leaves little charge headroom
+     - ``rf_step`` as in F5 at three corners (1 us edge), with the 100 ns step once outside CI
+     - open, because ``rf_step`` has not been run yet
+   * - L2
+     - a bare stack cannot keep the rectifier's devices in range while BV is low
+     - the device-range project row of F7 (<= 1.95 V after BV rises) in ``overdrive``, ``rf_step``
+       and ``startup``. ``overdrive`` prints the peak before BV rises and its time above 1.95 V
+     - open, because the row and the prints have not been run yet
+   * - L3
+     - BV rises while VBN is overdriven
+     - BV as a window in ``pg_ref`` and boosts capped by degenerated devices. A project row on the
+       time PG is high with VRECT below 1.2 V after PG's first rise (<= 1 us) in ``overdrive`` and
+       ``rf_step``
+     - open, because the row has not been run yet (about 8 us today at ss_cold,
+       ``signoff/pending: pg-high-after-drop``)
+   * - L4
+     - the loop bench cannot show the margin of a fast loop
+     - ``limiter_loop`` as in F6: three decks side by side, the step sized for at least 10 mV, the
+       half-step repeat within 0.02, drift at most 3 %, an error rather than a bound. Locked row
+       ``limiter_pm``
+     - open, because the three decks have not been run yet
+   * - L5
+     - the new cases would take CI well past 30 minutes
+     - per-corner committed starting states, ``limiter_loop`` split into decks run side by side,
+       ``rf_step`` started from the delivering state, the 80 ps step checked against 40 ps. The
+       CI wall time and each deck's seconds in the README
+     - open, because none of these has been run yet
