@@ -6,7 +6,7 @@
 #   make limiter-sweep  the limiter alone, VRECT swept, at the three corners (knee table)
 #   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
 #   make rect-dev       the rectifier alone from an ideal drive, at the three corners
-#   make limiter-dev    the limiter alone: knee, back-up, loop (.ac and steps) at three corners
+#   make limiter-dev    the limiter: knee, back-up, events on a rectifier stand-in, three corners
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
 #   make crossings      each block's shortest bench at the crossings beyond the three corners

@@ -19,8 +19,26 @@ XNN3 NY VRECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122
 * I_pd/CM ~ 0.15 V/us, i.e. ~15 uA into 100 pF, below what the rectifier gives at 1.4 V once
 * the 75 kohm load is served (1.8 pF first: a 50 us ramp, too slow for an RF start-up bench)
 XCM SG VOUT sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
+* Fast start of the soft start. The Miller integrator cannot move VOUT until SG has fallen by
+* the switch's |V_TH| (~1.0 V at ss_cold) on I_pd alone, ~10 us at VRECT = 1.7 V there, where
+* the pull-down's long devices run weak; with the limiter holding VRECT near its knee that left
+* VOUT short at the end of the start-up bench (design notes). XRD, a small copy of the switch
+* against the weak XRW, reads whether SG is still above the switch's threshold; while it is, and
+* PG and EN are high, XF1-XF3 pull SG down at uA. The soft start's ramp is then I_pd/CM as before.
+* No static current: XRW is off once SG is low, XF2/XF3 once PG or EN is low.
+XRD th SG VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XRW th SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XQP fq th VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XQN fq th VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XF1 SG fq FA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XF2 FA PG FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XF3 FB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * estimated wire loads
 CW1 SG VSS 5f
 CW2 NX VSS 1f
 CW3 NY VSS 1f
+CW4 th VSS 1f
+CW5 fq VSS 1f
+CW6 FA VSS 1f
+CW7 FB VSS 1f
 .ends load_switch

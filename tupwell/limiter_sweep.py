@@ -1,4 +1,4 @@
-"""Limiter design sweeps at the project's corners: knee table, back-up path, loop stability.
+"""Limiter design sweeps at the project's corners: knee table, back-up path, events.
 
     python3 -m tupwell.limiter_sweep [--corners tt ss_cold ff_hot] [--jobs 2] [--out build/limiter/runs]
                                      [--cell cells/limiter.spice]
@@ -7,12 +7,13 @@ Runs, through tupwell.spice, for each corner:
   benches/sweeps/limiter_sweep.sp   knee table (slow transient ramp) and its sensitivity to
                                     VREF +/- 30 mV and I_U x0.5, x2
   benches/sweeps/limiter_backup.sp  back-up path with BV low
-  benches/sweeps/limiter_step.sp    small steps while clamping, PM estimated from the overshoot
-  benches/sweeps/limiter_loopac.sp  .ac loop gain with the loop broken at the OTA input
-                                    (a cross-check of the step estimate)
-  benches/sweeps/limiter_slew.sp    large step of the rectifier stand-in from idle to clamping
-prints the tables (also written to OUT/tables.md) and plots the knee (OUT/limiter_knee.png) and
-the lowest-PM step response (OUT/limiter_step.png).
+  benches/sweeps/limiter_events.sp  limiter, reference, comparator and switch on a Thevenin
+                                    stand-in of the rectifier, once a case of EVENTS: current
+                                    steps at light and heavy clamp (EN high and low), the RF
+                                    level ramped in 1 us and 100 ns, overdrive and start-up
+prints the tables (also written to OUT/tables.md) and plots the knee (OUT/limiter_knee.png).
+The stand-in is no sign-off bench: it is fast (seconds a case), so that a change of the cell can
+be seen at every corner before the whole IP's transients run.
 
 The block budgets of the knee table (architecture, "Limiter budget") are marked met/MISS:
 <= 100 nA at 1.50 V tt, <= 2 uA at 1.52 V ff_hot, >= 400 uA at 1.97 V at every corner. The phase
@@ -27,6 +28,8 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 from tupwell import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -34,33 +37,26 @@ CELL = ROOT / "cells" / "limiter.spice"
 DECKS = {
     "sweep": ROOT / "benches/sweeps/limiter_sweep.sp",
     "backup": ROOT / "benches/sweeps/limiter_backup.sp",
-    "step": ROOT / "benches/sweeps/limiter_step.sp",
-    "loopac": ROOT / "benches/sweeps/limiter_loopac.sp",
-    "slew": ROOT / "benches/sweeps/limiter_slew.sp",
 }
+EVENTS_DECK = ROOT / "benches/sweeps/limiter_events.sp"
+# case: stand-in parameters (voc V and rr kohm from *0 to *1 at tr over tramp; EN high unless
+# en0 = 0 or inside enlo0-enlo1; a step of ist at ts1 and ist/2 at ts2, each 10 us long)
+LIGHT = dict(voc0=2.6, voc1=2.6, rr0=25, rr1=25)
+HEAVY = dict(voc0=3.6, voc1=3.6, rr0=6, rr1=6)
+RISE = dict(voc0=2.6, voc1=3.6, rr0=25, rr1=6, tr=40e-6)
+EVENTS = {
+    "light_en_low": dict(LIGHT, en0=0, ist=10e-6, ts1=40e-6, ts2=60e-6),
+    "heavy_en_low": dict(HEAVY, en0=0, ist=30e-6, ts1=40e-6, ts2=60e-6),
+    "heavy_en_high": dict(HEAVY, en0=1, ist=30e-6, ts1=40e-6, ts2=60e-6),
+    "rf_ramp_1us": dict(RISE, tramp=1e-6),
+    "rf_ramp_100ns": dict(RISE, tramp=100e-9),
+    "overdrive": dict(HEAVY, enlo0=12e-6, enlo1=22e-6),
+    "startup": dict(LIGHT),
+}
+WAVES = ("vr", "ng", "vout", "pg", "bv", "vbn")
 # table lines each deck must print, one per case
-EXPECTED = {"sweep": ("knee", 5), "backup": ("backup", 2), "step": ("step", 8),
-            "loopac": ("loopac", 4), "slew": ("slew", 1)}
+EXPECTED = {"sweep": ("knee", 5), "backup": ("backup", 2)}
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-def broken_loop_cell(cell, out):
-    """The limiter cell with XI1's gate on a port TIN and the tap out on TAPO, plus a replica
-    of XI1's gate load on the tap: the circuit that limiter_loopac.sp breaks open."""
-    s = cell.read_text()
-    subs = [(".subckt limiter VRECT VREF VBN BV VSS",
-             ".subckt limiter_brk VRECT VREF VBN BV VSS TIN TAPO"),
-            ("XI1 pm tap nt nt", "XI1 pm TIN nt nt"),
-            (".ends limiter",
-             "XI1R nt tap nt nt sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 "
-             "nrd=0.025 nrs=0.025\nVTAPO tap TAPO 0\n.ends limiter_brk")]
-    for a, b in subs:
-        if s.count(a) != 1:
-            raise RuntimeError(f"cannot break the loop: '{a}' is not once in {cell}")
-        s = s.replace(a, b)
-    path = out / "limiter_brk.spice"
-    path.write_text(s)
-    return path
 
 
 def fields(line):
@@ -88,6 +84,73 @@ def run_one(kind, corner, out, cells):
     if len(rows) != n:
         raise RuntimeError(f"{kind} at {corner}: {len(rows)} '{word}' lines, expected {n}")
     return rows, d
+
+
+def run_event(case, corner, out, cells):
+    """One case of EVENTS: the deck with its .param line, then the figures of event_figures."""
+    d = out / f"events_{case}_{corner}"
+    d.mkdir(parents=True, exist_ok=True)
+    text = EVENTS_DECK.read_text()
+    line = next(l for l in text.splitlines() if l.startswith(".param voc0="))
+    given = dict(kv.split("=") for kv in line.split()[1:])
+    unknown = set(EVENTS[case]) - set(given)
+    if unknown:
+        raise RuntimeError(f"{case}: no parameter {sorted(unknown)} in {EVENTS_DECK.name}")
+    given.update({k: f"{v:g}" for k, v in EVENTS[case].items()})
+    deck = d / "events.sp"
+    deck.write_text(text.replace(line, ".param " + " ".join(f"{k}={v}" for k, v in given.items())))
+    spice.run(corner, deck, cells, d)
+    data = np.loadtxt(d / "events.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(WAVES):
+        raise RuntimeError(f"{case} at {corner}: events.txt has {data.shape} columns")
+    t = data[:, 0]
+    w = {n: data[:, 2 * i + 1] for i, n in enumerate(WAVES)}
+    return event_figures(t, w, EVENTS[case])
+
+
+def step_figures(t, vr, ts, tag):
+    """Dip and overshoot of VRECT after a step at ts: the first excursion from the final value
+    (mean 7-8 us after the step), the overshoot past it over the first, and the pre-step drift."""
+    final = vr[(t > ts + 7e-6) & (t < ts + 8e-6)].mean()
+    after = (t > ts) & (t < ts + 8e-6)
+    i_min = np.flatnonzero(after)[np.argmin(vr[after])]
+    later = (t > t[i_min]) & (t < ts + 8e-6)
+    first = final - vr[i_min]
+    drift = vr[(t > ts - 1e-6) & (t < ts)].mean() - vr[(t > ts - 3e-6) & (t < ts - 2e-6)].mean()
+    if first <= 0:
+        raise RuntimeError(f"no dip of VRECT after the step at {ts * 1e6:g} us")
+    return {f"{tag}_first_mv": first * 1e3, f"{tag}_os": (vr[later].max() - final) / first,
+            f"{tag}_drift_mv": drift * 1e3}
+
+
+def event_figures(t, w, p):
+    vr, vout = w["vr"], w["vout"]
+    f = {"vrect_peak_v": vr.max()}
+    if "ts1" in p:
+        f["vrect_v"] = vr[(t > p["ts1"] - 1e-6) & (t < p["ts1"])].mean()
+        f["ng_v"] = w["ng"][(t > p["ts1"] - 1e-6) & (t < p["ts1"])].mean()
+        f.update(step_figures(t, vr, p["ts1"], "full"))
+        f.update(step_figures(t, vr, p["ts2"], "half"))
+    if p.get("voc1") != p.get("voc0"):
+        after = t > p["tr"]
+        f["vout_max_after_v"] = vout[after].max()
+        f["vrect_min_after_v"] = vr[after].min()
+        f["vrect_pp_end_mv"] = np.ptp(vr[t > t[-1] - 5e-6]) * 1e3
+    if "enlo1" in p:
+        end = t > p["enlo1"] + 20e-6
+        f["vout_max_v"] = vout.max()
+        f["vout_min_end_v"] = vout[end].min()
+        f["vrect_pp_end_mv"] = np.ptp(vr[end]) * 1e3
+    high = (w["bv"] > 0.5 * vr) & (t > 0.5e-6)
+    if high.any():
+        f["bv_rise_us"] = t[np.argmax(high)] * 1e6
+        f["vrect_at_bv_v"] = vr[np.argmax(high)]
+    pg = (w["pg"] > 0.5 * vr) & (t > 0.5e-6)
+    if pg.any():
+        f["pg_rise_us"] = t[np.argmax(pg)] * 1e6
+        f["vout_max_after_pg_v"] = vout[t >= t[np.argmax(pg)]].max()
+        f["vout_min_last_22us_v"] = vout[t > t[-1] - 22e-6].min()
+    return f
 
 
 def fmt(x, unit):
@@ -138,41 +201,14 @@ def tables(res, corners):
             out.append(f"| {c} | {kv['iu'] * 1e9:.0f} | " + knee_volts(kv) +
                 f" | {fmt(kv['i_1v50'], 'nA')} | {fmt(kv['i_1v97'], 'uA')} | "
                 f"{fmt(kv['ng_max_to_1v97'], 'mV')} |")
-    out.append("\nLoop: step estimates (second-order relation; an estimate) and .ac cross-check\n")
-    out.append("| corner | R_P kohm | switch | VRECT V | NG V | I_shunt uA | istep OS | "
-               "istep PM deg | vstep OS | vstep PM deg | .ac fc kHz | .ac PM deg |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    out.append("\nEvents on the rectifier stand-in (benches/sweeps/limiter_events.sp)\n")
+    out.append("| corner | case | figures |")
+    out.append("|---|---|---|")
     for c in corners:
-        if ("step", c) not in res or ("loopac", c) not in res:
-            out.append(f"| {c} | run failed | | | | | | | | | | |")
-            continue
-        steps = res[("step", c)][0]
-        acs = res[("loopac", c)][0]
-        for j in range(4):
-            (hi, ki), (hv, kv_) = steps[2 * j], steps[2 * j + 1]
-            ka = acs[j][1]
-            if hi[1] != "istep" or hv[1] != "vstep" or ki["rp"] != ka["rp"] or \
-                    ki["rsw"] != ka["rsw"]:
-                raise RuntimeError(f"step/loopac cases out of order at {c}")
-
-            def pm(h, k):
-                return f"> {k['pm_deg_est_above']:.0f} (bound)" if "bound" in h else \
-                    fmt(k["pm_deg_est"], "deg")
-            out.append(f"| {c} | {ki['rp'] / 1e3:.0f} | "
-                       f"{'closed (500 ohm)' if ki['rsw'] < 1e6 else 'open'} | "
-                       f"{ki['vr']:.4f} | {ki['ng']:.3f} | {ki['ishunt_ua']:.0f} | "
-                       f"{ki['os']:.4f} | {pm(hi, ki)} | {kv_['os']:.4f} | {pm(hv, kv_)} | "
-                       f"{fmt(ka['fc_hz'], 'kHz')} | {fmt(ka['pm_deg'], 'deg')} |")
-    out.append("\nLarge step (I_N 150 -> 490 uA at R_P 10 kohm, C_R 100 pF; NG slews at 2 I_U / C_NG)\n")
-    out.append("| corner | VRECT idle V | VRECT peak V | VRECT final V | back within 20 mV after us |")
-    out.append("|---|---|---|---|---|")
-    for c in corners:
-        if ("slew", c) not in res:
-            out.append(f"| {c} | run failed | | | |")
-            continue
-        kv = res[("slew", c)][0][0][1]
-        out.append(f"| {c} | {kv['v_idle']:.4f} | {kv['v_peak']:.3f} | {kv['v_final']:.4f} | "
-                   f"{kv['t_recover_us']:.0f} |")
+        for case in EVENTS:
+            kv = res.get(("events", c, case))
+            cell = ", ".join(f"{k} {v:.4g}" for k, v in kv.items()) if kv else "run failed"
+            out.append(f"| {c} | {case} | {cell} |")
     return "\n".join(out) + "\n", miss
 
 
@@ -202,27 +238,6 @@ def plot(res, corners, path):
     fig.savefig(path)
 
 
-def plot_step(res, corners, path):
-    """VRECT after the 10 uA istep, R_P = 10 kohm, switch closed (the lowest-PM case)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for c in corners:
-        f = res[("step", c)][1] / "step_10k_closed.txt"
-        rows = [l.split() for l in f.read_text().splitlines() if l.strip()]
-        pts = [(float(r[0]), float(r[1])) for r in rows if 0.99e-3 <= float(r[0]) <= 1.06e-3]
-        v0 = pts[0][1]
-        ax.plot([(t - 1e-3) * 1e6 for t, _ in pts], [(v - v0) * 1e3 for _, v in pts], label=c)
-    ax.set_xlabel("time after the step (us)")
-    ax.set_ylabel("VRECT change (mV)")
-    ax.set_title("10 uA step at VRECT, R_P 10 kohm, switch closed, schematic", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(path)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"],
@@ -236,16 +251,17 @@ def main(argv=None):
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     cell = pathlib.Path(a.cell).resolve()
-    brk = broken_loop_cell(cell, out)
-    work = [(k, c, [brk] if k == "loopac" else [cell]) for c in a.corners for k in DECKS]
+    monitor = [ROOT / "cells" / n for n in ("pg_ref.spice", "pg_comp.spice", "load_switch.spice")]
     res, fails = {}, []
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {ex.submit(run_one, k, c, out, cells): (k, c) for k, c, cells in work}
+        futs = {ex.submit(run_one, k, c, out, [cell]): (k, c) for c in a.corners for k in DECKS}
+        futs.update({ex.submit(run_event, e, c, out, monitor + [cell]): ("events", c, e)
+                     for c in a.corners for e in EVENTS})
         for f in cf.as_completed(futs):
             try:
                 res[futs[f]] = f.result()
             except (RuntimeError, ValueError, KeyError) as e:
-                fails.append(f"{futs[f][0]} at {futs[f][1]}: {e}")
+                fails.append(f"{' '.join(futs[f])}: {e}")
     try:
         text, miss = tables(res, a.corners)
     except (KeyError, RuntimeError) as e:
@@ -260,10 +276,6 @@ def main(argv=None):
     if swept:
         plot(res, swept, out / "limiter_knee.png")
         print(f"plot: {out / 'limiter_knee.png'}")
-    stepped = [c for c in a.corners if ("step", c) in res]
-    if stepped:
-        plot_step(res, stepped, out / "limiter_step.png")
-        print(f"plot: {out / 'limiter_step.png'}")
     if fails:
         sys.exit(1)
 
