@@ -159,6 +159,47 @@ and the switch on a Thevenin stand-in of the rectifier (2.6 V and 25 kohm at the
 3.6 V and 6 kohm at the clamp point's) and runs the steps, the RF-level ramps, the overdrive and the
 start-up in seconds a case. It is a design aid, not a sign-off bench.
 
+### 3.2 Design failures (third cut)
+
+The stand-in runs are `make limiter-dev` or `python3 -m tupwell.spice CORNER DECK CELLS` on
+development copies of `benches/sweeps/limiter_events.sp` (schematic); the whole-IP runs are
+`signoff sim signoff/tupwell.toml BENCH --corner C -j 1` (rectifier extracted).
+
+**A capacitor from NG to VSS slowed the response to an RF rise.** The first third-cut cell kept
+CC = 1.5 pF beside CF = 2 pF (a ~0.5). On the stand-in's 1 us rise from the design point's to the
+clamp point's EMF VOUT reached 2.039 V at tt and 2.100 V at ff_hot. Without CC (a ~0.8) it reached
+1.940 / 1.897 / 1.988 V (tt / ss_cold / ff_hot), and the step responses kept overshoots of 0.01-0.1.
+
+**The up boost conducted at balance.** With equal copies of I1 and I2 the boost's diode sat at
+0.53-0.74 V while the loop regulated (stand-in, tt), adding tail current at balance. The copy of I2
+that the boost compares with is now 1.25 times wide, so the boost is zero at balance at every corner.
+
+**The shunt stayed on through the soft start at ss_cold.** In the stand-in's start-up at ss_cold the
+up boost drove NG to 0.97 V as BV rose with VRECT at 2.3 V, and NG then fell at ~20 mV/us on the
+base tail alone while the switch charged VOUT, so the shunt kept taking current below the knee. The
+down boost (a second shunt replica switched in while I2 > 2 I1) now pulls such a shunt off at a rate
+that follows its own current.
+
+**CF lifted NG during the first microsecond of a start-up.** At VRECT ~0.9 V (ss_cold) NG followed to
+0.86 V before XBN, a 5 V device, could hold it, and the W = 100 um shunt took part of the start-up
+current. The native XBNN beside XBN holds NG from VRECT ~0.2 V on.
+
+**The start-up missed function at ss_cold.** With the limiter holding VRECT near its knee from BV's
+rise on, the whole-IP start-up gave vout_v 0.892 V at ss_cold (1.677 V at tt, 1.786 V at ff_hot).
+The switch's soft start could not move VOUT until SG had fallen by the switch's |V_TH| on the
+pull-down chain's current, which at VRECT = 1.7 V and 0 C took ~4 us longer than at the 2.3-2.4 V
+where the second cut's slower limiter had left VRECT. A fast start in `cells/load_switch.spice`
+(a small copy of the switch against a weak NMOS, which enables a uA pull-down of SG until the
+switch reaches its threshold) gave 1.750 / 1.764 / 1.808 V (ss_cold / tt / ff_hot, with the
+limiter before the knee was lowered).
+
+**The OTA latched the shunt on at 1.3 V in one ss_cold mismatch sample.** `signoff sim
+signoff/tupwell.toml limiter_knee --corner ss_cold` (30 samples) failed 5 samples, whose knee read
+1.30 V. Below ~1.4 V at ss_cold the pair has no drain voltage, so I1 = I2 and only the copies'
+mismatch sets NG, and the 5 V sink mirror needed ~1.65 V of VRECT, so the source copy won and NG
+rose at ~0.1 V/ms until the shunt latched. The native sink mirror cut the failures to 1 of 30, and
+the standing sink XPD (~I_U/4) to none (knee 1.757-1.838 V over the 30 samples at ss_cold).
+
 ### 3.3 First cut
 
 The first cut was designed alone with bench stand-ins for pg_ref and the rectifier (schematic).
