@@ -16,6 +16,8 @@
 #   make width          the stage width that the stretch row would need at each corner (loss model)
 #   make datasheet      the datasheet's plots doc/ds_*.png from their own runs (tupwell/datasheet.py)
 #   make low-amplitude  the lowest amplitude for 20 and 10 uA into 1.5 V at the three corners
+#   make states         the whole-IP benches' starting states, benches/states/ (three corners)
+#   make rf-step-100ns  rf_step with a 100 ns edge at the typical corner, once, outside CI
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -163,3 +165,23 @@ datasheet: gds
 # tt, ss_cold and ff_hot (extracted rectifier); table in build/datasheet/low_amplitude.md
 low-amplitude: gds
 	$(PYTHON) -m tupwell.datasheet --low-amplitude --jobs $(DS_JOBS) $(DS_FLAGS)
+
+# The starting states of the whole-IP benches (benches/states/, committed): settling runs of the
+# whole IP at each corner, extracted rectifier, written by tupwell/states.py. Run again after any
+# change to the cells; STATES_FLAGS may narrow it, e.g. --corners tt --states delivering.
+STATES_FLAGS ?=
+.PHONY: states
+states: gds
+	$(PYTHON) -m tupwell.states --jobs 2 $(STATES_FLAGS)
+
+# rf_step with the EMF's rise in 100 ns in place of 1 us, at the typical corner (a copy of the
+# deck with its edge line alone changed, run from a scratch copy of the configuration)
+.PHONY: rf-step-100ns
+rf-step-100ns: gds
+	@mkdir -p build/rf_step_100ns
+	sed 's/^let rf_edge = 1e-6$$/let rf_edge = 100e-9/' benches/rf_step.sp > build/rf_step_100ns/rf_step_100ns.sp
+	@grep -q '^let rf_edge = 100e-9$$' build/rf_step_100ns/rf_step_100ns.sp || \
+	  { echo "rf-step-100ns: the copy of benches/rf_step.sp has no 100 ns edge"; exit 1; }
+	{ cat signoff/tupwell.toml; printf '\n[[bench]]\nname = "rf_step_100ns"\ndeck = "build/rf_step_100ns/rf_step_100ns.sp"\nminutes = 15\n'; } \
+	  > build/rf_step_100ns/tupwell.toml
+	signoff sim build/rf_step_100ns/tupwell.toml rf_step_100ns --corner tt -j 1 --out build/rf_step_100ns/out

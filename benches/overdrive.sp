@@ -11,9 +11,12 @@ Overdrive: from rest at the clamp point's EMF, load removed and reconnected (pro
 *   vrect_pp_mv  VRECT's peak-to-peak: RF ripple at the clamp current is ~1 mV; a limit cycle
 *                between the limiter's fast path and its OTA swings VRECT by tens of mV or more
 * PG must be above VRECT/2 throughout the final window (an error otherwise).
-* Also printed, not held by a row: VRECT's highest value over the whole run, the largest voltage
-* across any terminal pair of the rectifier's 1.8 V devices over the run (vlvt_max_v), and
-* PG's first rise.
+* Also from benches/lvt_range.ctl and pg_high_below.ctl: the largest voltage across any terminal
+* pair of the rectifier's 1.8 V devices after BV first rises and stays high (vlvt_bv_v, project
+* row), over the run (vlvt_max_v), before BV rises (vlvt_pre_bv_v) and the time it stays above
+* 1.95 V (vlvt_over_us); the longest time PG is high while VRECT is below 1.2 V after PG's first
+* rise (pg_high_below_us, project row). Printed, not held by a row: VRECT's highest value over
+* the whole run and PG's first rise.
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
@@ -24,7 +27,7 @@ Ren EN ens 10k
 Rload VOUT 0 75k
 Cload VOUT 0 100p
 .save v(vout) v(pg) v(vrect) v(rfp) v(rfn) v(xdut.vs1) v(xdut.vs2)
-+ v(xdut.xrect.x2) v(xdut.xrect.y2) v(xdut.xrect.x3) v(xdut.xrect.y3)
++ v(xdut.xrect.x2) v(xdut.xrect.y2) v(xdut.xrect.x3) v(xdut.xrect.y3) v(xdut.bv)
 .control
 * EMF of the typical clamp_1v8 point: emf_v = 1.1907 V, printed by
 * `signoff sim signoff/tupwell.toml clamp_1v8 --corner tt` (rectifier extracted; 1.8 V at the pins)
@@ -53,47 +56,24 @@ meas tran m_vrpk max v(vrect) from=0 to=$&tstop
 let pgn = v(pg) - 0.5*v(vrect)
 meas tran m_pgmin min pgn from=$&tw0 to=$&tstop
 meas tran m_rise when pgn=0 rise=1 from=100n
-* largest voltage across any terminal pair of the stages' nfet/pfet_01v8_lvt (drain-gate,
-* drain-source, gate-source, and the stage's rails, which the bodies share)
-let z = 0*v(vrect)
-let p1 = v(rfp) - v(rfn)
-let p2 = v(xdut.xrect.x2) - v(xdut.xrect.y2)
-let p3 = v(xdut.xrect.x3) - v(xdut.xrect.y3)
-let a1 = vecmax(abs(p1))
-let a2 = vecmax(abs(p2))
-let a3 = vecmax(abs(p3))
-let b1 = vecmax(abs(v(rfp) - z))
-let b2 = vecmax(abs(v(rfn) - z))
-let b3 = vecmax(abs(v(xdut.vs1) - v(rfp)))
-let b4 = vecmax(abs(v(xdut.vs1) - v(rfn)))
-let b5 = vecmax(abs(v(xdut.xrect.x2) - v(xdut.vs1)))
-let b6 = vecmax(abs(v(xdut.xrect.y2) - v(xdut.vs1)))
-let b7 = vecmax(abs(v(xdut.vs2) - v(xdut.xrect.x2)))
-let b8 = vecmax(abs(v(xdut.vs2) - v(xdut.xrect.y2)))
-let b9 = vecmax(abs(v(xdut.xrect.x3) - v(xdut.vs2)))
-let b10 = vecmax(abs(v(xdut.xrect.y3) - v(xdut.vs2)))
-let b11 = vecmax(abs(v(vrect) - v(xdut.xrect.x3)))
-let b12 = vecmax(abs(v(vrect) - v(xdut.xrect.y3)))
-let r1 = vecmax(abs(v(xdut.vs1) - z))
-let r2 = vecmax(abs(v(xdut.vs2) - v(xdut.vs1)))
-let r3 = vecmax(abs(v(vrect) - v(xdut.vs2)))
-let vl = a1
-foreach q a2 a3 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 r1 r2 r3
-  if $q > vl
-    let vl = $q
-  end
-end
 if m_vomax < 0 or m_vomin < 0 or m_vrmax < 0 or m_vrpp < 0 or m_vrpk < 0 or m_pgmin < -100
   echo "error: a measure over the run or the final window found no value"
   quit 1
 end
 let vomax = m_vomax
 let vrpk = m_vrpk
+if m_rise < 0
+  echo "error: PG never rises"
+  quit 1
+end
 let rise_us = m_rise*1e6
 echo "pg_rise_us = $&rise_us"
 echo "vrect_peak_v = $&vrpk"
-echo "vlvt_max_v = $&vl"
 echo "vout_max_v = $&vomax"
+let lvt_detail = 1
+.include $ROOT/benches/lvt_range.ctl
+let t_pg0 = m_rise
+.include $ROOT/benches/pg_high_below.ctl
 if m_pgmin < 0
   echo "error: PG is low in the final window"
   quit 1

@@ -11,14 +11,17 @@ Start-up from rest at the typical design point's EMF (rows: function_tt, functio
 * back to its threshold in ~(C_gate + C_M) |V_TH| / I_pd = 0.8 pF x 0.9 V / 0.1 uA ~ 7 us:
 * ~7.5 us, so the window spans about three. vout_max_v, VOUT's highest value from PG's first
 * rise to the end of the run (design-review F1: an overshoot while the limiter takes over counts,
-* not only the final window), is held to the output range's 2.0 V by a project row.
+* not only the final window), is held to the output range's 2.0 V by a project row. The largest
+* voltage across a terminal pair of the rectifier's 1.8 V devices after BV first rises and stays
+* high (vlvt_bv_v, benches/lvt_range.ctl) is held to 1.95 V by a project row.
 .include $ROOT/benches/source.inc
 .include $ROOT/cells/tupwell.spice
 Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
 Ren EN VRECT 10k
 Rload VOUT 0 75k
 Cload VOUT 0 100p
-.save v(vout) v(pg) v(vrect)
+.save v(vout) v(pg) v(vrect) v(rfp) v(rfn) v(xdut.vs1) v(xdut.vs2) v(xdut.bv)
++ v(xdut.xrect.x2) v(xdut.xrect.y2) v(xdut.xrect.x3) v(xdut.xrect.y3)
 .control
 * EMF of the typical iout_1v0 point: emf_v = 0.2962 V, printed by
 * `signoff sim signoff/tupwell.toml load_1v0 --corner tt` (rectifier extracted; 1.0 V at the pins)
@@ -72,6 +75,8 @@ echo "pg_edges = $&n"
 echo "pg_last_edge_us = $&last_us"
 echo "pg_end_v = $&pgend"
 echo "vout_max_v = $&voutmax"
+let lvt_detail = 0
+.include $ROOT/benches/lvt_range.ctl
 if n = 40
   echo "error: PG crossed 40 times or more: it is hiccuping"
   quit 1

@@ -1,0 +1,37 @@
+Limiter loop, heavy clamp, EN low (bench limiter_loop)
+* ----------------------------------------------------------------------------------------------
+* heavy_en_low.sp: limiter loop step, heavy clamp, EN low
+* ----------------------------------------------------------------------------------------------
+.include $ROOT/benches/source.inc
+.include $ROOT/cells/tupwell.spice
+.include $ROOT/benches/states/nodes.inc
+Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
+
+* EN through 10 kohm from a bench source that follows VRECT (1) or sits at VSS (0)
+Ben ens 0 V = v(vrect)*0
+Ren EN ens 10k
+Rload VOUT 0 75k
+Cload VOUT 0 100p
+
+* step drawn from VRECT, half of it given back later
+.param istep=10u t_first=5u t_half=11u
+Istep VRECT 0 PWL(0 0 {t_first} 0 {t_first + 10n} {istep} {t_half} {istep} {t_half + 10n} {istep/2})
+.save v(vrect) v(xdut.xlim.ng)
+
+.control
+let state_found = 0
+.include $ROOT/benches/states/heavy_en_low.ctl
+if state_found <> 1
+  echo "error: no starting state for temperature $temp"
+  quit 1
+end
+* EMF of the typical clamp_1v8 point
+alterparam emf = 1.1907
+* first step size (resized from the first run when its excursion misses 10-40 mV)
+let step_first = 60e-6
+let t_obs = 6e-6
+* largest time step (s)
+let max_step = 40e-12
+.include $ROOT/benches/limiter_loop/step.ctl
+.endc
+.end
