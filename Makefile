@@ -18,6 +18,7 @@
 #   make low-amplitude  the lowest amplitude for 20 and 10 uA into 1.5 V at the three corners
 #   make states         the whole-IP benches' starting states, benches/states/ (three corners)
 #   make rf-step-100ns  rf_step with a 100 ns edge at the typical corner, once, outside CI
+#   make step-compare   rf_step and limiter_loop with an 80 ps largest step at tt, to compare with 40 ps
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -185,3 +186,20 @@ rf-step-100ns: gds
 	{ cat signoff/tupwell.toml; printf '\n[[bench]]\nname = "rf_step_100ns"\ndeck = "build/rf_step_100ns/rf_step_100ns.sp"\nminutes = 15\n'; } \
 	  > build/rf_step_100ns/tupwell.toml
 	signoff sim build/rf_step_100ns/tupwell.toml rf_step_100ns --corner tt -j 1 --out build/rf_step_100ns/out
+
+# rf_step and limiter_loop with their largest time step at 80 ps in place of 40 ps, at the typical
+# corner, from a scratch copy of the configuration (a copy of rf_step.sp with its max_step line
+# alone changed; limiter_loop's command with --max-step); compare with the sign-off's own runs
+.PHONY: step-compare
+step-compare: gds
+	@mkdir -p build/step_compare
+	sed 's/^let max_step = 40e-12$$/let max_step = 80e-12/' benches/rf_step.sp > build/step_compare/rf_step_80.sp
+	@grep -q '^let max_step = 80e-12$$' build/step_compare/rf_step_80.sp || \
+	  { echo "step-compare: the copy of benches/rf_step.sp has no 80 ps step"; exit 1; }
+	{ cat signoff/tupwell.toml; \
+	  printf '\n[[bench]]\nname = "rf_step_80"\ndeck = "build/step_compare/rf_step_80.sp"\nminutes = 15\n'; \
+	  printf '\n[[bench]]\nname = "limiter_loop_80"\ncommand = "python3 benches/limiter_loop/bench.py --max-step 80e-12"\n'; \
+	  printf 'cell = ["rectifier", "limiter", "pg_ref", "pg_comp", "load_switch"]\nminutes = 20\n'; } \
+	  > build/step_compare/tupwell.toml
+	signoff sim build/step_compare/tupwell.toml rf_step_80 --corner tt -j 1 --out build/step_compare/rf_step_80
+	signoff sim build/step_compare/tupwell.toml limiter_loop_80 --corner tt -j 1 --out build/step_compare/limiter_loop_80

@@ -9,8 +9,9 @@ the comparator and the switch that is not a port, the rectifier's own internal n
 nodes, which keep their names in the capacitance extraction), the parent's internal nets (VS1,
 VS2, VREF, VBN, BV) and the pins VRECT, VOUT and PG. A redesigned block needs only `make states`.
 
-Each state is a settling run of the whole IP through `signoff sim` (rectifier extracted) with a
-scratch configuration under build/states/: first from rest (uic), then, while the run has not
+Each state is a settling run of the whole IP through `signoff sim` (rectifier extracted, the
+benches' 40 ps step) with a scratch configuration under build/states/: first from the committed
+state where it sets exactly today's nodes (otherwise from rest, uic), then, while the run has not
 settled, again from its own end state. Settled means that the 1-us means at the start and the end
 of the last 3 us differ by at most the state's tolerance on VRECT (what the bench that starts
 from it accepts) and 5 mV on every node; a state that is
@@ -18,7 +19,7 @@ not settled after the last run is written all the same, marked so, and the comma
 a whole number of RF periods, so that the source's phase at the end is the phase at which a bench
 starts.
 
-    python3 -m tupwell.states [--corners tt,ss_cold,ff_hot] [--states NAME,...] [--jobs 2] [--reuse]
+    python3 -m tupwell.states [--corners tt,ss_cold,ff_hot] [--states NAME,...] [--jobs 2] [--reuse] [--from-rest]
 """
 import argparse
 import concurrent.futures as cf
@@ -57,8 +58,11 @@ STATES = {
 FIRST_US = 30.0         # from rest
 AGAIN_US = 12.0         # from the previous run's end state
 AGAIN_MAX = 3
+PRIOR_RUNS = 2          # runs from the committed state, when its nodes are today's
 WINDOW_US = 3.0         # saved at the end of each run
-STEP = "80p"
+# The benches' own largest step: at tt an 80 ps delivering state sat 32 mV below the equilibrium
+# that rf_step reaches at 40 ps, and the limiter's slow loop takes tens of us to cross that.
+STEP = "40p"
 NODE_TOL = 5e-3
 
 
@@ -322,18 +326,39 @@ def commit():
     return p.stdout.strip() + (" with cells/ changed" if dirty else "")
 
 
-def settle(corner, temp, state, node_list, order, reuse=False):
+def prior_state(corner, state, node_list):
+    """The committed block of this corner and state, as a file of its own under build/, when it
+    sets exactly today's nodes; None otherwise (a new block needs a start from rest)."""
+    target = STATES_DIR / f"{state}.ctl"
+    if not target.exists():
+        return None
+    block = blocks(target.read_text()).get(corner)
+    if not block:
+        return None
+    values = next(iter(read_ctl(block).values()))
+    if set(values) != {param(n) for n in node_list}:
+        return None
+    path = BUILD / "runs" / f"{corner}__{state}__prior.ctl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(state_file(state, {corner: block}))
+    return path
+
+
+def settle(corner, temp, state, node_list, order, reuse=False, from_rest=False):
     """Runs a state to its settled end; puts its block into benches/states/STATE.ctl."""
-    start, history, total = None, [], 0.0
-    for k in range(1 + AGAIN_MAX):
-        span = FIRST_US if k == 0 else AGAIN_US
+    start = None if from_rest else prior_state(corner, state, node_list)
+    origin = "from rest" if start is None else "from the committed state"
+    last = AGAIN_MAX if start is None else PRIOR_RUNS - 1
+    history, total = [], 0.0
+    for k in range(1 + last):
+        span = FIRST_US if k == 0 and start is None else AGAIN_US
         stop = whole_periods(span)
         name = f"{corner}__{state}__{k}"
         raw, command = simulate(name, settle_deck(state, node_list, stop, start), reuse)
         final, drift = drifts(raw, node_list, stop)
         total += stop
         worst = max(drift, key=lambda n: abs(drift[n]))
-        history.append(f"run {k} ({'from rest' if k == 0 else 'from run ' + str(k - 1)}, "
+        history.append(f"run {k} ({origin if k == 0 else 'from run ' + str(k - 1)}, "
                        f"{stop * 1e6:.3f} us): `{command}`; 1-us drift over the last 3 us: "
                        f"VRECT {drift['vrect'] * 1e3:+.3f} mV, largest {worst} "
                        f"{drift[worst] * 1e3:+.3f} mV")
@@ -343,12 +368,12 @@ def settle(corner, temp, state, node_list, order, reuse=False):
                  f"{total * 1e6:.3f} us in all, commit {commit()}:"] + history
         tolerance = STATES[state][3]
         settled = abs(drift["vrect"]) <= tolerance and abs(drift[worst]) <= NODE_TOL
-        if not settled and k == AGAIN_MAX:
+        if not settled and k == last:
             facts.append(f"NOT SETTLED after {total * 1e6:.3f} us (tolerance VRECT "
                          f"{tolerance * 1e3:g} mV, every node {NODE_TOL * 1e3:g} mV)")
         block = corner_block(corner, temp, final, facts)
         ctl.write_text(state_file(state, {corner: block}))
-        if settled or k == AGAIN_MAX:
+        if settled or k == last:
             target = commit_state(state, corner, block, order)
             if not settled:
                 raise StateError(f"{corner} {state}: not settled after {total * 1e6:.1f} us "
@@ -362,6 +387,8 @@ def main(argv=None):
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
     ap.add_argument("--states", default=",".join(STATES))
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--from-rest", action="store_true",
+                    help="start from rest even where a committed state sets today's nodes")
     ap.add_argument("--reuse", action="store_true",
                     help="read runs that finished from the same deck again instead of rerunning")
     a = ap.parse_args(argv)
@@ -377,7 +404,8 @@ def main(argv=None):
             raise SystemExit(f"states: unknown corner {c} or state {s}")
     failed = 0
     with cf.ThreadPoolExecutor(a.jobs) as pool:
-        futures = {pool.submit(settle, c, corners[c].temp, s, node_list, list(corners), a.reuse): (c, s) for c, s in jobs}
+        futures = {pool.submit(settle, c, corners[c].temp, s, node_list, list(corners), a.reuse,
+                               a.from_rest): (c, s) for c, s in jobs}
         for f in cf.as_completed(futures):
             c, s = futures[f]
             try:
@@ -385,7 +413,7 @@ def main(argv=None):
                 print(f"{c} {s}: {target.relative_to(ROOT)}", flush=True)
                 for h in history:
                     print(f"  {h}", flush=True)
-            except StateError as e:
+            except (StateError, OSError) as e:
                 failed += 1
                 print(f"error: {e}", flush=True)
     sys.exit(1 if failed else 0)

@@ -27,8 +27,8 @@ if state_found <> 1
 end
 * EMF of the typical clamp_1v8 point
 alterparam emf = 1.1907
-* first step size (resized from the first run when its excursion misses 10-40 mV)
-let step_first = 60e-6
+* first step size, ~15 mV at tt on the second-cut limiter; resized when a run misses 10-40 mV
+let step_first = 6e-6
 let t_obs = 6e-6
 * largest time step (s)
 let max_step = 40e-12

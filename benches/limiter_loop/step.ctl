@@ -90,6 +90,7 @@ if sized = 0
   echo "error: no step in three runs gave a first excursion of 10-40 mV"
   quit 1
 end
+write loop.raw v(vrect) v(xdut.xlim.ng)
 
 * ---- both responses: k = 0 the full step (VRECT dips), k = 1 the half step (it rises) ----
 let k = 0

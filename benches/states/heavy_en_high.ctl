@@ -5,87 +5,85 @@
 * One block a corner, chosen by the temperature; a deck at another temperature
 * finds none and stops.
 * ==== corner tt ====
-* EMF 1.1907 V, EN high, VOUT on 75 kohm and 100 pF, rectifier extracted, 80ps step,
-* 66.000 us in all, commit e6620ce:
-* run 0 (from rest, 30.000 us): `signoff sim build/states/configs/tt__heavy_en_high__0.toml tt__heavy_en_high__0 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__0`; 1-us drift over the last 3 us: VRECT +1.059 mV, largest xdut.xlim.pm +1.279 mV
-* run 1 (from run 0, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_high__1.toml tt__heavy_en_high__1 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__1`; 1-us drift over the last 3 us: VRECT +1.298 mV, largest xdut.xcmp.d2 +1.307 mV
-* run 2 (from run 1, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_high__2.toml tt__heavy_en_high__2 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__2`; 1-us drift over the last 3 us: VRECT +1.074 mV, largest xdut.xcmp.d2 +1.081 mV
-* run 3 (from run 2, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_high__3.toml tt__heavy_en_high__3 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__3`; 1-us drift over the last 3 us: VRECT +0.884 mV, largest xdut.xcmp.d2 +0.890 mV
-* NOT SETTLED after 66.000 us (tolerance VRECT 0.3 mV, every node 5 mV)
+* EMF 1.1907 V, EN high, VOUT on 75 kohm and 100 pF, rectifier extracted, 40ps step,
+* 24.000 us in all, commit e7ad710:
+* run 0 (from the committed state, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_high__0.toml tt__heavy_en_high__0 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__0`; 1-us drift over the last 3 us: VRECT +0.531 mV, largest xdut.xlim.pm +0.627 mV
+* run 1 (from run 0, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_high__1.toml tt__heavy_en_high__1 --corner tt -j 1 --out build/states/runs/tt__heavy_en_high__1`; 1-us drift over the last 3 us: VRECT +0.597 mV, largest xdut.xcmp.d2 +0.601 mV
+* NOT SETTLED after 24.000 us (tolerance VRECT 0.3 mV, every node 5 mV)
 if $temp = 27
-  alterparam st_vrect=1.81071
-  alterparam st_vout=1.80731
-  alterparam st_pg=1.81009
-  alterparam st_xdut_vs1=0.636821
-  alterparam st_xdut_vs2=1.2238
-  alterparam st_xdut_vref=0.656169
-  alterparam st_xdut_vbn=0.727796
-  alterparam st_xdut_bv=1.81074
-  alterparam st_xdut_xrect_x2=0.0224246
-  alterparam st_xdut_xrect_y2=1.76994
-  alterparam st_xdut_xrect_x3=0.609205
-  alterparam st_xdut_xrect_y3=2.35674
-  alterparam st_xdut_xlim_s8=1.44852
-  alterparam st_xdut_xlim_s7=1.13922
-  alterparam st_xdut_xlim_s6=0.877187
-  alterparam st_xdut_xlim_tap=0.656988
-  alterparam st_xdut_xlim_s4=0.469508
-  alterparam st_xdut_xlim_s3=0.314528
-  alterparam st_xdut_xlim_s2=0.187432
-  alterparam st_xdut_xlim_s1=0.0839193
-  alterparam st_xdut_xlim_nt=0.0348383
-  alterparam st_xdut_xlim_pm=0.742184
-  alterparam st_xdut_xlim_ng=1.12091
-  alterparam st_xdut_xlim_na=0.00112916
-  alterparam st_xdut_xlim_nb2=0.000116533
-  alterparam st_xdut_xlim_q=1.80565
-  alterparam st_xdut_xlim_rl=1.34212e-05
-  alterparam st_xdut_xlim_bvb=9.19193e-07
-  alterparam st_xdut_xlim_b2=1.06638
-  alterparam st_xdut_xlim_nb=0.533015
-  alterparam st_xdut_xref_db=0.967208
-  alterparam st_xdut_xref_n=1.7689
-  alterparam st_xdut_xref_sb=0.0549401
-  alterparam st_xdut_xref_rb1=0.0366273
-  alterparam st_xdut_xref_rb2=0.0183137
-  alterparam st_xdut_xref_sr=0.0405339
-  alterparam st_xdut_xref_rr1=0.0270231
-  alterparam st_xdut_xref_rr2=0.0135116
-  alterparam st_xdut_xref_nb=-2.4862e-05
-  alterparam st_xdut_xcmp_rt1=1.74359
-  alterparam st_xdut_xcmp_rt2=1.67643
-  alterparam st_xdut_xcmp_rt3=1.60929
-  alterparam st_xdut_xcmp_rt4=1.54215
-  alterparam st_xdut_xcmp_rt5=1.47503
-  alterparam st_xdut_xcmp_rt6=1.40791
-  alterparam st_xdut_xcmp_rt7=1.3408
-  alterparam st_xdut_xcmp_rt8=1.27371
-  alterparam st_xdut_xcmp_rt9=1.20662
-  alterparam st_xdut_xcmp_rt10=1.13953
-  alterparam st_xdut_xcmp_rt11=1.07246
-  alterparam st_xdut_xcmp_rt12=1.00539
-  alterparam st_xdut_xcmp_rt13=0.938333
-  alterparam st_xdut_xcmp_vdiv=0.871273
-  alterparam st_xdut_xcmp_rb1=0.804235
-  alterparam st_xdut_xcmp_rb2=0.737197
-  alterparam st_xdut_xcmp_rb3=0.670164
-  alterparam st_xdut_xcmp_rb4=0.603135
-  alterparam st_xdut_xcmp_rb5=0.53611
-  alterparam st_xdut_xcmp_rb6=0.469089
-  alterparam st_xdut_xcmp_rb7=0.40207
-  alterparam st_xdut_xcmp_rb8=0.335055
-  alterparam st_xdut_xcmp_rb9=0.268041
-  alterparam st_xdut_xcmp_rb10=0.201029
-  alterparam st_xdut_xcmp_rb11=0.134019
-  alterparam st_xdut_xcmp_rb12=0.0670092
-  alterparam st_xdut_xcmp_cs=0.205682
-  alterparam st_xdut_xcmp_d1=0.821421
-  alterparam st_xdut_xcmp_d2=1.81
-  alterparam st_xdut_xcmp_o1=1.8017
-  alterparam st_xdut_xcmp_pgb=-3.32254e-05
-  alterparam st_xdut_xcmp_ns=-5.83584e-05
-  alterparam st_xdut_xsw_sg=0.000533538
-  alterparam st_xdut_xsw_nx=0.000301102
-  alterparam st_xdut_xsw_ny=0.000113408
+  alterparam st_vrect=1.81955
+  alterparam st_vout=1.81614
+  alterparam st_pg=1.81891
+  alterparam st_xdut_vs1=0.640541
+  alterparam st_xdut_vs2=1.23016
+  alterparam st_xdut_vref=0.65628
+  alterparam st_xdut_vbn=0.727908
+  alterparam st_xdut_bv=1.81956
+  alterparam st_xdut_xrect_x2=0.0134682
+  alterparam st_xdut_xrect_y2=1.77907
+  alterparam st_xdut_xrect_x3=0.602831
+  alterparam st_xdut_xrect_y3=2.36845
+  alterparam st_xdut_xlim_s8=1.45472
+  alterparam st_xdut_xlim_s7=1.14313
+  alterparam st_xdut_xlim_s6=0.879111
+  alterparam st_xdut_xlim_tap=0.657226
+  alterparam st_xdut_xlim_s4=0.469675
+  alterparam st_xdut_xlim_s3=0.31464
+  alterparam st_xdut_xlim_s2=0.187498
+  alterparam st_xdut_xlim_s1=0.0839491
+  alterparam st_xdut_xlim_nt=0.0348313
+  alterparam st_xdut_xlim_pm=0.750704
+  alterparam st_xdut_xlim_ng=1.12554
+  alterparam st_xdut_xlim_na=0.0011321
+  alterparam st_xdut_xlim_nb2=0.000117376
+  alterparam st_xdut_xlim_q=1.81449
+  alterparam st_xdut_xlim_rl=2.09705e-05
+  alterparam st_xdut_xlim_bvb=5.76475e-06
+  alterparam st_xdut_xlim_b2=1.07274
+  alterparam st_xdut_xlim_nb=0.536258
+  alterparam st_xdut_xref_db=0.976007
+  alterparam st_xdut_xref_n=1.7777
+  alterparam st_xdut_xref_sb=0.0549915
+  alterparam st_xdut_xref_rb1=0.0366611
+  alterparam st_xdut_xref_rb2=0.0183305
+  alterparam st_xdut_xref_sr=0.0405768
+  alterparam st_xdut_xref_rr1=0.0270513
+  alterparam st_xdut_xref_rr2=0.0135256
+  alterparam st_xdut_xref_nb=1.04856e-06
+  alterparam st_xdut_xcmp_rt1=1.75211
+  alterparam st_xdut_xcmp_rt2=1.68466
+  alterparam st_xdut_xcmp_rt3=1.61721
+  alterparam st_xdut_xcmp_rt4=1.54978
+  alterparam st_xdut_xcmp_rt5=1.48234
+  alterparam st_xdut_xcmp_rt6=1.41492
+  alterparam st_xdut_xcmp_rt7=1.3475
+  alterparam st_xdut_xcmp_rt8=1.28008
+  alterparam st_xdut_xcmp_rt9=1.21268
+  alterparam st_xdut_xcmp_rt10=1.14527
+  alterparam st_xdut_xcmp_rt11=1.07788
+  alterparam st_xdut_xcmp_rt12=1.01048
+  alterparam st_xdut_xcmp_rt13=0.943095
+  alterparam st_xdut_xcmp_vdiv=0.875709
+  alterparam st_xdut_xcmp_rb1=0.808334
+  alterparam st_xdut_xcmp_rb2=0.74096
+  alterparam st_xdut_xcmp_rb3=0.67359
+  alterparam st_xdut_xcmp_rb4=0.606223
+  alterparam st_xdut_xcmp_rb5=0.538858
+  alterparam st_xdut_xcmp_rb6=0.471496
+  alterparam st_xdut_xcmp_rb7=0.404135
+  alterparam st_xdut_xcmp_rb8=0.336777
+  alterparam st_xdut_xcmp_rb9=0.26942
+  alterparam st_xdut_xcmp_rb10=0.202064
+  alterparam st_xdut_xcmp_rb11=0.134709
+  alterparam st_xdut_xcmp_rb12=0.0673542
+  alterparam st_xdut_xcmp_cs=0.208732
+  alterparam st_xdut_xcmp_d1=0.830014
+  alterparam st_xdut_xcmp_d2=1.81889
+  alterparam st_xdut_xcmp_o1=1.81054
+  alterparam st_xdut_xcmp_pgb=-8.83017e-06
+  alterparam st_xdut_xcmp_ns=-4.87184e-05
+  alterparam st_xdut_xsw_sg=0.000357834
+  alterparam st_xdut_xsw_nx=0.000178677
+  alterparam st_xdut_xsw_ny=6.80692e-05
   let state_found = state_found + 1
 end

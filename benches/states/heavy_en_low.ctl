@@ -5,87 +5,85 @@
 * One block a corner, chosen by the temperature; a deck at another temperature
 * finds none and stops.
 * ==== corner tt ====
-* EMF 1.1907 V, EN low, VOUT on 75 kohm and 100 pF, rectifier extracted, 80ps step,
-* 66.000 us in all, commit e6620ce:
-* run 0 (from rest, 30.000 us): `signoff sim build/states/configs/tt__heavy_en_low__0.toml tt__heavy_en_low__0 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__0`; 1-us drift over the last 3 us: VRECT +7.494 mV, largest xdut.xcmp.rt9 +11.153 mV
-* run 1 (from run 0, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_low__1.toml tt__heavy_en_low__1 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__1`; 1-us drift over the last 3 us: VRECT +1.282 mV, largest xdut.xsw.nx +1.756 mV
-* run 2 (from run 1, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_low__2.toml tt__heavy_en_low__2 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__2`; 1-us drift over the last 3 us: VRECT +1.132 mV, largest xdut.xsw.nx +1.506 mV
-* run 3 (from run 2, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_low__3.toml tt__heavy_en_low__3 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__3`; 1-us drift over the last 3 us: VRECT +0.940 mV, largest xdut.xsw.nx +1.262 mV
-* NOT SETTLED after 66.000 us (tolerance VRECT 0.3 mV, every node 5 mV)
+* EMF 1.1907 V, EN low, VOUT on 75 kohm and 100 pF, rectifier extracted, 40ps step,
+* 24.000 us in all, commit e7ad710:
+* run 0 (from the committed state, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_low__0.toml tt__heavy_en_low__0 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__0`; 1-us drift over the last 3 us: VRECT +0.519 mV, largest xdut.xsw.nx +0.890 mV
+* run 1 (from run 0, 12.000 us): `signoff sim build/states/configs/tt__heavy_en_low__1.toml tt__heavy_en_low__1 --corner tt -j 1 --out build/states/runs/tt__heavy_en_low__1`; 1-us drift over the last 3 us: VRECT +0.635 mV, largest xdut.xsw.nx +0.892 mV
+* NOT SETTLED after 24.000 us (tolerance VRECT 0.3 mV, every node 5 mV)
 if $temp = 27
-  alterparam st_vrect=1.80939
-  alterparam st_vout=4.17181e-05
-  alterparam st_pg=1.80878
-  alterparam st_xdut_vs1=0.636406
-  alterparam st_xdut_vs2=1.22293
-  alterparam st_xdut_vref=0.656154
-  alterparam st_xdut_vbn=0.727781
-  alterparam st_xdut_bv=1.80943
-  alterparam st_xdut_xrect_x2=0.0213724
-  alterparam st_xdut_xrect_y2=1.76949
-  alterparam st_xdut_xrect_x3=0.607706
-  alterparam st_xdut_xrect_y3=2.35584
-  alterparam st_xdut_xlim_s8=1.44762
-  alterparam st_xdut_xlim_s7=1.13868
-  alterparam st_xdut_xlim_s6=0.876961
-  alterparam st_xdut_xlim_tap=0.657028
-  alterparam st_xdut_xlim_s4=0.469537
-  alterparam st_xdut_xlim_s3=0.314548
-  alterparam st_xdut_xlim_s2=0.187443
-  alterparam st_xdut_xlim_s1=0.0839246
-  alterparam st_xdut_xlim_nt=0.0348338
-  alterparam st_xdut_xlim_pm=0.740814
-  alterparam st_xdut_xlim_ng=1.13695
-  alterparam st_xdut_xlim_na=0.00113013
-  alterparam st_xdut_xlim_nb2=0.00011665
-  alterparam st_xdut_xlim_q=1.80434
-  alterparam st_xdut_xlim_rl=1.29402e-05
-  alterparam st_xdut_xlim_bvb=5.69976e-07
-  alterparam st_xdut_xlim_b2=1.06543
-  alterparam st_xdut_xlim_nb=0.532526
-  alterparam st_xdut_xref_db=0.965897
-  alterparam st_xdut_xref_n=1.76757
-  alterparam st_xdut_xref_sb=0.0549331
-  alterparam st_xdut_xref_rb1=0.0366227
-  alterparam st_xdut_xref_rb2=0.0183114
-  alterparam st_xdut_xref_sr=0.0405281
-  alterparam st_xdut_xref_rr1=0.0270193
-  alterparam st_xdut_xref_rr2=0.0135096
-  alterparam st_xdut_xref_nb=-2.69305e-05
-  alterparam st_xdut_xcmp_rt1=1.74232
-  alterparam st_xdut_xcmp_rt2=1.6752
-  alterparam st_xdut_xcmp_rt3=1.6081
-  alterparam st_xdut_xcmp_rt4=1.54101
-  alterparam st_xdut_xcmp_rt5=1.47393
-  alterparam st_xdut_xcmp_rt6=1.40686
-  alterparam st_xdut_xcmp_rt7=1.3398
-  alterparam st_xdut_xcmp_rt8=1.27275
-  alterparam st_xdut_xcmp_rt9=1.2057
-  alterparam st_xdut_xcmp_rt10=1.13867
-  alterparam st_xdut_xcmp_rt11=1.07164
-  alterparam st_xdut_xcmp_rt12=1.00463
-  alterparam st_xdut_xcmp_rt13=0.937613
-  alterparam st_xdut_xcmp_vdiv=0.870603
-  alterparam st_xdut_xcmp_rb1=0.803615
-  alterparam st_xdut_xcmp_rb2=0.736627
-  alterparam st_xdut_xcmp_rb3=0.669645
-  alterparam st_xdut_xcmp_rb4=0.602667
-  alterparam st_xdut_xcmp_rb5=0.535693
-  alterparam st_xdut_xcmp_rb6=0.468723
-  alterparam st_xdut_xcmp_rb7=0.401757
-  alterparam st_xdut_xcmp_rb8=0.334793
-  alterparam st_xdut_xcmp_rb9=0.267832
-  alterparam st_xdut_xcmp_rb10=0.200872
-  alterparam st_xdut_xcmp_rb11=0.133914
-  alterparam st_xdut_xcmp_rb12=0.0669567
-  alterparam st_xdut_xcmp_cs=0.20522
-  alterparam st_xdut_xcmp_d1=0.82014
-  alterparam st_xdut_xcmp_d2=1.80867
-  alterparam st_xdut_xcmp_o1=1.80038
-  alterparam st_xdut_xcmp_pgb=-3.49327e-05
-  alterparam st_xdut_xcmp_ns=-5.92142e-05
-  alterparam st_xdut_xsw_sg=1.80941
-  alterparam st_xdut_xsw_nx=1.00525
-  alterparam st_xdut_xsw_ny=-4.34253e-05
+  alterparam st_vrect=1.8187
+  alterparam st_vout=1.62978e-05
+  alterparam st_pg=1.81807
+  alterparam st_xdut_vs1=0.640268
+  alterparam st_xdut_vs2=1.22959
+  alterparam st_xdut_vref=0.656267
+  alterparam st_xdut_vbn=0.727892
+  alterparam st_xdut_bv=1.81871
+  alterparam st_xdut_xrect_x2=0.0130862
+  alterparam st_xdut_xrect_y2=1.77857
+  alterparam st_xdut_xrect_x3=0.602159
+  alterparam st_xdut_xrect_y3=2.36765
+  alterparam st_xdut_xlim_s8=1.45414
+  alterparam st_xdut_xlim_s7=1.14279
+  alterparam st_xdut_xlim_s6=0.878977
+  alterparam st_xdut_xlim_tap=0.657266
+  alterparam st_xdut_xlim_s4=0.469704
+  alterparam st_xdut_xlim_s3=0.31466
+  alterparam st_xdut_xlim_s2=0.18751
+  alterparam st_xdut_xlim_s1=0.0839544
+  alterparam st_xdut_xlim_nt=0.0348277
+  alterparam st_xdut_xlim_pm=0.749799
+  alterparam st_xdut_xlim_ng=1.14146
+  alterparam st_xdut_xlim_na=0.00113307
+  alterparam st_xdut_xlim_nb2=0.000117453
+  alterparam st_xdut_xlim_q=1.81364
+  alterparam st_xdut_xlim_rl=2.05365e-05
+  alterparam st_xdut_xlim_bvb=5.39006e-06
+  alterparam st_xdut_xlim_b2=1.07213
+  alterparam st_xdut_xlim_nb=0.535944
+  alterparam st_xdut_xref_db=0.975164
+  alterparam st_xdut_xref_n=1.7769
+  alterparam st_xdut_xref_sb=0.0549844
+  alterparam st_xdut_xref_rb1=0.0366564
+  alterparam st_xdut_xref_rb2=0.0183282
+  alterparam st_xdut_xref_sr=0.0405708
+  alterparam st_xdut_xref_rr1=0.0270473
+  alterparam st_xdut_xref_rr2=0.0135237
+  alterparam st_xdut_xref_nb=-1.36069e-06
+  alterparam st_xdut_xcmp_rt1=1.75129
+  alterparam st_xdut_xcmp_rt2=1.68387
+  alterparam st_xdut_xcmp_rt3=1.61645
+  alterparam st_xdut_xcmp_rt4=1.54904
+  alterparam st_xdut_xcmp_rt5=1.48163
+  alterparam st_xdut_xcmp_rt6=1.41424
+  alterparam st_xdut_xcmp_rt7=1.34685
+  alterparam st_xdut_xcmp_rt8=1.27946
+  alterparam st_xdut_xcmp_rt9=1.21209
+  alterparam st_xdut_xcmp_rt10=1.14471
+  alterparam st_xdut_xcmp_rt11=1.07735
+  alterparam st_xdut_xcmp_rt12=1.00999
+  alterparam st_xdut_xcmp_rt13=0.942629
+  alterparam st_xdut_xcmp_vdiv=0.875274
+  alterparam st_xdut_xcmp_rb1=0.807932
+  alterparam st_xdut_xcmp_rb2=0.740591
+  alterparam st_xdut_xcmp_rb3=0.673254
+  alterparam st_xdut_xcmp_rb4=0.605919
+  alterparam st_xdut_xcmp_rb5=0.538588
+  alterparam st_xdut_xcmp_rb6=0.471259
+  alterparam st_xdut_xcmp_rb7=0.403932
+  alterparam st_xdut_xcmp_rb8=0.336607
+  alterparam st_xdut_xcmp_rb9=0.269284
+  alterparam st_xdut_xcmp_rb10=0.201962
+  alterparam st_xdut_xcmp_rb11=0.134641
+  alterparam st_xdut_xcmp_rb12=0.0673202
+  alterparam st_xdut_xcmp_cs=0.208437
+  alterparam st_xdut_xcmp_d1=0.829192
+  alterparam st_xdut_xcmp_d2=1.81804
+  alterparam st_xdut_xcmp_o1=1.80969
+  alterparam st_xdut_xcmp_pgb=-1.08408e-05
+  alterparam st_xdut_xcmp_ns=-4.95986e-05
+  alterparam st_xdut_xsw_sg=1.81871
+  alterparam st_xdut_xsw_nx=1.01797
+  alterparam st_xdut_xsw_ny=-2.0793e-05
   let state_found = state_found + 1
 end
