@@ -133,6 +133,9 @@ if pgn[0] <= 0
 end
 .include $ROOT/benches/pg_high_below.ctl
 
+echo "vrect_min_v = $&vrmin"
+echo "vrect_max_v = $&vrmax"
+echo "vrect_pp_mv = $&vrpp"
 if abs(drift_mv) > 1
   echo "error: VRECT drifts by more than 1 mV before the step"
   quit 1
@@ -141,8 +144,5 @@ if m_pgmin < 0
   echo "error: PG is low in the final window"
   quit 1
 end
-echo "vrect_min_v = $&vrmin"
-echo "vrect_max_v = $&vrmax"
-echo "vrect_pp_mv = $&vrpp"
 .endc
 .end

@@ -60,8 +60,8 @@ AGAIN_US = 12.0         # from the previous run's end state
 AGAIN_MAX = 3
 PRIOR_RUNS = 2          # runs from the committed state, when its nodes are today's
 WINDOW_US = 3.0         # saved at the end of each run
-# The benches' own largest step: at tt an 80 ps delivering state sat 32 mV below the equilibrium
-# that rf_step reaches at 40 ps, and the limiter's slow loop takes tens of us to cross that.
+# The benches' own largest step: at tt a 40 ps run started from an 80 ps delivering state moved
+# VRECT by 32 mV within 5 us, and the limiter's slow loop took tens of us to bring it back.
 STEP = "40p"
 NODE_TOL = 5e-3
 
@@ -350,6 +350,11 @@ def settle(corner, temp, state, node_list, order, reuse=False, from_rest=False):
     origin = "from rest" if start is None else "from the committed state"
     last = AGAIN_MAX if start is None else PRIOR_RUNS - 1
     history, total = [], 0.0
+    if start is not None:
+        earlier = re.findall(r"(?m)^\* ([0-9.]+) us in all", start.read_text())
+        total = float(earlier[0]) * 1e-6 if earlier else 0.0
+        history.append(f"the committed state came from {total * 1e6:.3f} us of runs "
+                       "(this file's history)")
     for k in range(1 + last):
         span = FIRST_US if k == 0 and start is None else AGAIN_US
         stop = whole_periods(span)

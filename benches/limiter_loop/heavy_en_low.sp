@@ -29,6 +29,8 @@ end
 alterparam emf = 1.1907
 * first step size, ~15 mV at tt on the second-cut limiter; resized when a run misses 10-40 mV
 let step_first = 6e-6
+* each response must settle within t_obs (the half step's pre-step drift is judged): the
+* second-cut limiter recovers with a ~3 us time constant at tt and would need ~15 us
 let t_obs = 6e-6
 * largest time step (s)
 let max_step = 40e-12
