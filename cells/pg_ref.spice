@@ -1,15 +1,17 @@
-* pg_ref: self-biased reference for the power-good monitor.
-* Ports: VRECT VREF VBN BV VSS
-* - Bias: weak-inversion beta multiplier. MA (VBN diode) against MB1..4 (4x, source over the
-*   poly resistor RB): I*RB = n*Ut*ln(4), so I_U ~ 20 nA at tt. No PMOS diode sits on an NMOS
-*   Vgs: PB's diode sits on MB's drain (~0.15 V), so the loop runs from VRECT ~ 1.0 V at ss_cold.
-* - VREF: native follower MN (nfet_05v0_nvt) on VBN, loaded by M4 (copy of MA, carries I_U):
-*   VREF = Vgs_std(I_U) - Vgs_nat(I_U), the threshold difference of the two kinds; native W/L = 14
-*   sets VREF ~0.65 V so that the comparator (divider 1/2) trips at ~1.35 V.
-* - BV: PC (copy of the mirror) against a replica MR1,MR2 (sqrt(4) = 2x) over RR = RB. The
-*   replica carries x*I*2*4^(-y) when the loop carries x*I_nom: it equals the mirror at x = 1/2,
-*   so node N goes high once the current passes half its nominal. Two inverters give BV.
-* - Start-up: MS (native) feeds VBN while N is low (NB high), and lets go once N rises.
+* ============================================================================================
+* pg_ref.spice  -  self-biased reference with a bias-valid window
+* ============================================================================================
+* Bias: weak-inversion beta multiplier. MA (VBN diode) against MB1..4 (4x, source over the poly
+* resistor RB), I*RB = n*Ut*ln(4), so I_U ~ 20 nA at tt. PB's diode sits on MB's drain, so the
+* loop runs from VRECT ~1.0 V at ss_cold. VREF = Vgs_std(I_U) - Vgs_nat(I_U) from the native
+* follower MN loaded by M4.
+* BV is a window on VBN itself, the bias that the limiter and the comparator mirror. It is high
+* only while all three hold:
+*   start-up released   SU low (N high and VBN caught up with the mirror)
+*   VBN not lagging     MA carries more than ~0.7 of the mirror's current (NL low)
+*   VBN not overdriven  MA carries less than ~2x the mirror's current, ~3 I_U settled (NO high)
+* The mirror's current follows MB over RB (about linear in VBN) while MA's is exponential, so a
+* ratio of the two reads VBN's level against the loop's own nominal at every corner.
 .subckt pg_ref VRECT VREF VBN BV VSS
 * PMOS mirror, W/L = 10 keeps Vsg ~0.87 V at 20 nA, ss_cold (headroom at VRECT = 1.05 V)
 XPB DB DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
@@ -29,6 +31,7 @@ XRB3 RB2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
 * VREF follower: native at I_U; W sets VREF against MA's Vgs
 XMN VRECT VBN VREF VSS sky130_fd_pr__nfet_05v0_nvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
 XM4 VREF VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
 * BV detector: replica 2x MA over RR = RB, trips at half the nominal current
 XMR1 N VBN SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMR2 N VBN SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -40,31 +43,46 @@ XRR3 RR2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
 * leak held N low against PC while the start-up forced VBN up, so the start-up never let go
 * (Iref 230 nA, BV low; design notes). A quarter of the W/L keeps the dead-loop pull-down.
 XML N VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* inverter N -> NB: minimum width, L = 1 (switch once per start; no static current)
-XI1P NB N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XI1N NB N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* high-current detector: half copy PH against the same replica (2 x MA over RB): it equals the
-* mirror at twice the nominal current, so NH goes high while the loop runs above 2 I_U
-XPH NH DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XMH1 NH VBN SH VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMH2 NH VBN SH VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XRH1 SH RH1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRH3 RH2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
-* BV = NOR(NB, NH): high only with the start-up off and the current inside 1/2-2 I_U
-XBP1 BVP NB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XBP2 BV NH BVP VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XBN1 BV NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XBN2 BV NH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* start-up: native follower MS from VRECT into VBN, gate on G. While N is low, NB (= VRECT)
-* feeds G through RG into a clamp stack, MSD (native, 20 x MS) over MAD (4 x MA): MS then
-* stops pushing once MA carries ~1/9 of the stack's current, so VBN cannot be forced far past
-* its settled value (the first cut's follower, gate on NB, drove VBN to 1.45 V, 8.6 uA, at
-* VRECT = 3.2 V, ss_cold). Below ~1.2 V the stack does not conduct, G = NB = VRECT, and MS
-* starts the loop from VRECT ~0.8 V at ss_cold as before. Once N rises, NB and G fall to VSS.
-XMS VRECT G VBN VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* RG: 9 segments (~8.4 MOhm): ~270 nA into the stack at VRECT = 3.5 V, none once NB is low
-XRG1 NB RG1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
+
+* ---- start-up handshake: SU = NAND(N, NLB), high while the loop is dead or VBN still lags
+XNLIP NLB NL VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XNLIN NLB NL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XSP1 SU N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XSP2 SU NLB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XSN1 SU N SS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XSN2 SS NLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XSIP SUB SU VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XSIN SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* ---- lag detector: PL (half copy of the mirror) against MG (0.73 x MA, no resistor): NL stays
+* high until MA carries ~0.7 of the mirror's current, i.e. until VBN has caught up with DB
+XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* ---- overdrive detector: PO (half copy) against MO (a quarter of MA): NO falls once MA
+* carries ~2x the mirror's current, ~3 I_U settled, whether the start-up or the loop drives VBN
+XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XO1P NOB NO VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XO1N NOB NO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* ---- BV = NOR(SU, NL, NOB)
+XBP1 BP1 SU VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XBP2 BP2 NL BP1 VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XBP3 BV NOB BP2 VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XBN1 BV SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XBN2 BV NL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XBN3 BV NOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* ---- start-up: native follower MS into VBN and MSP on the mirror gate, both from the clamp
+* stack MSD over MAD, which SU feeds through RG while the start-up runs. MS stops once MA
+* carries a fixed fraction of the stack's current, MSP pulls a fixed fraction, so neither can
+* force VBN far past its settled value (the first cut's follower, gate on VRECT, drove VBN to
+* 1.45 V, 8.6 uA, at VRECT = 3.2 V, ss_cold). Below ~1.2 V the stack does not conduct, G =
+* VRECT, and MS alone starts the loop from VRECT ~0.8 V at ss_cold.
+XMS VRECT G VBN VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* RG: 9 segments (~8.4 MOhm), ~250 nA into the stack at VRECT = 3.3 V
+XRG1 SU RG1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG2 RG1 RG2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG3 RG2 RG3 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG4 RG3 RG4 VSS sky130_fd_pr__res_high_po w=0.35 l=880
@@ -73,28 +91,38 @@ XRG6 RG5 RG6 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG7 RG6 RG7 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG8 RG7 RG8 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG9 RG8 G VSS sky130_fd_pr__res_high_po w=0.35 l=880
-* clamp stack
-XCG NB G sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMSD G G H VSS sky130_fd_pr__nfet_05v0_nvt w=4.2 l=4 ad=1.22 as=1.22 pd=9.22 ps=9.22 nrd=0.069 nrs=0.069
-XMAD H H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-* MSP: a quarter of the stack's current pulls the mirror gate DB down, bounded like MS
-XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* step guards: NB follows a fast VRECT step through CNB (NB must read 'off' before the
-* inverters have any current), N is held at VSS by CN, so BV cannot rise with the step
-XCNB VRECT NB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* CG lifts G with a fast VRECT step, ahead of RG
+XCG SU G sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMSD G G H VSS sky130_fd_pr__nfet_05v0_nvt w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.069 nrs=0.069
+XMAD H H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
+* MSP: a quarter of the stack's current
+XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363
+* release: G and H to VSS at once
+XGR G SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XHR H SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* ---- step guards: SU follows a fast VRECT step through CSU (the start-up and BV's NOR read
+* 'starting' before any bias exists); N is held at VSS by CN. NL needs no guard: high reads
+* 'lagging'
+XCSU VRECT SU sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCNH NH VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* estimated wire loads
+
+* ---- estimated wire loads
 CW1 DB VSS 3f
 CW2 VBN VSS 3f
 CW3 SB VSS 2f
 CW4 N VSS 2f
-CW5 NB VSS 2f
+CW5 SU VSS 2f
 CW6 SR VSS 2f
 CW7 VREF VSS 3f
 CW8 G VSS 2f
 CW9 H VSS 2f
-CW10 NH VSS 2f
-CW11 SH VSS 2f
-CW12 BVP VSS 1f
+CW10 NO VSS 2f
+CW11 NOB VSS 2f
+CW12 NL VSS 2f
+CW13 NLB VSS 2f
+CW14 SUB VSS 2f
+CW15 BP1 VSS 1f
+CW16 BP2 VSS 1f
+CW17 SS VSS 1f
 .ends pg_ref

@@ -10,7 +10,7 @@ ref_step: pg_ref, pg_comp and limiter on a fast VRECT rise to 3.5 V
 * user; its back-up and then its main loop pull VRECT down through the 2 kohm.
 * Iref is read by a bench copy of the VBN device (W = 2, L = 4) with its drain held at 0.6 V.
 * Table every 0.25 us to 10 us, then every 2 us to 40 us: time (us), VRECT (V), VBN (V),
-* Iref (nA), VREF (V), BV (V), the start-up device's current (nA), N (V), NH (V).
+* Iref (nA), VREF (V), BV (V), the start-up device's current (nA), N (V), NO (V).
 * Figures (each from a measure that must find its event):
 *   bv_rise_us        BV's first rise above VRECT/2
 *   vbn_at_bv_v       VBN then;  iref_at_bv_na  Iref then
@@ -28,11 +28,11 @@ VSN isd 0 0.6
 VSM isd isn 0
 .options method=gear
 .control
-save v(vrect) v(vbn) v(vref) v(bv) i(VSM) v(xref.n) v(xref.nh) @m.xref.xms.msky130_fd_pr__nfet_05v0_nvt[id]
+save v(vrect) v(vbn) v(vref) v(bv) i(VSM) v(xref.n) v(xref.no) @m.xref.xms.msky130_fd_pr__nfet_05v0_nvt[id]
 tran 2n 40.2u uic
 let iref = i(VSM)*1e9
 let ist = @m.xref.xms.msky130_fd_pr__nfet_05v0_nvt[id]*1e9
-echo "table: t_us vrect_v vbn_v iref_na vref_v bv_v istart_na n_v nh_v"
+echo "table: t_us vrect_v vbn_v iref_na vref_v bv_v istart_na n_v no_v"
 let k = 1
 while k < 56
   let tk = k*0.25u
@@ -46,7 +46,7 @@ while k < 56
   meas tran s_bv find v(bv) at=$&tk
   meas tran s_is find ist at=$&tk
   meas tran s_n find v(xref.n) at=$&tk
-  meas tran s_nh find v(xref.nh) at=$&tk
+  meas tran s_nh find v(xref.no) at=$&tk
   let tus = tk*1e6
   echo "row $&tus $&s_vr $&s_vbn $&s_ir $&s_vref $&s_bv $&s_is $&s_n $&s_nh"
   let k = k + 1
