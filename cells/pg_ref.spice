@@ -9,7 +9,7 @@
 * only while all three hold:
 *   start-up released   SU low (N high and VBN caught up with the mirror)
 *   VBN not lagging     MA carries more than ~0.7 of the mirror's current (NL low)
-*   VBN not overdriven  MA carries less than ~2x the mirror's current, ~3 I_U settled (NO high)
+*   VBN not overdriven  MA carries less than ~1.4x the mirror's current, ~1.7 I_U settled (NO high)
 * The mirror's current follows MB over RB (about linear in VBN) while MA's is exponential, so a
 * ratio of the two reads VBN's level against the loop's own nominal at every corner.
 .subckt pg_ref VRECT VREF VBN BV VSS
@@ -59,10 +59,10 @@ XSIN SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* ---- overdrive detector: PO (half copy) against MO (a quarter of MA): NO falls once MA
-* carries ~2x the mirror's current, ~3 I_U settled, whether the start-up or the loop drives VBN
-XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* ---- overdrive detector: PO (quarter copy) against MO (0.18 x MA): NO falls once MA carries
+* ~1.4x the mirror's current, ~1.7 I_U settled, whether the start-up or the loop drives VBN
+XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XO1P NOB NO VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XO1N NOB NO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
@@ -79,7 +79,7 @@ XBN3 BV NOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 * carries a fixed fraction of the stack's current, MSP pulls a fixed fraction, so neither can
 * force VBN far past its settled value (the first cut's follower, gate on VRECT, drove VBN to
 * 1.45 V, 8.6 uA, at VRECT = 3.2 V, ss_cold). Below ~1.2 V the stack does not conduct, G =
-* VRECT, and MS alone starts the loop from VRECT ~0.8 V at ss_cold.
+* VRECT, and MS alone starts the loop on a slow ramp, as the first cut did.
 XMS VRECT G VBN VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 * RG: 9 segments (~8.4 MOhm), ~250 nA into the stack at VRECT = 3.3 V
 XRG1 SU RG1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
@@ -93,9 +93,10 @@ XRG8 RG7 RG8 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRG9 RG8 G VSS sky130_fd_pr__res_high_po w=0.35 l=880
 * CG lifts G with a fast VRECT step, ahead of RG
 XCG SU G sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* MSD 20 x MS, MAD 8 x MA: MS stops near MA = I_U at VRECT = 3.3 V
 XMSD G G H VSS sky130_fd_pr__nfet_05v0_nvt w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.069 nrs=0.069
 XMAD H H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
-* MSP: a quarter of the stack's current
+* MSP: half the stack's current (~120 nA at VRECT = 3.3 V), bounded whatever VRECT does
 XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363
 * release: G and H to VSS at once
 XGR G SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
