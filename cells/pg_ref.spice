@@ -8,8 +8,8 @@
 * BV is a window on VBN itself, the bias that the limiter and the comparator mirror. It is high
 * only while all three hold:
 *   start-up released   SU low (N high and VBN caught up with the mirror)
-*   VBN not lagging     MA carries more than ~0.7 of the mirror's current (NL low)
-*   VBN not overdriven  MA carries less than ~1.4x the mirror's current, ~1.7 I_U settled (NO high)
+*   VBN not lagging     MA carries more than half the mirror's current (NL low)
+*   VBN not overdriven  MA carries less than 2x the mirror's current, ~3 I_U settled (NO high)
 * The mirror's current follows MB over RB (about linear in VBN) while MA's is exponential, so a
 * ratio of the two reads VBN's level against the loop's own nominal at every corner.
 .subckt pg_ref VRECT VREF VBN BV VSS
@@ -54,15 +54,17 @@ XSN2 SS NLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XSIP SUB SU VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XSIN SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
-* ---- lag detector: PL (half copy of the mirror) against MG (0.73 x MA, no resistor): NL stays
-* high until MA carries ~0.7 of the mirror's current, i.e. until VBN has caught up with DB
+* ---- lag detector: PL (half copy of the mirror) against MG (copy of MA): NL stays high until MA
+* carries half the mirror's current, i.e. until VBN has caught up with DB. Both detectors keep
+* a 2:1 margin at the settled point: at 0.73:1 (MG W/L = 2/5.5) the mismatch run at tt held NL
+* mid-rail in one sample, the start-up never let go and PG rose at 1.875 V.
 XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* ---- overdrive detector: PO (quarter copy) against MO (0.18 x MA): NO falls once MA carries
-* ~1.4x the mirror's current, ~1.7 I_U settled, whether the start-up or the loop drives VBN
+* ---- overdrive detector: PO (quarter copy) against MO (MA / 8): NO falls once MA carries 2x
+* the mirror's current, ~3 I_U settled, whether the start-up or the loop drives VBN
 XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XO1P NOB NO VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XO1N NOB NO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
