@@ -32,7 +32,8 @@ XRB3 RB2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XMN VRECT VBN VREF VSS sky130_fd_pr__nfet_05v0_nvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
 XM4 VREF VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* BV detector: replica 2x MA over RR = RB, trips at half the nominal current
+* loop detector: PC against a replica 2x MA over RR = RB; N rises once the mirror passes half
+* its nominal, and holds the start-up on while MS alone lifts VBN
 XMR1 N VBN SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMR2 N VBN SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XRR1 SR RR1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
@@ -57,14 +58,18 @@ XSIN SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 * ---- lag detector: PL (half copy of the mirror) against MG (copy of MA): NL stays high until MA
 * carries half the mirror's current, i.e. until VBN has caught up with DB. Both detectors keep
 * a 2:1 margin at the settled point: at 0.73:1 (MG W/L = 2/5.5) the mismatch run at tt held NL
-* mid-rail in one sample, the start-up never let go and PG rose at 1.875 V.
+* mid-rail in one sample, the start-up never let go and PG rose at 1.875 V; at 1.4:1 on the
+* overdrive side one sample's NO sat mid-rail and BV fell at VRECT = 1.90 V.
 XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* ---- overdrive detector: PO (quarter copy) against MO (MA / 8): NO falls once MA carries 2x
-* the mirror's current, ~3 I_U settled, whether the start-up or the loop drives VBN
-XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* ---- overdrive detector: PO (copy of the mirror) against MO (MA / 2, by width at MA's L): NO
+* falls once MA carries 2x the mirror's current, ~3 I_U settled, whatever drives VBN. Ratios
+* against MA are set by width at MA's L = 4: with MG at 4/8 and MO at 2/16 (the same ratios by
+* length) BV stayed low in 27 of 30 mismatch samples at tt, the longer devices' threshold being
+* lower.
+XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XO1P NOB NO VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XO1N NOB NO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
