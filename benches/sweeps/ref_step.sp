@@ -46,9 +46,9 @@ while k < 56
   meas tran s_bv find v(bv) at=$&tk
   meas tran s_is find ist at=$&tk
   meas tran s_n find v(xref.n) at=$&tk
-  meas tran s_nh find v(xref.no) at=$&tk
+  meas tran s_no find v(xref.no) at=$&tk
   let tus = tk*1e6
-  echo "row $&tus $&s_vr $&s_vbn $&s_ir $&s_vref $&s_bv $&s_is $&s_n $&s_nh"
+  echo "row $&tus $&s_vr $&s_vbn $&s_ir $&s_vref $&s_bv $&s_is $&s_n $&s_no"
   let k = k + 1
 end
 let bvd = v(bv) - 0.5*v(vrect)
