@@ -105,9 +105,13 @@ XMSD G G H VSS sky130_fd_pr__nfet_05v0_nvt w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 p
 XMAD H H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
 * MSP: half the stack's current (~120 nA at VRECT = 3.3 V), bounded whatever VRECT does
 XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363
-* release: G and H to VSS at once
-XGR G SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XHR H SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* release: G and H to VSS at once, only with N high too. Gated by SUB alone they latched the
+* start-up off at low VRECT: SU's PMOS is subthreshold there and cannot feed RG into a grounded
+* G, so SU stayed low and the loop only started at VRECT = 1.2 V (monitor sweep, ss_cold).
+XGR1 G N GX VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XGR2 GX SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XHR1 H N HX VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XHR2 HX SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
 * ---- step guards: SU follows a fast VRECT step through CSU (the start-up and BV's NOR read
 * 'starting' before any bias exists); N is held at VSS by CN. NL needs no guard: high reads
@@ -133,4 +137,6 @@ CW14 SUB VSS 2f
 CW15 BP1 VSS 1f
 CW16 BP2 VSS 1f
 CW17 SS VSS 1f
+CW18 GX VSS 1f
+CW19 HX VSS 1f
 .ends pg_ref
