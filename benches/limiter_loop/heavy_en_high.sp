@@ -27,11 +27,11 @@ if state_found <> 1
 end
 * EMF of the typical clamp_1v8 point
 alterparam emf = 1.1907
-* first step size, ~15 mV at tt on the second-cut limiter; resized when a run misses 10-40 mV
-let step_first = 8e-6
-* each response must settle within t_obs (the half step's pre-step drift is judged): the
-* second-cut limiter recovers with a ~3 us time constant at tt and would need ~15 us
-let t_obs = 6e-6
+* first step size from the limiter's stand-in runs (make limiter-dev: ~10 mV at 30 uA); resized when
+* a run misses 10-40 mV
+let step_first = 40e-6
+* each response must settle within t_obs (the half step's pre-step drift is judged)
+let t_obs = 5e-6
 * largest time step (s)
 let max_step = 40e-12
 .include $ROOT/benches/limiter_loop/step.ctl

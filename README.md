@@ -9,13 +9,16 @@ is transistor level:
   **body isolation**: each stage's NMOS sits in its own p-well over deep n-well, body on the
   stage's lower rail, so the upper stages see no body effect; MIM coupling and hold capacitors;
   drawn (`layout/rectifier.py`, gdstk), DRC- and LVS-clean, and simulated from its extraction;
-- a shunt limiter: an OTA compares a tap of a native diode stack with the reference and drives
-  an NMOS shunt, with an adaptive tail that speeds the shunt gate up once VRECT is well past the
-  knee; a bare stack holds VRECT while the reference is not valid;
+- a shunt limiter: a proportional path (a capacitor from VRECT to the shunt's gate) beside an
+  integral one (a symmetric OTA with a native input pair comparing a native-stack tap with the
+  reference), whose tail follows the shunt current and is boosted, capped, when VRECT is far from
+  the knee; a bare stack holds VRECT while the reference is not valid;
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
-  5 V NMOS) with start-up and a bias-valid output, and a comparator (poly-resistor divider,
+  5 V NMOS) with start-up and a bias-valid output that is high only inside a window around the
+  nominal bias, and a comparator (poly-resistor divider,
   cross-coupled PMOS latch) with ~90 mV of hysteresis;
-- a PMOS load switch driven by NAND(PG, EN) with a soft start.
+- a PMOS load switch driven by NAND(PG, EN) with a soft start that first brings the switch's gate
+  quickly to its threshold.
 
 ## Block diagram
 
@@ -32,8 +35,9 @@ is transistor level:
      +------------------+---------------------+---------+----------------------+
      |                  |                     |                                |
   limiter           pg_ref --VREF, VBN-->  pg_comp --PG--+--> load_switch ---> VOUT (pin)
-  (OTA + shunt,     (reference, start-up,  (hysteresis,  |    (PMOS, NAND(PG, EN),
-   VREF, BV in)      bias valid BV)         low while !BV)|     soft start)  <-- EN (pin)
+  (CF + OTA,        (reference, start-up,  (hysteresis,  |    (PMOS, NAND(PG, EN),
+   shunt; VREF,      bias-valid window BV)  low while !BV)|     soft start)  <-- EN (pin)
+   VBN, BV in)
                                                           +--> PG (pin)
   VSS (pin, substrate)
 ```
@@ -108,7 +112,10 @@ reason, and is still run and printed.
 the rectifier's devices), `make limiter-sweep` (limiter knee at three corners), `make
 limiter-mismatch` (the knee over 30 mismatch samples), `make monitor-sweep` (monitor DC sweep,
 ss_cold first), `make crossings` (each block's shortest bench at the crossings beyond the three
-corners), `make rect-dev`, `make limiter-dev`, `make model` (the loss model's bench at three
+corners), `make rect-dev`, `make limiter-dev` (the limiter's knee, back-up and events on a
+rectifier stand-in at three corners), `make states` (the whole-IP benches' committed starting
+states, `benches/states/`), `make rf-step-100ns` (rf_step with a 100 ns edge, outside CI), `make
+step-compare` (rf_step and limiter_loop at an 80 ps largest step against 40 ps), `make model` (the loss model's bench at three
 corners), `make model-sweep` (the model's sweeps of amplitude, output, load and stage count,
 isolated against grounded body), `make grounded` (the grounded-body stack's schematic bench),
 `make width` (the stage width that the stretch row would need, from the model), `make datasheet`

@@ -324,10 +324,21 @@ current of about 10 nA, still climbing through the final window.
 pg_ref is a weak-inversion beta multiplier (K = 4) over a res_high_po resistor, which sets I_U
 (idle_1v5 reads 20.1 nA at tt). VREF is the threshold difference between a standard
 nfet_g5v0d10v5 and a native nfet_05v0_nvt at I_U, about 0.65 V. A replica over an equal resistor
-raises the bias-valid signal BV once the loop's current passes half its nominal. A native follower
-from VRECT into VBN starts the loop from about 0.9 V at ss_cold and lets go once the detector
-rises. The detector's native leak ML is at L = 16 so that the start-up lets go in every mismatch
-sample. 50 fF capacitors hold NB and PGB while VRECT steps.
+tells when the loop's current passes half its nominal. A native follower from VRECT into VBN
+starts the loop from about 0.9 V at ss_cold. The detector's native leak ML is at L = 16 so that the
+start-up lets go in every mismatch sample. 50 fF capacitors hold NB and PGB while VRECT steps.
+
+The bias-valid output BV is a window on VBN. Two detectors compare MA's current, which grows
+exponentially with VBN, with the mirror's, which grows about linearly through RB. The lag detector
+(a half copy of the mirror against a copy of MA) reads low once MA carries at least half the
+mirror's current, and the overdrive detector (a full copy against MA at half width) reads high
+while MA carries less than twice it, about 3 I_U settled. BV = NOR(SU, NL, NOB), where SU, the
+start-up enable, is released only when the loop runs and VBN has caught up with the mirror. The
+start-up itself is bounded. Its follower reaches only about I_U at VRECT = 3.3 V (8.6 uA before),
+and a bounded pull of ~120 nA brings the mirror gate down within about 2 us. In the overdrive bench
+VBN is now 0.71-0.85 V when BV rises (0.95-1.01 V before, 0.79 V settled at ss_cold), with the
+reference current at 2.5-3 times nominal instead of about 40 times. The two detector branches cost
+about 20 nA of drain.
 
 pg_comp divides VRECT by 27 res_high_po segments, 14 over the tap and 13 under it (k = 13/27), so
 that the trip centre is near VREF/k = 1.35 V. A resistor divider follows the ramp at ss_cold, where
@@ -338,7 +349,10 @@ VRECT_rise = (VREF + V_h,in/2 + V_os)/k.
 
 load_switch is a pfet_g5v0d10v5 switch driven by NAND(PG, EN). Its pull-down is three long NMOS in
 series, and a 0.67 pF Miller capacitor from the gate to VOUT ramps VOUT at about 0.15 V/us, about
-15 uA into 100 pF.
+15 uA into 100 pF. A fast start brings the gate down at uA until the switch reaches its threshold. A
+small copy of the switch (W = 2 um) against a weak NMOS reads whether the gate is still above the
+threshold, and while it is, with PG and EN high, three series NMOS pull the gate down (limiter
+section, the start-up at ss_cold). None of these devices draws static current.
 
 The monitor's figures from `signoff sim signoff/tupwell.toml BENCH --corner C` (schematic) are
 listed below. The CI run gave the same thresholds and reference currents.
@@ -359,6 +373,32 @@ high from 1.0 V at ss_cold (0.9 V at tt, 0.8 V at ff_hot), PG is low up to 1.3 V
 1.4 V, and VREF at 1.5 V is 0.648 / 0.652 / 0.658 V (ss_cold / tt / ff_hot).
 
 ### 4.2 Design failures
+
+The bias-valid window's failures below are from `signoff sim signoff/tupwell.toml BENCH --corner
+C -j 1` (schematic monitor, extracted rectifier) and the development decks
+`benches/sweeps/ref_step.sp` (pg_ref, pg_comp and the limiter on VRECT stepped 0 to 3.5 V through
+2 kohm into 88 pF, `python3 -m tupwell.spice C DECK CELLS`) and `benches/sweeps/overdrive_bv.sp`
+(the overdrive bench with a copy of the VBN device to read Iref).
+
+**A clamped start-up follower alone held BV for 7.5-12 us.** It competed with the loop and N stayed
+low. The bounded pull on the mirror gate and the start-up handshake fixed it.
+
+**A high-current detector made from a half copy of the mirror saw only the start-up's own pull.**
+Its node fell at nA, which held BV for about 10 us. It was replaced by the ratio of MA's current to
+the mirror's.
+
+**A mirror at W/L = 10/1 raised I_U by 37 %.** Drain-induced barrier lowering at L = 1 moved VREF
+by 17 mV, so the mirror is back at L = 2.
+
+**A window read from the mirror alone let BV rise with Iref at 3 nA.** The lag detector was added.
+
+**Detector margins of 0.73:1 and 1.4:1 failed over mismatch.** In one sample the start-up never let
+go (PG rose at 1.875 V), and in another BV fell at 1.90 V. Both detectors now have 2:1 margins, set
+by width at L = 4. Ratios set by length (L = 8 and 16) held BV low in 27 of 30 samples.
+
+**Release devices gated by the start-up enable alone latched the start-up off at low VRECT.** The
+loop then started only at 1.2 V at ss_cold. They are now in series with N.
+
 
 **A self-cascode reference had no stable point.** The trial loop died, ran away, or followed VRECT
 from 14 to 56 nA (`build/monitor/dev/core.sp`, tt). The beta multiplier replaced it.
