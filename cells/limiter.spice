@@ -8,16 +8,20 @@
 * 1.2x wide to raise it to 0.370 / 0.367 / 0.374 at 1.8 V (tt / ss_cold / ff_hot; equal devices
 * gave 0.358 / 0.355 / 0.361), which with pg_ref's VREF (0.652 / 0.648 / 0.658 V) puts the knee
 * near 1.78 V and leaves ~0.2 V to the output range's top for a rise of the RF level.
-* W = 1, L = 10: nA at 1.5 V tt (drain budget), still far above the natives' junction leakage.
-XS9 VRECT VRECT s8 VSS sky130_fd_pr__nfet_05v0_nvt w=1.2 l=10 ad=0.6 as=0.6 pd=3.4 ps=3.4 nrd=0.42 nrs=0.42
-XS8 s8 s8 s7 VSS sky130_fd_pr__nfet_05v0_nvt w=1.2 l=10 ad=0.6 as=0.6 pd=3.4 ps=3.4 nrd=0.42 nrs=0.42
-XS7 s7 s7 s6 VSS sky130_fd_pr__nfet_05v0_nvt w=1.2 l=10 ad=0.6 as=0.6 pd=3.4 ps=3.4 nrd=0.42 nrs=0.42
-XS6 s6 s6 tap VSS sky130_fd_pr__nfet_05v0_nvt w=1.2 l=10 ad=0.6 as=0.6 pd=3.4 ps=3.4 nrd=0.42 nrs=0.42
-XS5 tap tap s4 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS4 s4 s4 s3 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS3 s3 s3 s2 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS2 s2 s2 s1 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XS1 s1 s1 VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=10 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+* W = 8, L = 2.5 (upper 9.6): ~30 nA at 1.5 V tt. The stack's own current sets how fast the tap
+* forgets a high VRECT: after an overdrive the divider below holds the ratio it had at ~3.4 V, where
+* the stack's ratio is higher, and the knee sits ~70 mV low until the stack has recharged the
+* divider. At W = 1, L = 10 (~2.5 nA) that took hundreds of us and the clamp states crept by
+* ~1 mV per 2 us; 32 times the current brings it to tens of us at ss_cold (design notes).
+XS9 VRECT VRECT s8 VSS sky130_fd_pr__nfet_05v0_nvt w=9.6 l=2.5 ad=4.8 as=4.8 pd=20.2 ps=20.2 nrd=0.052 nrs=0.052
+XS8 s8 s8 s7 VSS sky130_fd_pr__nfet_05v0_nvt w=9.6 l=2.5 ad=4.8 as=4.8 pd=20.2 ps=20.2 nrd=0.052 nrs=0.052
+XS7 s7 s7 s6 VSS sky130_fd_pr__nfet_05v0_nvt w=9.6 l=2.5 ad=4.8 as=4.8 pd=20.2 ps=20.2 nrd=0.052 nrs=0.052
+XS6 s6 s6 tap VSS sky130_fd_pr__nfet_05v0_nvt w=9.6 l=2.5 ad=4.8 as=4.8 pd=20.2 ps=20.2 nrd=0.052 nrs=0.052
+XS5 tap tap s4 VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=2.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
+XS4 s4 s4 s3 VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=2.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
+XS3 s3 s3 s2 VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=2.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
+XS2 s2 s2 s1 VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=2.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
+XS1 s1 s1 VSS VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=2.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
 * capacitive divider in the stack's ratio, so that the tap follows VRECT at loop frequencies
 * (the nA stack alone would leave a pole there); CB scaled from the equal stack's trimmed
 * 30.15 um (divider 0.3580 against the stack's 0.3578) to the new ratio

@@ -591,7 +591,32 @@ current alone is not enough, because the split between VS1 and VS2 settles later
 started 50 mV low (first-cut schematic, copy `rect_settle.sp`) the time constant of VS1 is 118 /
 41 / 73 cycles at tt / ss_cold / ff_hot, and VS2 is within 1 mV after 269 / 348 / 204 cycles.
 
+Benches that judge a settled state start from committed starting states (`benches/states/`,
+written by `make states`, `tupwell/states.py`). The node list is read from the cells, so a changed
+block needs only `make states` again, and `tests/test_states.py` fails while the committed states
+do not match the cells. Each state is a settling run of the whole IP at the benches' 40 ps step
+(rectifier extracted), 30 us from rest and then up to three 12 us runs from its own end, until the
+1-us means over the last 3 us move by at most the state's tolerance on VRECT and 5 mV on every
+node. A deck picks its corner's block by `$temp` and ends in an error when none matches. The
+states are heavy clamp at the clamp point's EMF with EN high and EN low, light clamp at the design
+point's EMF with EN low (limiter_loop) and delivering at the design point's EMF (rf_step).
+
+An 80 ps largest step was compared with 40 ps on rf_step at tt with the second-cut limiter
+(`make step-compare`). VOUT's peak read 2.4955 against 2.4845 V and the final window's
+peak-to-peak 38.9 against 33.8 mV, in 192 against 378 s. The 5 mV difference is half the 10 mV row,
+so no bench uses 80 ps. A 40 ps run started from an 80 ps state moved VRECT by 32 mV within 5 us,
+which is why the states are made at 40 ps.
+
 ### 7.2 Design failures
+
+**The second-cut limiter could not give limiter_loop a figure from its states.** At tt (`signoff
+sim signoff/tupwell.toml limiter_loop --corner tt -j 1`, second-cut limiter) every case passed its
+first step's drift check, but the half step's pre-step drift was 98-153 % of its excursion against
+3 %, because the response recovered with a time constant of about 3 us and had not finished 6 us
+after the step. Its heavy-clamp states also crept by +0.6 mV per 2 us after 66 us of runs (a slow
+mode of about 70 us). The third-cut limiter's cases watch each response for 5 us (heavy clamp) and
+8 us (light clamp).
+
 
 **The clamp bench read the limiter while NG was still slewing.** The first clamp_1v8 at tt ended in
 the bench's own 'not settled' error, the current moving 11.7 uA per 100 cycles (`signoff sim
