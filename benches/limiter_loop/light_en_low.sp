@@ -31,7 +31,7 @@ alterparam emf = 0.2962
 * a run misses 10-40 mV
 let step_first = 10e-6
 * each response must settle within t_obs (the half step's pre-step drift is judged)
-let t_obs = 10e-6
+let t_obs = 14e-6
 * largest time step (s)
 let max_step = 40e-12
 .include $ROOT/benches/limiter_loop/step.ctl

@@ -125,8 +125,8 @@ planted faults.
 ### 3.1 Design (third cut)
 
 The limiter (`cells/limiter.spice`) is a proportional-integral loop around an nfet_g5v0d10v5 shunt
-(W = 200 um, L = 1 um). The sense stack is nine natives tapped at the fifth node, the upper four
-1.2 times wide, so that the tap is 0.370 / 0.367 / 0.374 of VRECT at 1.8 V (tt / ss_cold / ff_hot)
+(W = 200 um, L = 1 um). The sense stack is nine natives (W = 8 um, L = 2.5 um, about 30 nA at 1.5 V
+at tt) tapped at the fifth node, the upper four 1.2 times wide, so that the tap is 0.370 / 0.367 / 0.374 of VRECT at 1.8 V (tt / ss_cold / ff_hot)
 and the knee sits near 1.8 V with pg_ref's VREF. A MIM divider in the same ratio makes the tap follow
 VRECT at loop frequencies.
 
@@ -199,6 +199,16 @@ signoff/tupwell.toml limiter_knee --corner ss_cold` (30 samples) failed 5 sample
 mismatch sets NG, and the 5 V sink mirror needed ~1.65 V of VRECT, so the source copy won and NG
 rose at ~0.1 V/ms until the shunt latched. The native sink mirror cut the failures to 1 of 30, and
 the standing sink XPD (~I_U/4) to none (knee 1.757-1.838 V over the 30 samples at ss_cold).
+
+**The tap remembered the overdrive, and the clamp states would not settle.** The first `make
+states` runs of the third cut (tt and ss_cold) still crept by +0.3 to +1.3 mV of VRECT per 2 us
+after 54 us, against the 0.3 mV that limiter_loop's drift check allows. On the stand-in (heavy
+clamp, tt) the tap's ratio fell from 0.379 to 0.375 between 8 and 40 us while VREF had settled by
+16 us. The divider holds the ratio that the stack had near 3.4 V, before BV rose, and the stack of
+W = 1, L = 10 natives (~2.5 nA) recharges it over hundreds of microseconds. A stack of W = 8,
+L = 2.5 (32 times the current) left 0.00 mV of drift at tt and 0.72 mV at ss_cold at 40 us on the
+stand-in, for ~85 nA more drain at 1.5 V (idle_1v5 427.9 nA at tt against 342.9 nA). Dividers of a
+quarter of the area, or none, did not help enough (none left 0.31 of overshoot at tt).
 
 ### 3.3 First cut
 
