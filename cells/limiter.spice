@@ -96,8 +96,12 @@ XSH VRECT NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=100 as=100 pd=401
 * ---- BV gating: BV low -> both load gates to VRECT (every copy off) and NG to VSS
 XBP1 pm1 BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XBP2 pm2 BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XIP bvb BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
-XIN bvb BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+* bvb's inverter is skewed ~600:1 (W/L) towards the PMOS: below VRECT ~1.1 V pg_ref's logic is
+* subthreshold and BV sits at ~0.45 of VRECT; an even inverter then read BV as high, CF lifted NG
+* to ~0.9 V with VRECT's first rise and the shunt held VRECT at ~1.0 V, where the reference cannot
+* start, for ~10 us at ss_cold (start-up, design notes). Its threshold is now near VRECT - |V_TP|.
+XIP bvb BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17 nrd=0.0625 nrs=0.0625
+XIN bvb BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XBN NG bvb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 * Native beside XBN: it holds NG from VRECT ~0.2 V on, where CF would otherwise lift NG with
 * VRECT's first rise; with BV high (bvb at VSS) it leaks ~1 nA (tt), which the OTA integrates out
