@@ -5,6 +5,9 @@
 * resistor RB), I*RB = n*Ut*ln(4), so I_U ~ 20 nA at tt. PB's diode sits on MB's drain, so the
 * loop runs from VRECT ~1.0 V at ss_cold. VREF = Vgs_std(I_U) - Vgs_nat(I_U) from the native
 * follower MN loaded by M4.
+* Matching: I_U follows the PMOS pair's ratio one for one (RB sets MB's current, PA copies it
+* into MA) and every copy of VBN follows MA's threshold, ~3.5 %/mV for each at ss_cold. Those
+* two pairs are sized for area; MB's four units matter 10x less, RB's segments not at all.
 * BV is a window on VBN itself, the bias that the limiter and the comparator mirror. It is high
 * only while all three hold:
 *   start-up released   SU low (N high and VBN caught up with the mirror)
@@ -13,12 +16,17 @@
 * The mirror's current follows MB over RB (about linear in VBN) while MA's is exponential, so a
 * ratio of the two reads VBN's level against the loop's own nominal at every corner.
 .subckt pg_ref VRECT VREF VBN BV VSS
-* PMOS mirror, W/L = 10 keeps Vsg ~0.87 V at 20 nA, ss_cold (headroom at VRECT = 1.05 V)
-XPB DB DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-XPA VBN DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-XPC N DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-* MA: the VBN diode of the interface (W=2, L=4, I_U)
-XMA VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* PMOS mirror, W/L = 10 keeps Vsg ~0.87 V at 20 nA, ss_cold (headroom at VRECT = 1.05 V).
+* L = 3.5 (3x the area of 20/2) for the pair's threshold mismatch; every copy on DB alike
+XPB DB DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 nrd=0.008286 nrs=0.008286
+XPA VBN DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 nrd=0.008286 nrs=0.008286
+XPC N DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 nrd=0.008286 nrs=0.008286
+* MA: the VBN diode of the interface, two by two units of W=2, L=4: the W/L and the model of one
+* unit at I_U, a quarter of its threshold variance against the units that copy VBN
+XMA1 VBN VBN AM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMA2 VBN VBN AM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMA3 AM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMA4 AM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * MB1..4: 4x MA, separate instances, sources on SB (ratio K = 4 sets n*Ut*ln K ~ 80 mV)
 XMB1 DB VBN SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMB2 DB VBN SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -60,7 +68,7 @@ XSIN SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 * a 2:1 margin at the settled point: at 0.73:1 (MG W/L = 2/5.5) the mismatch run at tt held NL
 * mid-rail in one sample, the start-up never let go and PG rose at 1.875 V; at 1.4:1 on the
 * overdrive side one sample's NO sat mid-rail and BV fell at VRECT = 1.90 V.
-XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XPL NL DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=3.5 ad=5.075 as=5.075 pd=35.58 ps=35.58 nrd=0.01657 nrs=0.01657
 XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ---- overdrive detector: PO (copy of the mirror) against MO (MA / 2, by width at MA's L): NO
@@ -68,7 +76,7 @@ XMG NL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * against MA are set by width at MA's L = 4: with MG at 4/8 and MO at 2/16 (the same ratios by
 * length) BV stayed low in 27 of 30 mismatch samples at tt, the longer devices' threshold being
 * lower.
-XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XPO NO DB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=35 l=3.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 nrd=0.008286 nrs=0.008286
 XMO NO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XO1P NOB NO VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XO1N NOB NO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
@@ -103,8 +111,9 @@ XCG SU G sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * MSD 20 x MS, MAD 8 x MA: MS stops near MA = I_U at VRECT = 3.3 V
 XMSD G G H VSS sky130_fd_pr__nfet_05v0_nvt w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.069 nrs=0.069
 XMAD H H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
-* MSP: half the stack's current (~120 nA at VRECT = 3.3 V), bounded whatever VRECT does
-XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363
+* MSP: 2.5x the stack's current (~600 nA at VRECT = 3.3 V), bounded whatever VRECT does. Sized
+* with DB's gate area: at W = 8 the larger mirror made BV rise 2.1-2.7 us later on a step to 3.5 V
+XMSP DB H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
 * release: G and H to VSS at once, only with N high too. Gated by SUB alone they latched the
 * start-up off at low VRECT: SU's PMOS is subthreshold there and cannot feed RG into a grounded
 * G, so SU stayed low and the loop only started at VRECT = 1.2 V (monitor sweep, ss_cold).
@@ -139,4 +148,5 @@ CW16 BP2 VSS 1f
 CW17 SS VSS 1f
 CW18 GX VSS 1f
 CW19 HX VSS 1f
+CW20 AM VSS 1f
 .ends pg_ref
