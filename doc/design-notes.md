@@ -332,7 +332,9 @@ current of about 10 nA, still climbing through the final window.
 ### 4.1 Design
 
 pg_ref is a weak-inversion beta multiplier (K = 4) over a res_high_po resistor, which sets I_U
-(idle_1v5 reads 20.1 nA at tt). VREF is the threshold difference between a standard
+(idle_1v5 reads 19.5 nA at tt). Its PMOS mirror is at W/L = 35/3.5 and the VBN diode MA is made of
+two by two units of W/L = 2/4, because the mismatch of those two pairs sets the spread of I_U
+(section 4.2). VREF is the threshold difference between a standard
 nfet_g5v0d10v5 and a native nfet_05v0_nvt at I_U, about 0.65 V. A replica over an equal resistor
 tells when the loop's current passes half its nominal. A native follower from VRECT into VBN
 starts the loop from about 0.9 V at ss_cold. The detector's native leak ML is at L = 16 so that the
@@ -345,9 +347,11 @@ mirror's current, and the overdrive detector (a full copy against MA at half wid
 while MA carries less than twice it, about 3 I_U settled. BV = NOR(SU, NL, NOB), where SU, the
 start-up enable, is released only when the loop runs and VBN has caught up with the mirror. The
 start-up itself is bounded. Its follower reaches only about I_U at VRECT = 3.3 V (8.6 uA before),
-and a bounded pull of ~120 nA brings the mirror gate down within about 2 us. In the overdrive bench
-VBN is now 0.71-0.85 V when BV rises (0.95-1.01 V before, 0.79 V settled at ss_cold), with the
-reference current at 2.5-3 times nominal instead of about 40 times. The two detector branches cost
+and a bounded pull of ~600 nA, sized with the mirror's gate area, brings the mirror gate down
+within about 2 us. In the overdrive bench at commit 093e1a3, before the larger mirror, VBN was
+0.71-0.85 V when BV rose (0.95-1.01 V with the first start-up, 0.79 V settled at ss_cold), with
+the reference current at 2.5-3 times nominal instead of about 40 times. The overdrive bench was
+not run again with the larger mirror and its stronger pull (section 4.2). The two detector branches cost
 about 20 nA of drain.
 
 pg_comp divides VRECT by 27 res_high_po segments, 14 over the tap and 13 under it (k = 13/27), so
@@ -364,17 +368,18 @@ small copy of the switch (W = 2 um) against a weak NMOS reads whether the gate i
 threshold, and while it is, with PG and EN high, three series NMOS pull the gate down (limiter
 section, the start-up at ss_cold). None of these devices draws static current.
 
-The monitor's figures from `signoff sim signoff/tupwell.toml BENCH --corner C` (schematic) are
-listed below. The CI run gave the same thresholds and reference currents.
+The monitor's figures from `signoff sim signoff/tupwell.toml BENCH --corner C -j 1` at commit
+4a9e40d (schematic) are listed below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pg_ramp rise_v | 1.3991 V | 1.3992 V | 1.4089 V |
-| pg_ramp fall_v | 1.3104 V | 1.2937 V | 1.3271 V |
-| pg_ramp hyst_v | 88.7 mV | 105.5 mV | 81.9 mV |
-| ref_start iref_na | 17.00 nA | 13.25 nA | 24.23 nA |
-| ref_start pg_max_v | 3.4 mV | 7.7 mV | 1.7 mV |
+| pg_ramp rise_v | 1.3985 V | 1.3999 V | 1.4054 V |
+| pg_ramp fall_v | 1.3105 V | 1.2957 V | 1.3241 V |
+| pg_ramp hyst_v | 88.0 mV | 104.2 mV | 81.3 mV |
+| ref_start iref_na | 17.50 nA | 14.55 nA | 23.01 nA |
+| ref_start pg_max_v | 3.5 mV | 7.7 mV | 1.7 mV |
 
+The figures in the rest of this paragraph come from earlier commits, before the larger mirror.
 Over 300 mismatch samples at tt (`signoff sim signoff/tupwell.toml pg_ramp --corner tt --samples
 300 -j 1`) the rise is 1.369-1.423 V, the fall 1.278-1.343 V and the hysteresis 64.8-110.4 mV,
 every sample inside its row. pg_comp alone draws 191.8 nA at 1.5 V with PG high, against its
@@ -454,13 +459,74 @@ loop. The start-up follower lifted VBN and ate the detector's margin, and the na
 current follows its mismatched threshold exponentially, took the rest. ML at L = 16 instead of 4
 fixed it (14.8-31.6 nA over the 30 samples), and ref_start now fails when BV stays low.
 
+**The reference current fell below 10 nA over mismatch at ss_cold.** `signoff sim
+signoff/tupwell.toml ref_start --corner ss_cold --samples 30 -j 1` at commit 1b3b143 (schematic)
+read 7.64-22.09 nA (sigma 2.82 nA, nominal 14.00 nA), with sample 18 below the 10 nA of
+ref_startup. The same spread was 10.29-27.18 nA at tt and 15.03-34.82 nA at ff_hot. To find the
+cause, each loop device's threshold was moved by 2 mV through a source in its gate, in a scratch
+copy of ref_start's step run (ss_cold, schematic). The sensitivities below are weighted by the
+kit's mismatch, sigma(Vth) = 8.2 mV um / sqrt(WL) for nfet_g5v0d10v5 and 12 mV um / sqrt(WL) for
+pfet_g5v0d10v5. The res_high_po segments vary by 2.06 % um / sqrt(WL), which is 0.12 % each.
+
+| device | sigma(Vth) | dI/I per mV | share of sigma(I)/I, then | now |
+|---|---|---|---|---|
+| PA, mirror into MA | 1.90 mV (20/2), now 1.08 mV (35/3.5) | -3.97 % | 7.6 % | 4.3 % |
+| PB, mirror diode | 1.90 mV, now 1.08 mV | +4.20 % | 7.9 % | 4.6 % |
+| MA, VBN diode | 2.90 mV a unit | +3.49 %, now +0.88 % a unit | 10.1 % | 5.1 % |
+| MB1..4 | 2.90 mV a unit | -0.36 % a unit | 2.1 % | 2.2 % |
+| the bench's copy of VBN | 2.90 mV | -1.94 % | 5.6 % | 5.6 % |
+| root sum of squares | | | 16.1 % | 10.1 % |
+
+RB sets MB's current and the PMOS pair copies it into MA, so the pair's ratio error reaches I_U
+one for one, and the loop doubles it while I*RB (45 mV) is below n*Ut (56 mV). MA's threshold
+moves VBN against every device that copies it. A larger K helps only the loop's part. K = 16 with
+RB doubled cut the PMOS sensitivity from 4.0 to 3.1-3.2 %/mV and MA's from 3.5 to 2.7 %/mV
+(scratch copy, ss_cold), so K stayed at 4 and the two pairs were given area. With the mirror at
+W/L = 40/4 and MA in two by two units the ss_cold run read 11.97-17.80 nA, but BV rose at 8.32 us
+instead of 4.27 us in `benches/sweeps/ref_step.sp` (ss_cold), because MSP's bounded pull then had
+four times the gate area to slew. MA's units alone gave 9.18-17.52 nA. The mirror is now at
+W/L = 35/3.5 (3x the area, every copy on DB alike), MA is two by two units and MSP is W = 40
+(was 8). The runs at commit 4a9e40d (schematic) are listed below.
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_start iref_na, nominal | 17.50 nA | 14.55 nA | 23.01 nA |
+| ref_start iref_na, 30 samples (row ref_startup_mismatch) | 13.97-20.66 nA | 11.25-17.60 nA | 18.86-26.62 nA |
+| ref_step bv_rise_us, then | 3.489 us | 4.267 us | 2.781 us |
+| ref_step bv_rise_us, now | 3.383 us | 4.036 us | 2.764 us |
+| ref_step Iref at BV's rise, then | 211 nA | 209 nA | 234 nA |
+| ref_step Iref at BV's rise, now | 914 nA | 880 nA | 930 nA |
+
+The ref_start rows come from `signoff sim signoff/tupwell.toml ref_start --corner C --samples 30
+-j 1` and ref_step from `python3 -m tupwell.spice C benches/sweeps/ref_step.sp cells/pg_ref.spice
+cells/pg_comp.spice cells/limiter.spice` (then: commit 1b3b143). BV now rises earlier at every
+corner, with VBN further overdriven at that moment (0.92-1.03 V against 0.79-0.92 V), since the
+window reads MA against the mirror and MSP drives both. With MSP at W = 8 the larger mirror made
+BV rise at 5.56 / 6.99 us (tt / ss_cold).
+
+The other rows that use pg_ref were run again at commit 4a9e40d (schematic, `signoff sim
+signoff/tupwell.toml BENCH --corner C -j 1`, then: the same decks at commit 1b3b143 through
+`python3 -m tupwell.spice`). Every row is met at the three corners, over its 30 samples too.
+VREF is read at VRECT = 1.2 V in the scratch copy of ref_start. The knee moves by a few mV.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VREF at 1.2 V, then / now | 647.75 / 647.94 mV | 643.67 / 644.69 mV | 653.64 / 652.76 mV |
+| limiter_knee knee_v, then / now | 1.8098 / 1.8067 V | 1.8063 / 1.8052 V | 1.7110 / 1.7143 V |
+| limiter_knee knee_v, 30 samples now | 1.7664-1.8358 V | 1.7661-1.8331 V | 1.6881-1.7421 V |
+| pg_ramp rise_v, 30 samples now | 1.3761-1.4170 V | 1.3784-1.4163 V | 1.3831-1.4241 V |
+| pg_ramp fall_v, 30 samples now | 1.2946-1.3312 V | 1.2777-1.3176 V | 1.3081-1.3439 V |
+| pg_ramp hyst_v, 30 samples now | 74.5-108.6 mV | 90.3-122.7 mV | 68.9-102.4 mV |
+| idle_1v5 drain_na, then / now | 427.9 / 421.8 nA | - | - |
+
+At tt the knee's 30 samples read 1.7547-1.8371 V before the change (signoff sim at commit 1b3b143),
+so the reference's part of the knee's spread shrank too. The starting states in benches/states/
+were made with the smaller mirror and were not made again.
+
 ### 4.3 Open points
 
-These three points stand in `signoff/pending`.
+These two points were left open, and pg-threshold-rate stands in `signoff/pending`.
 
-- ref-current-mismatch. Over 30 samples of ref_start the reference current is 9.18-23.3 nA at tt
-  and 6.68-18.8 nA at ss_cold (schematic), below the 10 nA of ref_startup in some samples. That row
-  has no mismatch run, and the cause was not looked into.
 - pg-threshold-rate. The second cut's hysteresis is 88.6 / 42.9 / 26.2 mV at 1 / 0.1 / 0.01 V/ms
   (tt, schematic, slowed copies of pg_ramp), so two thirds of what pg_hyst judges is the latch's
   delay. At 10 V/ms PG falls at 1.166 V, below the output range.
