@@ -521,7 +521,8 @@ VREF is read at VRECT = 1.2 V in the scratch copy of ref_start. The knee moves b
 
 At tt the knee's 30 samples read 1.7547-1.8371 V before the change (signoff sim at commit 1b3b143),
 so the reference's part of the knee's spread shrank too. The starting states in benches/states/
-were made with the smaller mirror and were not made again.
+were made with the smaller mirror and were not made again, so `tests/test_states.py` fails on
+MA's new mid node AM until `make states` is run.
 
 ### 4.3 Open points
 
