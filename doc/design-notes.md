@@ -351,7 +351,7 @@ and a bounded pull of ~600 nA, sized with the mirror's gate area, brings the mir
 within about 2 us. In the overdrive bench at commit 093e1a3, before the larger mirror, VBN was
 0.71-0.85 V when BV rose (0.95-1.01 V with the first start-up, 0.79 V settled at ss_cold), with
 the reference current at 2.5-3 times nominal instead of about 40 times. The overdrive bench was
-not run again with the larger mirror and its stronger pull (section 4.2). The two detector branches cost
+run again at ss_cold only (section 4.2). The two detector branches cost
 about 20 nA of drain.
 
 pg_comp divides VRECT by 27 res_high_po segments, 14 over the tap and 13 under it (k = 13/27), so
@@ -518,6 +518,13 @@ VREF is read at VRECT = 1.2 V in the scratch copy of ref_start. The knee moves b
 | pg_ramp fall_v, 30 samples now | 1.2946-1.3312 V | 1.2777-1.3176 V | 1.3081-1.3439 V |
 | pg_ramp hyst_v, 30 samples now | 74.5-108.6 mV | 90.3-122.7 mV | 68.9-102.4 mV |
 | idle_1v5 drain_na, then / now | 427.9 / 421.8 nA | - | - |
+
+The overdrive bench at ss_cold (`signoff sim signoff/tupwell.toml overdrive --corner ss_cold -j 1`,
+extracted rectifier) puts BV's first rise at 3.58 us against 3.82 us at commit 1b3b143, and the
+rectifier's 1.8 V devices spend 2.95 us above 1.95 V against 3.54 us. Their largest voltage after
+BV's rise stays at 2.192 V (row overdrive_lvt_bv, pending), because VRECT is still at its 3.66 V
+peak when BV rises. Every other overdrive row is met there. The overdrive bench was not run at tt
+or ff_hot.
 
 At tt the knee's 30 samples read 1.7547-1.8371 V before the change (signoff sim at commit 1b3b143),
 so the reference's part of the knee's spread shrank too. The starting states in benches/states/
