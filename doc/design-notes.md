@@ -462,11 +462,13 @@ fixed it (14.8-31.6 nA over the 30 samples), and ref_start now fails when BV sta
 **The reference current fell below 10 nA over mismatch at ss_cold.** `signoff sim
 signoff/tupwell.toml ref_start --corner ss_cold --samples 30 -j 1` at commit 1b3b143 (schematic)
 read 7.64-22.09 nA (sigma 2.82 nA, nominal 14.00 nA), with sample 18 below the 10 nA of
-ref_startup. The same spread was 10.29-27.18 nA at tt and 15.03-34.82 nA at ff_hot. To find the
+ref_startup. The pending list gave 10.29-27.18 nA at tt and 15.03-34.82 nA at ff_hot for the same
+bench. To find the
 cause, each loop device's threshold was moved by 2 mV through a source in its gate, in a scratch
 copy of ref_start's step run (ss_cold, schematic). The sensitivities below are weighted by the
 kit's mismatch, sigma(Vth) = 8.2 mV um / sqrt(WL) for nfet_g5v0d10v5 and 12 mV um / sqrt(WL) for
-pfet_g5v0d10v5. The res_high_po segments vary by 2.06 % um / sqrt(WL), which is 0.12 % each.
+pfet_g5v0d10v5. The res_high_po segments vary by 2.06 % um / sqrt(WL), which is 0.12 % each. The
+sensitivities are today's, and the smaller mirror's differ by under 0.05 %/mV.
 
 | device | sigma(Vth) | dI/I per mV | share of sigma(I)/I, then | now |
 |---|---|---|---|---|
@@ -478,7 +480,7 @@ pfet_g5v0d10v5. The res_high_po segments vary by 2.06 % um / sqrt(WL), which is 
 | root sum of squares | | | 16.1 % | 10.1 % |
 
 RB sets MB's current and the PMOS pair copies it into MA, so the pair's ratio error reaches I_U
-one for one, and the loop doubles it while I*RB (45 mV) is below n*Ut (56 mV). MA's threshold
+one for one, and the loop about doubles it, because I*RB (45 mV) is below n*Ut (56 mV). MA's threshold
 moves VBN against every device that copies it. A larger K helps only the loop's part. K = 16 with
 RB doubled cut the PMOS sensitivity from 4.0 to 3.1-3.2 %/mV and MA's from 3.5 to 2.7 %/mV
 (scratch copy, ss_cold), so K stayed at 4 and the two pairs were given area. With the mirror at
