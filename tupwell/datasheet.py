@@ -202,12 +202,13 @@ def _done(folder, cmd, name="done.json"):
     return None
 
 
-def signoff_sim(bench, corner, name, at=(), reuse=False):
-    """`signoff sim` of a datasheet bench at one corner into build/datasheet/NAME; returns
-    {command, folder (the run's own), figures}."""
-    folder = OUT / name
-    args = ["signoff", "sim", CONFIG_REL, bench, "--corner", corner, "-j", "1",
-            "--out", f"build/datasheet/{name}"]
+def signoff_sim(bench, corner, name, at=(), reuse=False, config_rel=CONFIG_REL, out=OUT):
+    """`signoff sim` of a bench of the scratch configuration config_rel at one corner into
+    OUT/NAME (build/datasheet/NAME by default); returns {command, folder (the run's own),
+    figures}."""
+    folder = out / name
+    args = ["signoff", "sim", config_rel, bench, "--corner", corner, "-j", "1",
+            "--out", f"{out.relative_to(ROOT)}/{name}"]
     for k, v in at:
         args += ["--at", f"{k}={v:g}"]
     cmd = shlex.join(args)
