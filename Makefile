@@ -19,6 +19,7 @@
 #   make states         the whole-IP benches' starting states, benches/states/ (three corners)
 #   make rf-step-100ns  rf_step with a 100 ns edge at the typical corner, once, outside CI
 #   make step-compare   rf_step and limiter_loop with an 80 ps largest step at tt, to compare with 40 ps
+#   make impedance      input impedance at the pins and the L-match, three corners (extracted)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_cold tt ff_hot
@@ -203,3 +204,16 @@ step-compare: gds
 	  > build/step_compare/tupwell.toml
 	signoff sim build/step_compare/tupwell.toml rf_step_80 --corner tt -j 1 --out build/step_compare/rf_step_80
 	signoff sim build/step_compare/tupwell.toml limiter_loop_80 --corner tt -j 1 --out build/step_compare/limiter_loop_80
+
+# The whole IP's differential input impedance at the pins (fundamental of the pin current against
+# the pin voltage's), VOUT held at 1.5 V, EN high, at eight amplitudes and three corners, extracted
+# rectifier, each run driven through source.inc's tt match; then the L-match at the 0.8 and 1.0 V
+# points and the efficiency of the tt matches (tupwell/impedance.py). Table in
+# build/impedance/impedance.md, plot doc/ds_impedance.png. A design record, outside CI; fails when
+# a run fails or does not settle, or a figure is missing. IMP_JOBS: corners at once (1-3, one
+# ngspice each); IMP_FLAGS: e.g. --reuse.
+IMP_JOBS ?= 3
+IMP_FLAGS ?=
+.PHONY: impedance
+impedance: gds
+	$(PYTHON) -m tupwell.impedance --jobs $(IMP_JOBS) $(IMP_FLAGS)
