@@ -119,7 +119,9 @@ step-compare` (rf_step and limiter_loop at an 80 ps largest step against 40 ps),
 corners), `make model-sweep` (the model's sweeps of amplitude, output, load and stage count,
 isolated against grounded body), `make grounded` (the grounded-body stack's schematic bench),
 `make width` (the stage width that the stretch row would need, from the model), `make datasheet`
-(the datasheet's plots `doc/ds_*.png`, generated from their own runs) and `make low-amplitude`.
+(the datasheet's plots `doc/ds_*.png`, generated from their own runs), `make low-amplitude` and
+`make impedance` (the whole IP's input impedance at the pins and the L-match built on it, three
+corners, extracted rectifier, outside CI; `build/impedance/impedance.md`, `doc/ds_impedance.png`).
 Documents are in `doc/`: the datasheet (`doc/datasheet.md`), the design notes
 (`doc/design-notes.md`, each failure with its cause and fix), the review table
 (`doc/design_review.rst`) and the plots.
