@@ -5,6 +5,8 @@
 #   make tables         gm/ID and on-resistance tables of the rectifier's devices (tt)
 #   make limiter-sweep  the limiter alone, VRECT swept, at the three corners (knee table)
 #   make monitor-sweep  the monitor's DC sweep of VRECT at ss_cold, then tt and ff_hot
+#   make monitor-slope  the monitor on a 0.3 V/us fall of VRECT, after a dip, three corners
+#   make pg-rate        pg_ramp at 10, 1, 0.1 and 0.01 V/ms (RATE_CORNER, tt by default)
 #   make rect-dev       the rectifier alone from an ideal drive, at the three corners
 #   make limiter-dev    the limiter: knee, back-up, events on a rectifier stand-in, three corners
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
@@ -67,6 +69,32 @@ monitor-sweep:
 	@for c in $(CORNERS); do \
 	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/monitor_sweep.sp cells/pg_ref.spice \
 	    cells/pg_comp.spice --out build/sweeps/monitor/$$c || exit 1; done
+
+# the monitor alone on a fast fall of VRECT (benches/sweeps/pg_slope.sp, slope 0.3 V/us): the
+# divider's tap error, VREF, BV, O1 and PG every 0.25 us of the fall, and PG through a dip
+monitor-slope:
+	@for c in $(CORNERS); do \
+	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/pg_slope.sp cells/pg_ref.spice \
+	    cells/pg_comp.spice cells/load_switch.spice --out build/sweeps/slope/$$c || exit 1; done
+
+# PG's thresholds against VRECT's slope: copies of benches/pg_ramp.sp with the ramp's PWL and the
+# transient's lines alone changed (build/pg_rate/), run one after the other at RATE_CORNER
+PG_RATES ?= 10 1 0.1 0.01
+RATE_CORNER ?= tt
+.PHONY: pg-rate monitor-slope
+pg-rate:
+	@mkdir -p build/pg_rate; for r in $(PG_RATES); do \
+	  t=$$(awk -v r=$$r 'BEGIN { printf "%gm", 2/r }'); t2=$$(awk -v r=$$r 'BEGIN { printf "%gm", 4/r }'); \
+	  st=$$(awk -v r=$$r 'BEGIN { printf "%gu", 1/r }'); d=build/pg_rate/pg_ramp_$$r.sp; \
+	  sed -e "s/^VS vs 0 pwl(0 0 2m 2 4m 0)$$/VS vs 0 pwl(0 0 $$t 2 $$t2 0)/" \
+	      -e "s/^tran 1u 4m uic$$/tran $$st $$t2 uic/" benches/pg_ramp.sp > $$d; \
+	  grep -q "^VS vs 0 pwl(0 0 $$t 2 $$t2 0)$$" $$d && grep -q "^tran $$st $$t2 uic$$" $$d || \
+	    { echo "pg-rate: the copy $$d has no ramp at $$r V/ms"; exit 1; }; \
+	  echo "== pg_ramp at $$r V/ms, $(RATE_CORNER), schematic ($$d)"; \
+	  $(PYTHON) -m tupwell.spice $(RATE_CORNER) $$d cells/pg_ref.spice cells/pg_comp.spice \
+	    cells/load_switch.spice --out build/pg_rate/$(RATE_CORNER)_$$r > build/pg_rate/$(RATE_CORNER)_$$r.log || \
+	    { cat build/pg_rate/$(RATE_CORNER)_$$r.log; exit 1; }; \
+	  grep -E '^(rise_v|fall_v|hyst_v) =' build/pg_rate/$(RATE_CORNER)_$$r.log || exit 1; done
 
 rect-dev:
 	@for c in $(CORNERS); do \
