@@ -26,13 +26,15 @@ XCM SG VOUT sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
 * against the weak XRW, reads whether SG is still above the switch's threshold; while it is, and
 * PG and EN are high, XF1-XF3 pull SG down at uA. The soft start's ramp is then I_pd/CM as before.
 * No static current: XRW is off once SG is low, XF2/XF3 once PG or EN is low.
+* Stack order EN, PG, fq from SG down: with EN low and PG high (the idle states) both inner
+* nodes sit on VSS through on devices instead of floating on leakage.
 XRD th SG VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XRW th SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XQP fq th VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XQN fq th VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XF1 SG fq FA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XF3 SG EN FA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XF2 FA PG FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XF3 FB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XF1 FB fq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * estimated wire loads
 CW1 SG VSS 5f
 CW2 NX VSS 1f
