@@ -26,7 +26,7 @@ Rload VOUT 0 75k
 Cload VOUT 0 100p
 
 * heavy load: g_add while the step lasts, linear 100 ns edges
-.param g_add=53.333u t_on=4u t_load=20u t_edge=100n
+.param g_add=53.333u t_on=5u t_load=20u t_edge=100n
 Bstep VOUT 0 I = v(vout)*{g_add}*min(max((time - {t_on})/{t_edge}, 0), 1)
 + * min(max(({t_on} + {t_load} + {t_edge} - time)/{t_edge}, 0), 1)
 .save v(vout) v(pg) v(vrect)
@@ -41,9 +41,9 @@ end
 
 * ---- EMF: the typical load_1v0 point's; load step at t_step for t_load ----
 let emf_low = 0.2962
-let t_step = 4e-6
+let t_step = 5e-6
 let t_load = 20e-6
-let tstop = 44e-6
+let tstop = 45e-6
 let max_step = 40e-12
 let tw0 = tstop - 3e-6
 alterparam emf = $&emf_low
