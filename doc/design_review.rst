@@ -22,9 +22,8 @@ Runs named below:
   and limiter_loop at the three corners on the merged design (second-cut comparator, limiter with
   its fast path, extracted rectifier), and the same benches with the release path (design notes,
   section 3.2).
-- *CI run*: ``.ci/run`` on a fresh clone (``make test``) at commit bedc962, whose figures are in the
-  README. model_pce, planted fault 2 and the wall time come from the CI run at commit c614ae9, whose
-  IP cells are the same.
+- *CI run*: ``.ci/run`` on a fresh clone with an empty HOME (``make test``) at commit {{commit}},
+  whose figures are in the README; rows from its ``build/signoff/*/spec/values.csv``.
 
 Plan review (R1-R13)
 --------------------
@@ -50,15 +49,15 @@ Plan review (R1-R13)
      - ``make limiter-sweep`` (limiter alone, three corners);
        ``limiter_knee`` (limiter with the real reference) with the project rows ``limiter_knee``
        and ``limiter_knee_mismatch`` (1.65-1.95 V); rows ``clamp_1v8`` and ``iout_1v0``
-     - met (schematic): knee 1.834 / 1.841 / 1.782 V, 30 samples at tt 1.803-1.868 V
-       (``make limiter-mismatch``); clamp_1v8 -974 uA at tt and -1010 to -914 uA over the corners,
-       extracted (CI run)
+     - met (CI run): knee {{limiter_knee.range}} V over the corners and {{limiter_knee_mismatch.range}} V
+       over 30 samples at tt (schematic limiter and reference); clamp_1v8 {{clamp_1v8.tt}} uA at tt and
+       {{clamp_1v8.range}} uA over the corners (extracted rectifier)
    * - R3
      - PCE budget above the physical ceiling
      - ``load_1v0`` schematic and extracted; the model bench ``model`` prints the
        resistive-switch ceiling beside each model PCE
-     - met: PCE 53.55 % extracted at tt, 51.80 % at the worst corner (CI run at commit
-       bedc962), under the model's ceiling of 55.75 % at 1.0 V, tt (67.70 / 41.24 % at 0.8 /
+     - met: PCE {{pce_1v0.tt}} % extracted at tt, {{pce_1v0.range}} % over the corners (CI run),
+       under the model's ceiling of 55.75 % at 1.0 V, tt (67.70 / 41.24 % at 0.8 /
        1.4 V; model bench, ``signoff sim signoff/tupwell.toml model --corner tt``)
    * - R4
      - monitor has no headroom at ss_cold
@@ -85,21 +84,22 @@ Plan review (R1-R13)
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high
        and Iref >= 10 nA
-     - built; CI run: drain 302.3 nA at tt with Iref 20.1 nA and PG high (first cut 154.7 nA), against
-       600 nA
+     - built; CI run: drain {{drain_1v5.tt}} nA at tt, against 600 nA (the bench gave the figure, so PG
+       was high and Iref at least 10 nA); the third cut's sense stack raised it from ~300 nA
    * - R8
      - start-up read at one instant can hide a hiccup
      - ``startup``: lowest VOUT over the final 22 us after PG's last edge, PG's edges printed;
        ``vout_max_v`` now from PG's first rise to the end (project row ``startup_vout_max``)
-     - met (CI run, extracted rectifier): one PG edge at each corner; vout_v 1.736-1.813 V;
-       vout_max_v 1.861-1.942 V
+     - met (CI run, extracted rectifier): vout_v {{function.range}} V; vout_max_v
+       {{startup_vout_max.range}} V; the bench ends in an error unless PG's last edge precedes the
+       final window
    * - R9
      - clamp sign and searches can fail silently
      - pytest ``tests/test_measure.py``; ``clamp_1v8`` fails unless the current's sign agrees
        with VRECT - 2.0 V; the EMF searches in ``benches/load.inc`` and ``benches/rect_dc.sp``
        end in an error after 5 transients, and each transient must reach its stop time (a
        measure over a window past the data reads 0 in ngspice)
-     - built; clamp_1v8 -974 uA with VRECT 1.876 V at tt, extracted (CI run)
+     - built; clamp_1v8 {{clamp_1v8.tt}} uA at tt, extracted (CI run)
    * - R10
      - settling judged on the output current alone
      - ``benches/load.inc``: two successive 100-cycle means of I_out, VS1, VS2 and VRECT/VS1 must
@@ -116,8 +116,8 @@ Plan review (R1-R13)
      - limiter stability judged with an ideal stand-in
      - ``limiter_loop``: the whole IP clamping with RF running, a 20 uA step at VRECT, PM from the
        overshoot (an estimate, said so), EN high and EN low
-     - CI run at commit bedc962: 72.0 deg at tt (a lower bound), 42.1 deg at ff_hot (missed; 43.3
-       before the release path); ss_cold no figure: see F2, F6 and L4
+     - met (CI run): {{limiter_pm.tt}} deg at tt, {{limiter_pm.range}} deg over the corners, the
+       lowest of three cases each; see F2, F6 and L4
    * - R13
      - planted faults that cannot be caught
      - ``[[fault]]`` entries: fault 1 (``tests/faults/stage3_body_on_vss.patch``, schematic and
@@ -127,7 +127,8 @@ Plan review (R1-R13)
        ``spec:model_pce``
      - faults 1 and 3 caught by hand in patched copies (stack_ratio 2.244 / 2.144 / 2.396
        extracted; LVS fails on the VS1 port; layout runs), fault 2 by hand (pce_err_pp 69.69 /
-       67.68 / 69.15); all three caught by signoff's faults check in the CI run at commit c614ae9
+       67.68 / 69.15); faults 1 and 2 caught by signoff's faults check in the CI run, fault 3 by
+       ``signoff/rectifier.toml``'s in the same run
 
 Second review of the plan
 -------------------------
@@ -149,7 +150,8 @@ Second review of the plan
    * - 2
      - limiter stability only with the load connected
      - ``limiter_loop`` steps with EN high and with EN low and reports the lower margin
-     - built (one transient, two phases); figures at tt and ff_hot, none at ss_cold (F2, F6)
+     - met: three decks (heavy clamp with EN high and EN low, light clamp with EN low), a figure at
+       every corner (CI run; F2, F6)
 
 Review of the first cut (F1-F4)
 -------------------------------
@@ -167,20 +169,15 @@ Review of the first cut (F1-F4)
      - bench ``overdrive`` with the project rows ``overdrive_vout_max``, ``overdrive_vout_min``,
        ``overdrive_vrect_max``, ``overdrive_vrect_pp``; row ``startup_vout_max`` over the whole
        run after PG's first rise; every corner
-     - partly fixed: an adaptive tail in the limiter's OTA, then a release path on the shunt gate
-       (``cells/limiter.spice``). Start-up vout_max_v 1.922 / 1.861 / 1.942 V (tt / ss_cold /
-       ff_hot, whole-IP runs, extracted rectifier); overdrive met at tt and ff_hot, and VOUT's
-       lowest value now met at ss_cold (1.680 V, was 1.143 V); VRECT's peak-to-peak at ss_cold
-       20.26 mV against 10 mV stands in ``signoff/pending`` with three attempts (design notes).
-       Open beside it: VRECT reaches ~3.5 V for ~4 us at a start from rest at the clamp EMF while
-       BV is low, ~2.1 V across the rectifier's 1.8 V devices (``signoff/pending:
-       lvt-overvoltage``); PG stays high for ~8 us after the drop at ss_cold
-       (``signoff/pending: pg-high-after-drop``)
+     - fixed by the limiter's third cut (a proportional path through CF and capped boosts of the
+       OTA's tail): startup and overdrive rows met at three corners (CI run, see README). Open
+       beside it: VRECT reaches ~3.5 V for ~3 us at a start from rest at the clamp EMF while BV
+       is low (``signoff/pending: lvt-overvoltage``, F7)
    * - F2
      - ``limiter_pm`` has no figure at ss_cold and ff_hot
      - ``limiter_loop`` at three corners
-     - open: see ``signoff/pending`` (tupwell:spec:limiter_pm) for the figures and the seven
-       attempts
+     - fixed: the three cases of ``limiter_loop`` start from committed per-corner states and give
+       a figure at every corner (F6)
    * - F3
      - hysteresis far above 100 mV; PG falls below the output range
      - project rows ``pg_hyst`` (60-140 mV) and ``pg_fall`` (>= 1.2 V) at every corner and with 30
@@ -188,8 +185,10 @@ Review of the first cut (F1-F4)
      - fixed: the cause was the latch's delay on the bench's 1 V/ms ramp (171 / 73 / 43 mV at
        1 / 0.1 / 0.01 V/ms, first cut) and the PMOS divider's lag at ss_cold; second cut
        88.7 / 105.5 / 81.9 mV, fall 1.310 / 1.294 / 1.327 V; 30 samples 71.2-108.6 mV, 300 samples
-       64.8-110.4 mV, fall >= 1.278 V (monitor runs). Still rate-dependent: at 10 V/ms PG falls at
-       1.166 V (``signoff/pending: pg-threshold-rate``)
+       64.8-110.4 mV, fall >= 1.278 V (monitor runs). The second cut was still rate-dependent (at
+       10 V/ms PG fell at 1.166 V). Third cut (``make pg-rate``, tt, schematic, commit 4dfd16a):
+       hysteresis 145.3 / 88.0 / 88.5 / 78.3 mV at 10 / 1 / 0.1 / 0.01 V/ms, fall 1.309 V at
+       10 V/ms; pg-threshold-rate closed
    * - F4
      - two document folders; corner table written twice
      - the tree (one ``doc/``); ``tupwell/spice.py`` reads the corners from
@@ -228,20 +227,20 @@ Review of the plan for the layout and the model (P1-P5)
      - met: pce_err_pp 0.064 / 0.549 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
        design notes, section 5); fault 2 by hand in a scratch copy: pce_err_pp 69.69 /
        67.68 / 69.15 pp (extracted PCE -6.68 % at 0.8 V, tt, against the model's 63.01 %), and
-       caught by signoff's faults check in the CI run at commit c614ae9
+       caught by signoff's faults check in the CI run; model_pce {{model_pce.range}} pp there
    * - P4
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest
        and VRECT's highest value and peak-to-peak there are rows
-     - built; it caught the ss_cold sag after an overdrive (VOUT 1.143 V, then VRECT still
-       climbing in the final window: 20.26 mV p-p with the release path), listed in
-       ``signoff/pending``
+     - met (CI run): VRECT's peak-to-peak {{overdrive_vrect_pp.range}} mV and VOUT at least
+       {{overdrive_vout_min.range}} V over the final window. The bench caught the second cut's ss_cold
+       sag after an overdrive (VOUT 1.143 V, VRECT 20.26 mV p-p), which the third cut removed
    * - P5
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one
        transient; ``.ci/run`` prints its wall time
-     - CI run at commit c614ae9: 1706 s (28.4 min) with both configurations and the three faults,
-       two datasheet simulations sharing the machine (README); see F9 and L5
+     - not met: the CI run took {{ci_seconds}} s with both configurations and the three faults
+       (README); see F9 and L5
 
 Review of the second landing (F5-F10)
 -------------------------------------
@@ -261,7 +260,8 @@ Review of the second landing (F5-F10)
        after the step (<= 2.0 V) and on VRECT settled inside 1.2-2.0 V with a peak-to-peak of at
        most 10 mV and PG high, every corner. The same step in 100 ns is run once outside CI and
        recorded
-     - open, because ``rf_step`` has not been run yet
+     - met (CI run, see README): rf_step at three corners with the third-cut limiter. The
+       100 ns step (``make rf-step-100ns``, tt, extracted) reached 1.929 V, against 2.49 V before
    * - F6
      - the limiter's loop margin depends on a device threshold
      - ``limiter_loop`` as three decks run side by side (heavy clamp with EN high and EN low,
@@ -269,35 +269,47 @@ Review of the second landing (F5-F10)
        at half the step that agrees within 0.02, drift at most 3 % of the excursion, and an error
        rather than a bound when the bench cannot resolve the margin. Locked row ``limiter_pm`` at
        three corners
-     - open, because the three decks have not been run yet (the present limiter gives 42.1 deg at
-       ff_hot and no figure at ss_cold)
+     - met (CI run, see README): the third-cut limiter's integral path has its tail from a replica
+       of the shunt, and its boosts are zero at balance. Design runs (``signoff sim
+       signoff/tupwell.toml limiter_loop --corner C``) gave 70.0 / 69.9 / 65.8 deg (tt / ss_cold /
+       ff_hot, lowest case), and 62.5 / 66.5 / 57.9 deg from the starting states made again for
+       the final cells (commit df9c3fe, schematic blocks, extracted rectifier)
    * - F7
      - the rectifier's 1.8 V devices are driven past their range while BV is low
      - a project row on the largest voltage across a terminal pair of the rectifier's 1.8 V
        devices after BV rises (<= 1.95 V) in ``overdrive``, ``rf_step`` and ``startup``, every
        corner. ``overdrive`` prints the peak before BV rises and its time above 1.95 V
-     - open, because the row and the prints have not been run yet (up to 2.17 V today while BV is
-       low, ``signoff/pending: lvt-overvoltage``)
+     - not met for overdrive: BV rises while VRECT is still near its 3.5 V peak, so the row reads
+       {{overdrive_lvt_bv.range}} V in the CI run (``signoff/pending``, three attempts). Met in ``rf_step`` and ``startup``. The
+       time above 1.95 V before BV rises (2.9-3.5 us) stands in ``signoff/pending:
+       lvt-overvoltage``
    * - F8
      - documents drift from the design
      - the design notes, the datasheet and this table
      - rewritten. The design notes are short notes, one section a block, each failure with its
        run, cause and fix, and the limiter's section ends at the figures in ``signoff/pending``.
        The datasheet's sections are numbered and each row names its run. Notes, datasheet and
-       README cite the CI run at commit bedc962, with model_pce and the wall time from the run at
-       commit c614ae9. Not yet read at a review
+       README cite the CI run at commit {{commit}}. Not yet read at a review
    * - F9
      - CI runs past 30 minutes
      - per-corner committed starting states, the 80 ps step checked against 40 ps on one corner
        before it is used, and the CI wall time and each deck's seconds in the README
-     - open, because none of these has been run yet (the last CI run took 1706 s with other
-       simulations sharing the machine)
+     - built: ``make states`` (``benches/states/``), ``make step-compare`` (80 ps read 5 mV more
+       peak-to-peak than 40 ps on rf_step, so no bench uses it), limiter_loop's three decks side by
+       side. Not met: the CI run took {{ci_seconds}} s, above 30 minutes; the wall time and each
+       deck's seconds are in the README
    * - F10
      - PG says good through a brown-out
      - bench ``brownout`` (a resistive load step at the design point): time with PG high and VRECT
        below 1.2 V at most 1 us, and recovery after the load returns, every corner
-     - open, because the bench is not built. It belongs to the sensitivity and brown-out work that
-       follows the limiter's second cut
+     - built: ``benches/brownout.sp`` (VOUT's load 75 to 15 kohm for 20 us by a bench-controlled
+       resistor, from the delivering state), project rows ``brownout_pg_below`` and
+       ``brownout_vout_min``; pg_comp's third cut (bootstrapped divider, OTA, raised thresholds).
+       Design runs (``signoff sim signoff/tupwell.toml brownout --corner C -j 1``, commit b695286,
+       extracted rectifier): PG high below 1.2 V for 0.999 / 2.805 / 0.510 us (tt / ss_cold /
+       ff_hot; second cut 15.7 us at tt), final-window VOUT 1.760 / 1.760 / 1.755 V. CI run:
+       {{brownout_pg_below.range}} us and {{brownout_vout_min.range}} V. Not met at ss_cold:
+       ``brownout_pg_below`` stands in ``signoff/pending`` with three attempts
 
 Review of the limiter's second-cut plan (L1-L5)
 -----------------------------------------------
@@ -313,28 +325,29 @@ Review of the limiter's second-cut plan (L1-L5)
    * - L1
      - an RF step leaves little charge headroom
      - ``rf_step`` as in F5 at three corners (1 us edge), with the 100 ns step once outside CI
-     - open, because ``rf_step`` has not been run yet
+     - met, as F5 (the knee moved to ~1.81 V, and the shunt follows 0.8 of VRECT's rise through CF)
    * - L2
      - a bare stack cannot keep the rectifier's devices in range while BV is low
      - the device-range project row of F7 (<= 1.95 V after BV rises) in ``overdrive``, ``rf_step``
        and ``startup``. ``overdrive`` prints the peak before BV rises and its time above 1.95 V
-     - open, because the row and the prints have not been run yet
+     - not met while BV is low, as F7 (``signoff/pending``)
    * - L3
      - BV rises while VBN is overdriven
      - BV as a window in ``pg_ref`` and boosts capped by degenerated devices. A project row on the
        time PG is high with VRECT below 1.2 V after PG's first rise (<= 1 us) in ``overdrive`` and
        ``rf_step``
-     - open, because the row has not been run yet (about 8 us today at ss_cold,
-       ``signoff/pending: pg-high-after-drop``)
+     - met (CI run, see README): BV is a window in ``pg_ref`` (VBN at 2.5-3 times nominal when BV
+       rises, against ~40 times), the up boost is degenerated by ~21 kohm, and PG is never high
+       with VRECT below 1.2 V in overdrive or rf_step (0 us)
    * - L4
      - the loop bench cannot show the margin of a fast loop
      - ``limiter_loop`` as in F6: three decks side by side, the step sized for at least 10 mV, the
        half-step repeat within 0.02, drift at most 3 %, an error rather than a bound. Locked row
        ``limiter_pm``
-     - open, because the three decks have not been run yet
+     - met, as F6: every case resolved its margin with a first excursion of 11-19 mV
    * - L5
      - the new cases would take CI well past 30 minutes
      - per-corner committed starting states, ``limiter_loop`` split into decks run side by side,
        ``rf_step`` started from the delivering state, the 80 ps step checked against 40 ps. The
        CI wall time and each deck's seconds in the README
-     - open, because none of these has been run yet
+     - not met, as F9

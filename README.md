@@ -15,8 +15,8 @@ is transistor level:
   the knee; a bare stack holds VRECT while the reference is not valid;
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
   5 V NMOS) with start-up and a bias-valid output that is high only inside a window around the
-  nominal bias, and a comparator (poly-resistor divider,
-  cross-coupled PMOS latch) with ~90 mV of hysteresis;
+  nominal bias, and a comparator (a poly-resistor divider over an n-well on VRECT so that its tap
+  follows a fast fall, a five-transistor OTA, switched hysteresis of ~100 mV);
 - a PMOS load switch driven by NAND(PG, EN) with a soft start that first brings the switch's gate
   quickly to its threshold.
 
@@ -48,42 +48,45 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-24 (commit bedc962; model_pce from the run at commit c614ae9, whose other figures were the same), typical
-corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is
-judged there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance
-extraction by signoff: signoff's table calls the run "schematic" because the other blocks are
-schematics); the limiter, the reference, the comparator and the switch are **schematics** with
-estimated wire loads. The corners' figures are in that run's
-`build/signoff/tupwell/spec/table.md`; what is not met is in `signoff/pending`.
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on {{date}} (commit {{commit}}), typical
+corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is judged
+there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance extraction by
+signoff: signoff's table calls the run "schematic" because the other blocks are schematics); the
+limiter, the reference, the comparator and the switch are **schematics** with estimated wire
+loads. The corners' figures are in that run's `build/signoff/tupwell/spec/table.md`; what is not
+met is in `signoff/pending`.
 
 | figure | at tt | three corners | limit (row) | bench: figure |
 |---|---|---|---|---|
-| current into VOUT at 1.5 V, 1.0 V amplitude | 42.85 uA | 36.59-44.72 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
-| PCE at that point | 53.55 % | 51.80-53.55 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
-| stack ratio VRECT/VS1 | 2.899 | 2.896-2.899 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
-| smallest coupling ratio, stages 2-3 (R1) | 0.988 | - | plan: >= 0.975 | load_1v0: kappa_min |
-| VRECT ripple at that point | 0.13 mV p-p | - | plan: <= 10 mV | load_1v0: ripple_mv |
-| source EMF for 1.0 V at the pins | 0.296 V | - | - (used by startup) | load_1v0: emf_v |
-| rectifier alone, VRECT held at 1.5 V (`signoff run signoff/rectifier.toml` after the CI run, once rect_dc's figures came from `tupwell.measure`; the CI run gave 43.40 uA at tt) | 43.42 uA, ratio 2.897 | 36.99-45.65 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
-| rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: SIGNOFF PASS | drc, lvs |
-| current into VOUT at 1.5 V, 0.8 V amplitude | 12.70 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
-| current into VOUT held at 2.0 V, 1.8 V amplitude | -974 uA (VRECT 1.876 V) | -1010 to -914 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua, vrect_v |
-| limiter knee (1 uA, slow ramp, real reference) | 1.834 V | 1.782-1.841 V; 30 samples 1.803-1.868 V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
-| PG rising threshold | 1.399 V | 1.399-1.409 V; 30 samples 1.375-1.417 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
-| PG falling threshold | 1.310 V | 1.294-1.327 V; 30 samples >= 1.279 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
-| PG hysteresis (1 V/ms ramp) | 88.7 mV | 81.9-105.5 mV; 30 samples 71.2-108.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
-| PG's highest value on the ramp below 1.23 V | 7.7 uV | <= 43 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
-| drain at VRECT = 1.5 V, no RF (PG high, Iref 20.1 nA) | 302.3 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
-| reference current after a step and a ramp to 1.2 V | 17.0 nA | 13.3-24.2 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
-| start-up: PG rise, edges | 7.8 us, 1 edge | one edge at each corner | - | startup: pg_rise_us, pg_edges |
-| start-up: lowest VOUT in the final 22 us | 1.813 V | 1.736-1.813 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
-| start-up: highest VOUT from PG's rise on | 1.922 V | 1.861-1.942 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
-| overdrive: highest VOUT over the run | 1.815 V | 1.700-1.905 V | <= 2.0 V (project row) | overdrive: vout_max_v |
-| overdrive: lowest VOUT 20 us after EN rises | 1.794 V | 1.680-1.831 V | >= 1.2 V (project row) | overdrive: vout_min_v |
-| overdrive: VRECT peak-to-peak there | 2.4 mV | **20.3 mV at ss_cold (missed)** | <= 10 mV (project row) | overdrive: vrect_pp_mv |
-| overdrive: VRECT's peak from rest (BV low) | 3.39 V (2.11 V across an lvt device) | up to 3.56 V (2.17 V) | recorded, listed (lvt-overvoltage) | overdrive: vrect_peak_v, vlvt_max_v |
-| limiter loop phase margin, lower of EN high and EN low (estimate from the overshoot) | 72.0 deg (EN low; 73.1 EN high) | **42.1 deg at ff_hot (missed)**, no figure at ss_cold | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
-| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | 0.064 pp | 0.064-0.549 pp | <= 5 pp (model_pce) | model: pce_err_pp |
+| current into VOUT at 1.5 V, 1.0 V amplitude | {{iout_1v0.tt}} uA | {{iout_1v0.range}} uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
+| PCE at that point | {{pce_1v0.tt}} % | {{pce_1v0.range}} % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
+| stack ratio VRECT/VS1 | {{stack_ratio.tt}} | {{stack_ratio.range}} | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
+| rectifier alone, VRECT held at 1.5 V | {{rect_iout.tt}} uA, ratio {{rect_stack_ratio.tt}} | {{rect_iout.range}} uA, {{rect_stack_ratio.range}} | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
+| rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: {{rect_verdict}} | drc, lvs |
+| current into VOUT at 1.5 V, 0.8 V amplitude | {{iout_0v8_stretch.tt}} uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
+| current into VOUT held at 2.0 V, 1.8 V amplitude | {{clamp_1v8.tt}} uA | {{clamp_1v8.range}} uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
+| limiter knee (1 uA, slow ramp, real reference) | {{limiter_knee.tt}} V | {{limiter_knee.range}} V; 30 samples {{limiter_knee_mismatch.range}} V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
+| limiter loop phase margin, lowest of three cases (estimate from the overshoot) | {{limiter_pm.tt}} deg | {{limiter_pm.range}} deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| PG rising threshold | {{pg_rise.tt}} V | {{pg_rise.range}} V; 30 samples {{pg_rise_mismatch.range}} V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
+| PG falling threshold | {{pg_fall.tt}} V | {{pg_fall.range}} V; 30 samples {{pg_fall_mismatch.range}} V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
+| PG hysteresis (1 V/ms ramp) | {{pg_hyst.tt}} V | {{pg_hyst.range}} V; 30 samples {{pg_hyst_mismatch.range}} V | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
+| PG's highest value on the ramp below 1.23 V | {{pg_low_ramp.tt}} V | {{pg_low_ramp.range}} V | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
+| drain at VRECT = 1.5 V, no RF (PG high) | {{drain_1v5.tt}} nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| reference current after a step and a ramp to 1.2 V | {{ref_startup.tt}} nA | {{ref_startup.range}} nA | >= 10 nA (ref_startup) | ref_start: iref_na |
+| the same, 30 mismatch samples at each corner | {{ref_startup_mismatch.tt}} nA | {{ref_startup_mismatch.range}} nA | >= 10 nA (project row ref_startup_mismatch) | ref_start: iref_na |
+| start-up: lowest VOUT in the final 22 us | {{function.tt}} V | {{function.range}} V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
+| start-up: highest VOUT from PG's rise on | {{startup_vout_max.tt}} V | {{startup_vout_max.range}} V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
+| overdrive: highest VOUT over the run | {{overdrive_vout_max.tt}} V | {{overdrive_vout_max.range}} V | <= 2.0 V (project row) | overdrive: vout_max_v |
+| overdrive: lowest VOUT 20 us after EN rises | {{overdrive_vout_min.tt}} V | {{overdrive_vout_min.range}} V | >= 1.2 V (project row) | overdrive: vout_min_v |
+| overdrive: VRECT peak-to-peak there | {{overdrive_vrect_pp.tt}} mV | {{overdrive_vrect_pp.range}} mV | <= 10 mV (project row) | overdrive: vrect_pp_mv |
+| overdrive: PG high with VRECT below 1.2 V | {{overdrive_pg_below.tt}} us | {{overdrive_pg_below.range}} us | <= 1 us (project row) | overdrive: pg_high_below_us |
+| overdrive: largest voltage across an lvt device pair after BV rises | **{{overdrive_lvt_bv.tt}} V** | **{{overdrive_lvt_bv.range}} V (missed)** | <= 1.95 V (project row overdrive_lvt_bv) | overdrive: vlvt_bv_v |
+| RF step (EMF from the design point's to the clamp point's in 1 us): highest VOUT | {{rf_step_vout_max.tt}} V | {{rf_step_vout_max.range}} V | <= 2.0 V (project row) | rf_step: vout_max_v |
+| RF step: VRECT in the final window, peak-to-peak | {{rf_step_vrect_min.tt}} V, {{rf_step_vrect_pp.tt}} mV | {{rf_step_vrect_min.range}} V, {{rf_step_vrect_pp.range}} mV | 1.2-2.0 V, <= 10 mV (project rows) | rf_step: vrect_min_v, vrect_pp_mv |
+| RF step: largest voltage across an lvt device pair | {{rf_step_lvt_bv.tt}} V | {{rf_step_lvt_bv.range}} V | <= 1.95 V (project row) | rf_step: vlvt_bv_v |
+| brown-out (load to 15 kohm for 20 us): PG high with VRECT below 1.2 V | {{brownout_pg_below.tt}} us | {{brownout_pg_below.range}} us | <= 1 us (project row brownout_pg_below) | brownout: pg_high_below_us |
+| brown-out: lowest VOUT in the final window, PG high | {{brownout_vout_min.tt}} V | {{brownout_vout_min.range}} V | >= 1.2 V (project row brownout_vout_min) | brownout: vout_min_v |
+| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | {{model_pce.tt}} pp | {{model_pce.range}} pp | <= 5 pp (model_pce) | model: pce_err_pp |
 
 ## Sign-off
 
@@ -111,7 +114,8 @@ reason, and is still run and printed.
 `make layout-png` (`doc/rectifier_layout.png`), `make tables` (gm/ID and on-resistance tables of
 the rectifier's devices), `make limiter-sweep` (limiter knee at three corners), `make
 limiter-mismatch` (the knee over 30 mismatch samples), `make monitor-sweep` (monitor DC sweep,
-ss_cold first), `make crossings` (each block's shortest bench at the crossings beyond the three
+ss_cold first), `make monitor-slope` (the comparator's tap and PG on a 0.3 V/us fall of VRECT),
+`make pg-rate` (PG's thresholds against VRECT's slope, 0.01-10 V/ms), `make crossings` (each block's shortest bench at the crossings beyond the three
 corners), `make rect-dev`, `make limiter-dev` (the limiter's knee, back-up and events on a
 rectifier stand-in at three corners), `make states` (the whole-IP benches' committed starting
 states, `benches/states/`), `make rf-step-100ns` (rf_step with a 100 ns edge, outside CI), `make
@@ -129,10 +133,18 @@ Documents are in `doc/`: the datasheet (`doc/datasheet.md`), the design notes
 ## Run time
 
 The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
-bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee,
+bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee
+at tt and of ref_start at each corner,
 planted faults 1 and 2; DRC, LVS, rect_dc at three corners and planted fault 3 in
-`signoff/rectifier.toml`) took 1706 s (28.4 min) of wall time on this 8-core machine on
-2026-12-24 (commit c614ae9, with the model bench and planted fault 2; two datasheet simulations
-shared the machine for the whole run); its verdicts were SIGNOFF OPEN (tupwell) and SIGNOFF PASS
-(rectifier), with the three faults caught. The long poles are the whole-IP transients (startup,
-overdrive, limiter_loop: ~12-17 min each at a corner), then the faults (428 s: fault 2 reruns the model bench at three corners).
+`signoff/rectifier.toml`) took {{ci_seconds}} s of wall time on this 8-core machine on {{date}}
+(commit {{commit}}, fresh clone, empty HOME, {{ci_load}}). That is above the 30 minutes that the
+plan aims at; the long poles are overdrive and startup, which start from rest by definition (45 and
+40 us at a 40 ps largest step, extracted rectifier).
+
+Each deck's seconds in that run, read from its run folder (from the deck's netlist being written to
+its log's last line, so a run that waited for a core counts its wait too); "runs" counts corners
+and mismatch samples, "longest" is the slowest run and "sum" the time of all its runs:
+
+| configuration | bench | runs | longest (s) | sum (s) |
+|---|---|---|---|---|
+{{deck_table}}

@@ -49,12 +49,10 @@ The IP is specified and simulated under the following conditions.
 
 ### 4.1 Source of the figures
 
-Unless a row says otherwise, its figure was printed by the CI run that README.md names, `.ci/run`
-on a fresh clone at commit bedc962 (`signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml`, whole). model_pce comes from the CI run at commit c614ae9, whose IP cells
-are those of bedc962. A range covers tt, ss_cold and ff_hot where the row is judged at every
-corner. Rows marked "design run" were not printed in README's table and come from the `signoff
-sim` design run named in the row, not from CI. Figures in **bold** miss their limit.
+Every figure in the tables of this section was printed by the CI run that README.md names,
+`.ci/run` on a fresh clone (`signoff run signoff/tupwell.toml` and `signoff run
+signoff/rectifier.toml`, whole), except where a sentence names a design run. A range covers tt,
+ss_cold and ff_hot where the row is judged at every corner. Figures in **bold** miss their limit.
 
 ### 4.2 Delivery
 
@@ -62,13 +60,13 @@ The figures of the rectifier delivering into a held output are given below.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | 42.85 uA | 36.59-44.72 uA | extracted |
-| pce_1v0 | PCE at that point | >= 30 % | 53.55 % | 51.80-53.55 % | extracted |
-| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | 53.55 % | - | extracted |
-| stack_ratio | VRECT / VS1 at that point | >= 2.7 | 2.899 | 2.896-2.899 | extracted |
-| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **12.70 uA** | - | extracted |
-| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | -974 uA (VRECT 1.876 V) | -1010 to -914 uA | extracted |
-| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | 0.064 pp | 0.064-0.549 pp | model against extracted, CI run at commit c614ae9 |
+| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | {{iout_1v0.tt}} uA | {{iout_1v0.range}} uA | extracted |
+| pce_1v0 | PCE at that point | >= 30 % | {{pce_1v0.tt}} % | {{pce_1v0.range}} % | extracted |
+| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | {{pce_1v0_stretch.tt}} % | - | extracted |
+| stack_ratio | VRECT / VS1 at that point | >= 2.7 | {{stack_ratio.tt}} | {{stack_ratio.range}} | extracted |
+| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **{{iout_0v8_stretch.tt}} uA** | - | extracted |
+| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | {{clamp_1v8.tt}} uA | {{clamp_1v8.range}} uA | extracted |
+| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | {{model_pce.tt}} pp | {{model_pce.range}} pp | model against extracted |
 
 The clamp current is negative because the limiter sinks from the held output through the closed
 switch once VRECT is clamped below 2.0 V. At the iout_1v0 point the same CI run printed a smallest
@@ -81,17 +79,18 @@ The monitor's figures are given below. All are schematic.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| pg_rise | VRECT at PG's rise, 1 V/ms ramp | 1.23-1.47 V | 1.399 V | 1.399-1.409 V | schematic |
-| pg_rise_mismatch | the same, 30 fixed-seed mismatch samples at tt | 1.23-1.47 V | 1.375-1.417 V | - | schematic |
-| pg_fall | VRECT at PG's fall | >= 1.2 V | 1.310 V | 1.294-1.327 V | schematic |
-| pg_fall_mismatch | the same, 30 samples at tt | >= 1.2 V | >= 1.279 V | - | schematic |
-| pg_hyst | rise less fall, 1 V/ms | 60-140 mV | 88.7 mV | 81.9-105.5 mV | schematic |
-| pg_hyst_mismatch | the same, 30 samples at tt | 60-140 mV | 71.2-108.6 mV | - | schematic |
-| pg_low_ramp | PG's highest value while VRECT < 1.23 V on the ramp | <= 0.3 V | 7.7 uV | <= 43 uV | schematic |
-| pg_low_ramp_mismatch | the same, 30 samples at tt | <= 0.3 V | <= 11 uV | - | schematic, design run (`signoff sim signoff/tupwell.toml pg_ramp --corner tt`) |
-| ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | 17.0 nA | 13.3-24.2 nA | schematic |
-| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | 3.4 mV | 1.7-7.7 mV | schematic, design run (`signoff sim signoff/tupwell.toml ref_start --corner C`) |
-| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high, Iref 20.1 nA (tt) | <= 600 nA | 302.3 nA | - | schematic |
+| pg_rise | VRECT at PG's rise, 1 V/ms ramp | 1.23-1.47 V | {{pg_rise.tt}} V | {{pg_rise.range}} V | schematic |
+| pg_rise_mismatch | the same, 30 fixed-seed mismatch samples at tt | 1.23-1.47 V | {{pg_rise_mismatch.range}} V | - | schematic |
+| pg_fall | VRECT at PG's fall | >= 1.2 V | {{pg_fall.tt}} V | {{pg_fall.range}} V | schematic |
+| pg_fall_mismatch | the same, 30 samples at tt | >= 1.2 V | {{pg_fall_mismatch.range}} V | - | schematic |
+| pg_hyst | rise less fall, 1 V/ms | 60-140 mV | {{pg_hyst.tt}} V | {{pg_hyst.range}} V | schematic |
+| pg_hyst_mismatch | the same, 30 samples at tt | 60-140 mV | {{pg_hyst_mismatch.range}} V | - | schematic |
+| pg_low_ramp | PG's highest value while VRECT < 1.23 V on the ramp | <= 0.3 V | {{pg_low_ramp.tt}} V | {{pg_low_ramp.range}} V | schematic |
+| pg_low_ramp_mismatch | the same, 30 samples at tt | <= 0.3 V | {{pg_low_ramp_mismatch.range}} V | - | schematic |
+| ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | {{ref_startup.tt}} nA | {{ref_startup.range}} nA | schematic |
+| ref_startup_mismatch | the same, 30 fixed-seed mismatch samples at each corner | >= 10 nA | {{ref_startup_mismatch.tt}} nA | {{ref_startup_mismatch.range}} nA | schematic |
+| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | {{ref_pg_low.tt}} V | {{ref_pg_low.range}} V | schematic |
+| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | {{drain_1v5.tt}} nA | - | schematic |
 
 ### 4.4 Start-up
 
@@ -100,42 +99,93 @@ and EN tied high.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| function_tt | lowest VOUT in the final 22 us (tt) | >= 1.5 V | 1.813 V | - | extracted |
-| function | the same at every corner | >= 1.2 V | 1.813 V | 1.736-1.813 V | extracted |
-| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | 1.922 V | 1.861-1.942 V | extracted |
+| function_tt | lowest VOUT in the final 22 us (tt) | >= 1.5 V | {{function_tt.tt}} V | - | extracted |
+| function | the same at every corner | >= 1.2 V | {{function.tt}} V | {{function.range}} V | extracted |
+| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | {{startup_vout_max.tt}} V | {{startup_vout_max.range}} V | extracted |
 
 PG rose once at every corner, at 7.8 us at tt.
 
 ### 4.5 Limiter
 
-The limiter's figures are given below. The overdrive rows start from rest at the clamp point's EMF
-with VOUT on 75 kohm and 100 pF, take EN low for 10 us and high again, and judge a final window
-that begins 20 us after EN rises.
+The limiter's figures are given below. The knee rows use the limiter alone on a slow ramp with the
+real reference. limiter_pm is the lowest phase margin of three cases (heavy clamp at the clamp
+point's EMF with EN high and with EN low, light clamp at the design point's EMF with EN low), each
+estimated from the overshoot of a current step at VRECT by the second-order relation, so it is an
+estimate and, where the overshoot lies under the bench's resolution, a bound from that resolution.
+The overdrive rows start from rest at the clamp point's EMF with VOUT on 75 kohm and 100 pF, take
+EN low for 10 us and high again, and judge a final window that begins 20 us after EN rises.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | 1.834 V | 1.782-1.841 V | schematic |
-| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | 1.803-1.868 V | - | schematic |
-| limiter_pm | loop phase margin clamping at 1.8 V, lower of EN high and EN low (estimate from the overshoot) | >= 45 deg | 72.0 deg (a lower bound) | **42.1 deg at ff_hot**, no figure at ss_cold | extracted |
-| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | 1.815 V | 1.700-1.905 V | extracted |
-| overdrive_vout_min | lowest VOUT in the final window | >= 1.2 V | 1.794 V | 1.680-1.831 V | extracted |
-| overdrive_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.799 V | 1.704-1.835 V | extracted, design run (`signoff sim signoff/tupwell.toml overdrive --corner C -j 1`) |
-| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 2.36 mV | **20.26 mV at ss_cold** | extracted |
+| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | {{limiter_knee.tt}} V | {{limiter_knee.range}} V | schematic |
+| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | {{limiter_knee_mismatch.range}} V | - | schematic |
+| limiter_pm | lowest loop phase margin of the three cases | >= 45 deg | {{limiter_pm.tt}} deg | {{limiter_pm.range}} deg | extracted |
+| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | {{overdrive_vout_max.tt}} V | {{overdrive_vout_max.range}} V | extracted |
+| overdrive_vout_min | lowest VOUT in the final window | >= 1.2 V | {{overdrive_vout_min.tt}} V | {{overdrive_vout_min.range}} V | extracted |
+| overdrive_vrect_max | highest VRECT in the final window | <= 2.0 V | {{overdrive_vrect_max.tt}} V | {{overdrive_vrect_max.range}} V | extracted |
+| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | {{overdrive_vrect_pp.tt}} mV | {{overdrive_vrect_pp.range}} mV | extracted |
+| overdrive_pg_below | longest time PG is high with VRECT below 1.2 V after PG's first rise | <= 1 us | {{overdrive_pg_below.tt}} us | {{overdrive_pg_below.range}} us | extracted |
 
-At ss_cold the loop bench ends in its own settling error, so limiter_pm has no figure there.
+### 4.6 Rise of the RF level
 
-### 4.6 The rectifier alone
+The RF step is given below. The IP delivers at the design point's EMF into 75 kohm and 100 pF with
+EN high, from that corner's committed state, and the EMF then rises to the clamp point's in 1 us.
+The final window lies 11-14 us after the rise.
 
-The drawn rectifier's own configuration (`signoff/rectifier.toml`, kind analog) is given below.
-The current and ratio come from `signoff run signoff/rectifier.toml` after the CI run, once rect_dc
-took its figures from `tupwell.measure`. The CI run itself gave 43.40 uA at tt.
+| row | condition | limit | tt | three corners | source |
+|---|---|---|---|---|---|
+| rf_step_vout_max | highest VOUT after the step | <= 2.0 V | {{rf_step_vout_max.tt}} V | {{rf_step_vout_max.range}} V | extracted |
+| rf_step_vrect_min | lowest VRECT in the final window | >= 1.2 V | {{rf_step_vrect_min.tt}} V | {{rf_step_vrect_min.range}} V | extracted |
+| rf_step_vrect_max | highest VRECT in the final window | <= 2.0 V | {{rf_step_vrect_max.tt}} V | {{rf_step_vrect_max.range}} V | extracted |
+| rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | {{rf_step_vrect_pp.tt}} mV | {{rf_step_vrect_pp.range}} mV | extracted |
+| rf_step_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | {{rf_step_pg_below.tt}} us | {{rf_step_pg_below.range}} us | extracted |
+
+The same rise in 100 ns (`make rf-step-100ns`, tt, extracted, a design run outside CI) took VOUT
+to 1.929 V, with VRECT settled at 1.775 V and 0.71 mV peak-to-peak.
+
+### 4.7 Brown-out
+
+The brown-out rows are given below. The IP delivers at the design point's EMF into 75 kohm and 100 pF
+with EN high, from that corner's committed state, and a bench-controlled resistor takes VOUT's load
+to 15 kohm for 20 us and back. The final window lies 17-20 us after the load has returned.
+
+| row | condition | limit | tt | three corners | source |
+|---|---|---|---|---|---|
+| brownout_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | {{brownout_pg_below.tt}} us | {{brownout_pg_below.range}} us | extracted |
+| brownout_vout_min | lowest VOUT in the final window, PG high there | >= 1.2 V | {{brownout_vout_min.tt}} V | {{brownout_vout_min.range}} V | extracted |
+
+In design runs on the same cells (commit b695286, `signoff sim signoff/tupwell.toml brownout
+--corner C -j 1`, extracted, outside CI) PG fell 3.14 / 5.07 / 2.46 us after the step (tt / ss_cold
+/ ff_hot) with VRECT at 1.053 / 0.900 / 1.108 V. VRECT's lowest was 0.741 / 0.722 / 1.060 V, and
+from the step to PG's fall it fell at 0.23 / 0.17 / 0.28 V/us on average. At ss_cold PG stays high
+below 1.2 V for longer than 1 us, so brownout_pg_below is not met there (section 8); at tt it is
+met by under 1 ns. After the load returns the IP delivers again at every corner with PG high.
+
+### 4.8 Device range
+
+The rectifier's 1.8 V devices (nfet_01v8_lvt and pfet_01v8_lvt) have models valid to 1.95 V
+across any terminal pair. The largest such voltage once BV has risen is held by the rows below.
+
+| row | condition | limit | tt | three corners | source |
+|---|---|---|---|---|---|
+| startup_lvt_bv | start-up at the design point's EMF | <= 1.95 V | {{startup_lvt_bv.tt}} V | {{startup_lvt_bv.range}} V | extracted |
+| rf_step_lvt_bv | the RF step | <= 1.95 V | {{rf_step_lvt_bv.tt}} V | {{rf_step_lvt_bv.range}} V | extracted |
+| overdrive_lvt_bv | overdrive from rest at the clamp point's EMF | <= 1.95 V | **{{overdrive_lvt_bv.tt}} V** | **{{overdrive_lvt_bv.range}} V** | extracted |
+
+In the overdrive BV rises while VRECT is still near its peak, so the third row reads the voltage at
+BV's rise and misses its limit (section 6.2).
+
+### 4.9 The rectifier alone
+
+The drawn rectifier's own configuration (`signoff/rectifier.toml`, kind analog), judged in the
+same CI run, is given below.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
 | drc | the kit's KLayout deck and Magic's full rules | 0 errors | 0 | - | layout |
 | lvs | Magic extraction against the schematic (netgen) | match | match | - | layout |
-| rect_iout | current into VRECT held at 1.5 V, 1.0 V amplitude | >= 30 uA | 43.42 uA | 36.99-45.65 uA | extracted |
-| rect_stack_ratio | VRECT / VS1 at that point | >= 2.85 | 2.897 | 2.895-2.897 | extracted |
+| rect_iout | current into VRECT held at 1.5 V, 1.0 V amplitude | >= 30 uA | {{rect_iout.tt}} uA | {{rect_iout.range}} uA | extracted |
+| rect_stack_ratio | VRECT / VS1 at that point | >= 2.85 | {{rect_stack_ratio.tt}} | {{rect_stack_ratio.range}} | extracted |
 
 ## 5 Typical curves
 
@@ -143,10 +193,12 @@ The plots are generated by `make datasheet` (`python3 -m tupwell.datasheet`), wh
 simulations under `build/datasheet/` (`signoff sim` with a scratch copy of the configuration for the
 extracted runs, `python3 -m tupwell.spice` for the schematic ones). Each plot names in its title and
 footer whether it is extracted or schematic and the command of each run. These are design runs,
-not CI's. The committed plots come from a fresh `make datasheet` on the cells of commit c614ae9,
-whose IP cells are those of bedc962, and the figures quoted below are those of the datasheet runs
-on the same cells. At the 1.0 V point they give 43.02 uA and 53.51 % against CI's 42.85 uA and
-53.55 %.
+not CI's. The power-good and knee plots (sections 5.4 and 5.5) were made again for the cells of
+commit 4dfd16a (`make datasheet DS_FLAGS="--only quick"`). The amplitude, load, start-up and
+low-amplitude plots were not run again: they come from the cells of commit bedc962, with the
+second-cut limiter, the first bias-valid output and the second-cut comparator. The rectifier, which
+sets the first two, is unchanged, but the start-up plot (section 5.3) shows the earlier limiter.
+At the 1.0 V point those runs gave 43.02 uA and 53.51 %.
 
 ### 5.1 PCE and current against amplitude
 
@@ -163,32 +215,44 @@ parameters (rectifier extracted in its block runs).
 ![PCE against the held output](ds_pce_load.png)
 
 At 1.0 V at the pins, tt, **extracted**, the IP delivers 43.8 uA at 52.0 % into 1.45 V and 32.9 uA
-at 62.3 % into 1.8 V. The plot shades the outputs below PG's falling threshold (1.310 V at tt,
-schematic), where the switch opens (section 6.3).
+at 62.3 % into 1.8 V. The plot shades the outputs below PG's falling threshold at the time (1.310 V at tt,
+second-cut comparator, schematic), where the switch opens (section 6.3).
 
 ### 5.3 Start-up
 
 ![start-up](ds_startup.png)
 
-From rest at the EMF of the 1.0 V point, tt, **extracted**, with VOUT on 75 kohm and 100 pF and EN
-tied high, PG rises once, at 7.79 us, and VOUT settles at 1.81-1.82 V. VOUT's highest value is
-1.922 V at 21.2 us. On the way up VRECT passes the output range, reaching 2.462 V at PG's rise and a
-peak of 2.548 V at 8.58 us as the switch closes.
+This plot shows the second-cut limiter (commit bedc962, tt, **extracted**): from rest at the EMF of
+the 1.0 V point, with VOUT on 75 kohm and 100 pF and EN tied high, PG rose once, at 7.79 us, and
+VOUT settled at 1.81-1.82 V. With the present cells the start-up's figures are those of section 4.4.
 
 ### 5.4 Power good
 
 ![PG ramp](ds_pg_ramp.png)
 
-On pg_ramp's 1 V/ms ramp, tt, **schematic**, PG rises at 1.399 V and falls at 1.310 V, with
-88.7 mV of hysteresis. The thresholds move with VRECT's slope (section 8).
+On pg_ramp's 1 V/ms ramp, tt, **schematic** (third-cut comparator), PG rises at 1.431 V and
+falls at 1.343 V, with 88.0 mV of hysteresis. Slowed and quickened copies of the ramp (`make
+pg-rate`, tt, schematic, commit 4dfd16a) give the thresholds below.
+
+| VRECT's slope | rise | fall | hysteresis |
+|---|---|---|---|
+| 10 V/ms | 1.454 V | 1.309 V | 145.3 mV |
+| 1 V/ms | 1.431 V | 1.343 V | 88.0 mV |
+| 0.1 V/ms | 1.429 V | 1.341 V | 88.5 mV |
+| 0.01 V/ms | 1.427 V | 1.348 V | 78.3 mV |
+
+From 0.01 to 1 V/ms the thresholds move by under 8 mV. At 10 V/ms the comparator's delay adds
+about 23 mV to the rise and takes 34 mV off the fall, which stays above 1.2 V.
 
 ### 5.5 Limiter knee
 
 ![limiter knee](ds_knee.png)
 
 On limiter_knee's 2 V/s ramp through 1 kohm with the real reference, **schematic**, the limiter
-draws 1 uA at 1.834 / 1.841 / 1.781 V at tt / ss_cold / ff_hot. At VRECT = 1.5 V on the same ramp it
-draws 35.9 / 8.4 / 232.9 nA.
+draws 1 uA at 1.807 / 1.805 / 1.714 V at tt / ss_cold / ff_hot. At VRECT = 1.5 V on the same ramp it
+draws 139.7 / 55.5 / 613.4 nA. Below the knee this current is mostly the sense stack's own, which
+the third cut raised 32 times so that the tap forgets an overdrive quickly, and at ff_hot it
+may reach 1 uA by itself, so the ff_hot figure likely reads the stack rather than the shunt (the two currents were not separated by a run).
 
 ## 6 Special cases
 
@@ -220,17 +284,77 @@ delay dominates.
 
 ### 6.2 Overdrive from rest
 
-From rest at the clamp point's EMF VRECT passes the output range before the reference is valid. The
-CI run printed a peak of 3.39 V at tt and up to 3.56 V over the corners, with up to 2.11 V (tt) and
-2.17 V across a terminal pair of the rectifier's 1.8 V devices (overdrive, extracted). The
-excursion lasts about 4 us. It is recorded in `signoff/pending` and held by no row.
+From rest at the clamp point's EMF VRECT passes the output range before the reference is valid,
+held only by the limiter's back-up stack. In design runs at commit 093e1a3 (`signoff sim
+signoff/tupwell.toml overdrive --corner C -j 1`, extracted, outside CI) VRECT peaked at 3.49 V at tt and
+3.66 V at ss_cold, the rectifier's 1.8 V devices saw up to 2.136 / 2.194 V across a terminal pair,
+and they stayed above 1.95 V for 2.94 / 3.47 us. Within about a microsecond of BV's rise the
+limiter takes VRECT under its knee, and the final window then sits at 1.775 V. The excursion stands
+in `signoff/pending` (lvt-overvoltage, and the row overdrive_lvt_bv).
 
 ### 6.3 Output held below PG's thresholds
 
-Held below PG's falling threshold (1.310 V at tt), VOUT pulls VRECT down until PG falls and the
+Held below PG's falling threshold (1.343 V at tt, section 5.4), VOUT pulls VRECT down until PG falls and the
 switch opens, so such an output is not served. In the datasheet runs VOUT held at 1.2 V ended with
 PG low. Held at 1.35 V, inside the hysteresis window, PG also fell and had not risen again at the
 end of the run, which was not looked into.
+
+### 6.4 Input impedance and match
+
+`make impedance` (commit 4dfd16a, a design run outside CI, rectifier **extracted**, the other blocks
+schematics) drives the pins through `benches/source.inc`'s match with VOUT held at 1.5 V and EN
+high, one `signoff sim` run a point. R_in and C_in are the parallel parts of the fundamental
+(915 MHz) admittance, the pin current against the differential pin voltage over the last 200
+cycles. Efficiency is P_out over the source's available power EMF^2/(8 R_S), R_S = 50 ohm: for
+source.inc's match with the run's own EMF, and for L-matches designed at tt's 0.8 V and 1.0 V
+points (inductor Q = 20) with the IP taken as its fundamental admittance, harmonics ignored. The
+sweep's figures are given below.
+
+| corner | amplitude (V) | R_in (ohm) | C_in (fF) | I_out into 1.5 V (uA) | P_in (uW) | eta, source.inc's match (%) | eta, 0.8 V match (%) | eta, 1.0 V match (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.6987 | 25610.1 | 80.34 | 3.964 | 9.71 | 15.24 | 24.68 | 18.55 |
+| tt | 0.7992 | 10905.6 | 82.88 | 12.383 | 29.93 | 26.13 | 30.22 | 31.60 |
+| tt | 0.8978 | 6348.1 | 85.43 | 25.097 | 65.03 | 29.77 | 26.14 | 35.31 |
+| tt | 0.9989 | 4266.1 | 88.08 | 42.638 | 120.00 | 29.16 | 20.81 | 33.86 |
+| tt | 1.1995 | 2484.2 | 93.31 | 90.490 | 298.18 | 23.89 | 13.21 | 26.84 |
+| tt | 1.3997 | 1733.1 | 98.38 | 154.195 | 584.26 | 18.67 | 8.97 | 20.55 |
+| tt | 1.5999 | 1342.4 | 103.06 | 230.899 | 989.50 | 14.78 | 6.53 | 16.07 |
+| tt | 1.7919 | 1123.6 | 106.98 | 312.622 | 1487.75 | 12.14 | 5.10 | 13.09 |
+| ss_cold | 0.6976 | 43511.9 | 75.69 | 2.472 | 5.67 | 11.48 | 18.08 | 12.56 |
+| ss_cold | 0.7985 | 15142.0 | 77.98 | 9.111 | 21.47 | 23.76 | 29.25 | 26.74 |
+| ss_cold | 0.8972 | 7978.1 | 80.59 | 20.142 | 51.67 | 29.27 | 27.69 | 33.25 |
+| ss_cold | 0.9994 | 5024.4 | 83.45 | 36.371 | 102.14 | 29.66 | 22.47 | 33.58 |
+| ss_cold | 1.1993 | 2740.9 | 89.14 | 82.067 | 270.94 | 24.72 | 14.12 | 27.49 |
+| ss_cold | 1.3996 | 1846.5 | 94.65 | 144.723 | 549.94 | 19.26 | 9.42 | 21.10 |
+| ss_cold | 1.5999 | 1402.6 | 99.66 | 220.969 | 949.62 | 15.17 | 6.77 | 16.43 |
+| ss_cold | 1.7912 | 1160.8 | 103.75 | 302.407 | 1442.35 | 12.41 | 5.24 | 13.35 |
+| ff_hot | 0.6993 | 17446.5 | 89.27 | 4.013 | 14.25 | 11.90 | 18.36 | 16.93 |
+| ff_hot | 0.7995 | 8785.0 | 91.33 | 13.328 | 37.02 | 22.53 | 24.62 | 30.11 |
+| ff_hot | 0.8983 | 5525.9 | 93.29 | 26.722 | 74.35 | 26.49 | 22.36 | 33.50 |
+| ff_hot | 0.9996 | 3891.1 | 95.30 | 44.627 | 130.91 | 26.57 | 18.53 | 32.18 |
+| ff_hot | 1.1996 | 2391.5 | 99.34 | 91.814 | 307.74 | 22.57 | 12.43 | 25.92 |
+| ff_hot | 1.3997 | 1715.3 | 103.43 | 153.527 | 586.52 | 18.08 | 8.72 | 20.17 |
+| ff_hot | 1.5999 | 1348.7 | 107.39 | 227.427 | 978.97 | 14.54 | 6.46 | 15.95 |
+| ff_hot | 1.7999 | 1126.5 | 111.07 | 310.792 | 1489.72 | 11.94 | 5.04 | 12.96 |
+
+The L-matches (L is both halves, L/2 a side) are given below. The tt 0.8 V and 1.0 V matches are
+the ones whose efficiency the table above gives at every corner.
+
+| corner | point (V) | R_in (ohm) | C_in (fF) | Q | R_t (ohm) | L (nH) | C (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.8 | 10905.6 | 82.88 | 10.258 | 102.65 | 183.17 | 80.7 |
+| tt | 1 | 4266.1 | 88.08 | 7.294 | 78.70 | 99.86 | 209.3 |
+| ss_cold | 0.8 | 15142.0 | 77.98 | 11.381 | 116.02 | 229.66 | 52.8 |
+| ss_cold | 1 | 5024.4 | 83.45 | 7.774 | 81.79 | 110.59 | 185.7 |
+| ff_hot | 0.8 | 8785.0 | 91.33 | 9.536 | 95.56 | 158.50 | 97.5 |
+| ff_hot | 1 | 3891.1 | 95.30 | 7.033 | 77.12 | 94.33 | 219.1 |
+
+![input impedance and match](ds_impedance.png)
+
+R_in falls from 25.6 kohm at 0.7 V to 1.1 kohm at 1.8 V (tt) as the stages conduct longer, while
+C_in rises from 80 to 107 fF. Each match is narrow: the 0.8 V match gives 30.2 % at 0.8 V (tt) and
+13.2 % at 1.2 V, the 1.0 V match 35.3 % at 0.9 V and 31.6 % at 0.8 V. The matching network's
+co-design takes these figures as its start.
 
 ## 7 Layout and extraction
 
@@ -248,22 +372,16 @@ beside each capacitor (129 fF beside each C_c, about 4 % of it), as signoff give
 
 Every row or part not met stands in `signoff/pending` with its figure, and is listed below.
 
-- overdrive_vrect_pp misses at ss_cold (20.26 mV against 10 mV). After the drop from about 3.5 V
-  VRECT approaches the knee from below on the OTA's small current. Three attempts are recorded.
-- limiter_pm misses at ff_hot (42.1 deg against 45 deg) and has no figure at ss_cold, where the
-  bench's settling check fails. Seven attempts are recorded.
-- iout_0v8_stretch, a stretch row that gates nothing, gives 12.70 uA against 20 uA at tt.
-- lvt-overvoltage. From rest at the clamp point's EMF the rectifier's 1.8 V devices see up to
-  2.17 V across a terminal pair for about 4 us while BV is low (section 6.2).
-- pg-threshold-rate. PG's thresholds move with VRECT's slope. The hysteresis is 88.6 / 42.9 /
-  26.2 mV at 1 / 0.1 / 0.01 V/ms, and at 10 V/ms PG falls at 1.166 V (tt, schematic).
-- pg-high-after-drop. After the overdrive's drop PG stays high for about 8 us with VRECT at
-  1.12-1.18 V at ss_cold.
-- ref-current-mismatch. Over 30 mismatch samples the reference current falls below 10 nA in some
-  samples (9.18 nA at tt, 6.68 nA at ss_cold). ref_startup has no mismatch run.
-- vrect-startup-peak. In the start-up at the design point's EMF VRECT peaks at 2.55 V at tt before
-  PG rises (section 5.3), held by no row.
+- overdrive_lvt_bv reads the devices' voltage at BV's rise in the overdrive from rest, above
+  1.95 V at tt and ss_cold (section 6.2). Three attempts are recorded.
+- lvt-overvoltage. While BV is low after a start from rest at the clamp point's EMF the devices
+  stay above 1.95 V for about 3 us, against an aim of 1 us.
+- iout_0v8_stretch, a stretch row that gates nothing, misses 20 uA at tt (section 4.2).
 - well-diodes-pw2dn. The p-well to deep n-well junctions are capacitances, not the kit's diode,
   which stalls ngspice, and their fA leakage is left out.
-
-Only the rectifier is drawn. The limiter, the monitor, the switch and C_R are schematics.
+- brownout_pg_below. After the load step PG stays high with VRECT below 1.2 V for 2.8 us at
+  ss_cold, against 1 us (section 4.7). Below ~1.15 V the comparator's 5 V PMOS mirror is
+  subthreshold; three attempts are recorded.
+The limiter's drain at 1.5 V rose with its third cut, so the whole drain exceeds the plan's aim of
+300 nA while it meets the 600 nA row. Only the rectifier is drawn. The limiter, the monitor, the
+switch and C_R are schematics.
