@@ -48,7 +48,7 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on {{date}} (commit {{commit}}), typical
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-25 (commit b26ac04), typical
 corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is judged
 there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance extraction by
 signoff: signoff's table calls the run "schematic" because the other blocks are schematics); the
@@ -58,35 +58,35 @@ met is in `signoff/pending`.
 
 | figure | at tt | three corners | limit (row) | bench: figure |
 |---|---|---|---|---|
-| current into VOUT at 1.5 V, 1.0 V amplitude | {{iout_1v0.tt}} uA | {{iout_1v0.range}} uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
-| PCE at that point | {{pce_1v0.tt}} % | {{pce_1v0.range}} % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
-| stack ratio VRECT/VS1 | {{stack_ratio.tt}} | {{stack_ratio.range}} | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
-| rectifier alone, VRECT held at 1.5 V | {{rect_iout.tt}} uA, ratio {{rect_stack_ratio.tt}} | {{rect_iout.range}} uA, {{rect_stack_ratio.range}} | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
-| rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: {{rect_verdict}} | drc, lvs |
-| current into VOUT at 1.5 V, 0.8 V amplitude | {{iout_0v8_stretch.tt}} uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
-| current into VOUT held at 2.0 V, 1.8 V amplitude | {{clamp_1v8.tt}} uA | {{clamp_1v8.range}} uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
-| limiter knee (1 uA, slow ramp, real reference) | {{limiter_knee.tt}} V | {{limiter_knee.range}} V; 30 samples {{limiter_knee_mismatch.range}} V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
-| limiter loop phase margin, lowest of three cases (estimate from the overshoot) | {{limiter_pm.tt}} deg | {{limiter_pm.range}} deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
-| PG rising threshold | {{pg_rise.tt}} V | {{pg_rise.range}} V; 30 samples {{pg_rise_mismatch.range}} V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
-| PG falling threshold | {{pg_fall.tt}} V | {{pg_fall.range}} V; 30 samples {{pg_fall_mismatch.range}} V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
-| PG hysteresis (1 V/ms ramp) | {{pg_hyst.tt}} V | {{pg_hyst.range}} V; 30 samples {{pg_hyst_mismatch.range}} V | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
-| PG's highest value on the ramp below 1.23 V | {{pg_low_ramp.tt}} V | {{pg_low_ramp.range}} V | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
-| drain at VRECT = 1.5 V, no RF (PG high) | {{drain_1v5.tt}} nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
-| reference current after a step and a ramp to 1.2 V | {{ref_startup.tt}} nA | {{ref_startup.range}} nA | >= 10 nA (ref_startup) | ref_start: iref_na |
-| the same, 30 mismatch samples at each corner | {{ref_startup_mismatch.tt}} nA | {{ref_startup_mismatch.range}} nA | >= 10 nA (project row ref_startup_mismatch) | ref_start: iref_na |
-| start-up: lowest VOUT in the final 22 us | {{function.tt}} V | {{function.range}} V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
-| start-up: highest VOUT from PG's rise on | {{startup_vout_max.tt}} V | {{startup_vout_max.range}} V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
-| overdrive: highest VOUT over the run | {{overdrive_vout_max.tt}} V | {{overdrive_vout_max.range}} V | <= 2.0 V (project row) | overdrive: vout_max_v |
-| overdrive: lowest VOUT 20 us after EN rises | {{overdrive_vout_min.tt}} V | {{overdrive_vout_min.range}} V | >= 1.2 V (project row) | overdrive: vout_min_v |
-| overdrive: VRECT peak-to-peak there | {{overdrive_vrect_pp.tt}} mV | {{overdrive_vrect_pp.range}} mV | <= 10 mV (project row) | overdrive: vrect_pp_mv |
-| overdrive: PG high with VRECT below 1.2 V | {{overdrive_pg_below.tt}} us | {{overdrive_pg_below.range}} us | <= 1 us (project row) | overdrive: pg_high_below_us |
-| overdrive: largest voltage across an lvt device pair after BV rises | **{{overdrive_lvt_bv.tt}} V** | **{{overdrive_lvt_bv.range}} V (missed)** | <= 1.95 V (project row overdrive_lvt_bv) | overdrive: vlvt_bv_v |
-| RF step (EMF from the design point's to the clamp point's in 1 us): highest VOUT | {{rf_step_vout_max.tt}} V | {{rf_step_vout_max.range}} V | <= 2.0 V (project row) | rf_step: vout_max_v |
-| RF step: VRECT in the final window, peak-to-peak | {{rf_step_vrect_min.tt}} V, {{rf_step_vrect_pp.tt}} mV | {{rf_step_vrect_min.range}} V, {{rf_step_vrect_pp.range}} mV | 1.2-2.0 V, <= 10 mV (project rows) | rf_step: vrect_min_v, vrect_pp_mv |
-| RF step: largest voltage across an lvt device pair | {{rf_step_lvt_bv.tt}} V | {{rf_step_lvt_bv.range}} V | <= 1.95 V (project row) | rf_step: vlvt_bv_v |
-| brown-out (load to 15 kohm for 20 us): PG high with VRECT below 1.2 V | {{brownout_pg_below.tt}} us | {{brownout_pg_below.range}} us | <= 1 us (project row brownout_pg_below) | brownout: pg_high_below_us |
-| brown-out: lowest VOUT in the final window, PG high | {{brownout_vout_min.tt}} V | {{brownout_vout_min.range}} V | >= 1.2 V (project row brownout_vout_min) | brownout: vout_min_v |
-| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | {{model_pce.tt}} pp | {{model_pce.range}} pp | <= 5 pp (model_pce) | model: pce_err_pp |
+| current into VOUT at 1.5 V, 1.0 V amplitude | 42.65 uA | 36.48-44.21 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
+| PCE at that point | 53.29 % | 51.20-53.39 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
+| stack ratio VRECT/VS1 | 2.899 | 2.896-2.899 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
+| rectifier alone, VRECT held at 1.5 V | 43.42 uA, ratio 2.897 | 36.99-45.65 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
+| rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: SIGNOFF PASS | drc, lvs |
+| current into VOUT at 1.5 V, 0.8 V amplitude | 12.50 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
+| current into VOUT held at 2.0 V, 1.8 V amplitude | -1439.3 uA | -1480.7 to -1356.9 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
+| limiter knee (1 uA, slow ramp, real reference) | 1.807 V | 1.714-1.807 V; 30 samples 1.766-1.836 V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
+| limiter loop phase margin, lowest of three cases (estimate from the overshoot) | 62.47 deg | 57.92-66.53 deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| PG rising threshold | 1.431 V | 1.430-1.439 V; 30 samples 1.407-1.457 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
+| PG falling threshold | 1.343 V | 1.338-1.347 V; 30 samples 1.321-1.366 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
+| PG hysteresis (1 V/ms ramp) | 88.0 mV | 88.0-92.3 mV; 30 samples 84.4-96.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
+| PG's highest value on the ramp below 1.23 V | 8.9 uV | 2.0-50.7 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
+| drain at VRECT = 1.5 V, no RF (PG high) | 497.2 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| reference current after a step and a ramp to 1.2 V | 18.17 nA | 14.86-22.96 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
+| the same, 30 mismatch samples at each corner | 14.25-21.46 nA | 11.79-26.94 nA | >= 10 nA (project row ref_startup_mismatch) | ref_start: iref_na |
+| start-up: lowest VOUT in the final 22 us | 1.778 V | 1.740-1.778 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
+| start-up: highest VOUT from PG's rise on | 1.837 V | 1.791-1.923 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
+| overdrive: highest VOUT over the run | 1.772 V | 1.771-1.787 V | <= 2.0 V (project row) | overdrive: vout_max_v |
+| overdrive: lowest VOUT 20 us after EN rises | 1.769 V | 1.768-1.771 V | >= 1.2 V (project row) | overdrive: vout_min_v |
+| overdrive: VRECT peak-to-peak there | 0.7057 mV | 0.7057-1.124 mV | <= 10 mV (project row) | overdrive: vrect_pp_mv |
+| overdrive: PG high with VRECT below 1.2 V | 0 us | 0 us | <= 1 us (project row) | overdrive: pg_high_below_us |
+| overdrive: largest voltage across an lvt device pair after BV rises | **2.131 V** | **2.092-2.190 V (missed)** | <= 1.95 V (project row overdrive_lvt_bv) | overdrive: vlvt_bv_v |
+| RF step (EMF from the design point's to the clamp point's in 1 us): highest VOUT | 1.881 V | 1.876-1.905 V | <= 2.0 V (project row) | rf_step: vout_max_v |
+| RF step: VRECT in the final window, peak-to-peak | 1.772 V, 0.7604 mV | 1.771-1.775 V, 0.6637-0.8888 mV | 1.2-2.0 V, <= 10 mV (project rows) | rf_step: vrect_min_v, vrect_pp_mv |
+| RF step: largest voltage across an lvt device pair | 1.782 V | 1.782-1.804 V | <= 1.95 V (project row) | rf_step: vlvt_bv_v |
+| brown-out (load to 15 kohm for 20 us): PG high with VRECT below 1.2 V | 0.9993 us | **0.5097-2.805 us (missed at ss_cold)** | <= 1 us (project row brownout_pg_below) | brownout: pg_high_below_us |
+| brown-out: lowest VOUT in the final window, PG high | 1.760 V | 1.755-1.760 V | >= 1.2 V (project row brownout_vout_min) | brownout: vout_min_v |
+| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | 0.0721 pp | 0.0721-0.2283 pp | <= 5 pp (model_pce) | model: pce_err_pp |
 
 ## Sign-off
 
@@ -136,10 +136,12 @@ The whole of `.ci/run` (pytest, then `signoff run` on the two configurations sid
 bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee
 at tt and of ref_start at each corner,
 planted faults 1 and 2; DRC, LVS, rect_dc at three corners and planted fault 3 in
-`signoff/rectifier.toml`) took {{ci_seconds}} s of wall time on this 8-core machine on {{date}}
-(commit {{commit}}, fresh clone, empty HOME, {{ci_load}}). That is above the 30 minutes that the
-plan aims at; the long poles are overdrive and startup, which start from rest by definition (45 and
-40 us at a 40 ps largest step, extracted rectifier).
+`signoff/rectifier.toml`) took 3764 s of wall time on this 8-core machine on 2026-12-25
+(commit b26ac04, fresh clone, empty HOME, no other simulation on the machine). That is above the 30 minutes that the
+plan aims at. The long poles are startup and overdrive, which start from rest by definition (40 and
+45 us at a 40 ps largest step, extracted rectifier), then limiter_loop's three decks side by side
+and brownout's 45 us from its state: 1218, 1170, 1082 and 1060 s at their slowest corner, with
+every corner and both configurations sharing the 8 cores.
 
 Each deck's seconds in that run, read from its run folder (from the deck's netlist being written to
 its log's last line, so a run that waited for a core counts its wait too); "runs" counts corners
@@ -147,4 +149,17 @@ and mismatch samples, "longest" is the slowest run and "sum" the time of all its
 
 | configuration | bench | runs | longest (s) | sum (s) |
 |---|---|---|---|---|
-{{deck_table}}
+| tupwell | brownout | 3 | 1060 | 3138 |
+| tupwell | clamp_1v8 | 3 | 278 | 808 |
+| tupwell | idle_1v5 | 1 | 2 | 2 |
+| tupwell | limiter_knee | 33 | 2 | 50 |
+| tupwell | limiter_loop | 3 | 1082 | 3195 |
+| tupwell | load_0v8 | 1 | 529 | 529 |
+| tupwell | load_1v0 | 3 | 266 | 790 |
+| tupwell | model | 3 | 435 | 979 |
+| tupwell | overdrive | 3 | 1170 | 3426 |
+| tupwell | pg_ramp | 33 | 7 | 104 |
+| tupwell | ref_start | 93 | 4 | 249 |
+| tupwell | rf_step | 3 | 506 | 1498 |
+| tupwell | startup | 3 | 1218 | 3610 |
+| rectifier | rect_dc | 3 | 24 | 67 |

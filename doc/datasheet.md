@@ -60,13 +60,13 @@ The figures of the rectifier delivering into a held output are given below.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | {{iout_1v0.tt}} uA | {{iout_1v0.range}} uA | extracted |
-| pce_1v0 | PCE at that point | >= 30 % | {{pce_1v0.tt}} % | {{pce_1v0.range}} % | extracted |
-| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | {{pce_1v0_stretch.tt}} % | - | extracted |
-| stack_ratio | VRECT / VS1 at that point | >= 2.7 | {{stack_ratio.tt}} | {{stack_ratio.range}} | extracted |
-| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **{{iout_0v8_stretch.tt}} uA** | - | extracted |
-| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | {{clamp_1v8.tt}} uA | {{clamp_1v8.range}} uA | extracted |
-| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | {{model_pce.tt}} pp | {{model_pce.range}} pp | model against extracted |
+| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | 42.65 uA | 36.48-44.21 uA | extracted |
+| pce_1v0 | PCE at that point | >= 30 % | 53.29 % | 51.20-53.39 % | extracted |
+| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | 53.29 % | - | extracted |
+| stack_ratio | VRECT / VS1 at that point | >= 2.7 | 2.899 | 2.896-2.899 | extracted |
+| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **12.50 uA** | - | extracted |
+| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | -1439.3 uA | -1480.7 to -1356.9 uA | extracted |
+| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | 0.0721 pp | 0.0721-0.2283 pp | model against extracted |
 
 The clamp current is negative because the limiter sinks from the held output through the closed
 switch once VRECT is clamped below 2.0 V. At the iout_1v0 point the same CI run printed a smallest
@@ -79,18 +79,18 @@ The monitor's figures are given below. All are schematic.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| pg_rise | VRECT at PG's rise, 1 V/ms ramp | 1.23-1.47 V | {{pg_rise.tt}} V | {{pg_rise.range}} V | schematic |
-| pg_rise_mismatch | the same, 30 fixed-seed mismatch samples at tt | 1.23-1.47 V | {{pg_rise_mismatch.range}} V | - | schematic |
-| pg_fall | VRECT at PG's fall | >= 1.2 V | {{pg_fall.tt}} V | {{pg_fall.range}} V | schematic |
-| pg_fall_mismatch | the same, 30 samples at tt | >= 1.2 V | {{pg_fall_mismatch.range}} V | - | schematic |
-| pg_hyst | rise less fall, 1 V/ms | 60-140 mV | {{pg_hyst.tt}} V | {{pg_hyst.range}} V | schematic |
-| pg_hyst_mismatch | the same, 30 samples at tt | 60-140 mV | {{pg_hyst_mismatch.range}} V | - | schematic |
-| pg_low_ramp | PG's highest value while VRECT < 1.23 V on the ramp | <= 0.3 V | {{pg_low_ramp.tt}} V | {{pg_low_ramp.range}} V | schematic |
-| pg_low_ramp_mismatch | the same, 30 samples at tt | <= 0.3 V | {{pg_low_ramp_mismatch.range}} V | - | schematic |
-| ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | {{ref_startup.tt}} nA | {{ref_startup.range}} nA | schematic |
-| ref_startup_mismatch | the same, 30 fixed-seed mismatch samples at each corner | >= 10 nA | {{ref_startup_mismatch.tt}} nA | {{ref_startup_mismatch.range}} nA | schematic |
-| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | {{ref_pg_low.tt}} V | {{ref_pg_low.range}} V | schematic |
-| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | {{drain_1v5.tt}} nA | - | schematic |
+| pg_rise | VRECT at PG's rise, 1 V/ms ramp | 1.23-1.47 V | 1.431 V | 1.430-1.439 V | schematic |
+| pg_rise_mismatch | the same, 30 fixed-seed mismatch samples at tt | 1.23-1.47 V | 1.407-1.457 V | - | schematic |
+| pg_fall | VRECT at PG's fall | >= 1.2 V | 1.343 V | 1.338-1.347 V | schematic |
+| pg_fall_mismatch | the same, 30 samples at tt | >= 1.2 V | 1.321-1.366 V | - | schematic |
+| pg_hyst | rise less fall, 1 V/ms | 60-140 mV | 88.0 mV | 88.0-92.3 mV | schematic |
+| pg_hyst_mismatch | the same, 30 samples at tt | 60-140 mV | 84.4-96.6 mV | - | schematic |
+| pg_low_ramp | PG's highest value while VRECT < 1.23 V on the ramp | <= 0.3 V | 8.9 uV | 2.0-50.7 uV | schematic |
+| pg_low_ramp_mismatch | the same, 30 samples at tt | <= 0.3 V | 4.8-15.1 uV | - | schematic |
+| ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | 18.17 nA | 14.86-22.96 nA | schematic |
+| ref_startup_mismatch | the same, 30 fixed-seed mismatch samples at each corner | >= 10 nA | 14.25-21.46 nA | 11.79-26.94 nA | schematic |
+| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | 0.007821 V | 0.003232-0.01344 V | schematic |
+| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | 497.2 nA | - | schematic |
 
 ### 4.4 Start-up
 
@@ -99,9 +99,9 @@ and EN tied high.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| function_tt | lowest VOUT in the final 22 us (tt) | >= 1.5 V | {{function_tt.tt}} V | - | extracted |
-| function | the same at every corner | >= 1.2 V | {{function.tt}} V | {{function.range}} V | extracted |
-| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | {{startup_vout_max.tt}} V | {{startup_vout_max.range}} V | extracted |
+| function_tt | lowest VOUT in the final 22 us (tt) | >= 1.5 V | 1.778 V | - | extracted |
+| function | the same at every corner | >= 1.2 V | 1.778 V | 1.740-1.778 V | extracted |
+| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | 1.837 V | 1.791-1.923 V | extracted |
 
 PG rose once at every corner, at 7.8 us at tt.
 
@@ -117,14 +117,14 @@ EN low for 10 us and high again, and judge a final window that begins 20 us afte
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | {{limiter_knee.tt}} V | {{limiter_knee.range}} V | schematic |
-| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | {{limiter_knee_mismatch.range}} V | - | schematic |
-| limiter_pm | lowest loop phase margin of the three cases | >= 45 deg | {{limiter_pm.tt}} deg | {{limiter_pm.range}} deg | extracted |
-| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | {{overdrive_vout_max.tt}} V | {{overdrive_vout_max.range}} V | extracted |
-| overdrive_vout_min | lowest VOUT in the final window | >= 1.2 V | {{overdrive_vout_min.tt}} V | {{overdrive_vout_min.range}} V | extracted |
-| overdrive_vrect_max | highest VRECT in the final window | <= 2.0 V | {{overdrive_vrect_max.tt}} V | {{overdrive_vrect_max.range}} V | extracted |
-| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | {{overdrive_vrect_pp.tt}} mV | {{overdrive_vrect_pp.range}} mV | extracted |
-| overdrive_pg_below | longest time PG is high with VRECT below 1.2 V after PG's first rise | <= 1 us | {{overdrive_pg_below.tt}} us | {{overdrive_pg_below.range}} us | extracted |
+| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | 1.807 V | 1.714-1.807 V | schematic |
+| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | 1.766-1.836 V | - | schematic |
+| limiter_pm | lowest loop phase margin of the three cases | >= 45 deg | 62.47 deg | 57.92-66.53 deg | extracted |
+| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | 1.772 V | 1.771-1.787 V | extracted |
+| overdrive_vout_min | lowest VOUT in the final window | >= 1.2 V | 1.769 V | 1.768-1.771 V | extracted |
+| overdrive_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.773 V | 1.772-1.775 V | extracted |
+| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7057 mV | 0.7057-1.124 mV | extracted |
+| overdrive_pg_below | longest time PG is high with VRECT below 1.2 V after PG's first rise | <= 1 us | 0 us | 0 us | extracted |
 
 ### 4.6 Rise of the RF level
 
@@ -134,11 +134,11 @@ The final window lies 11-14 us after the rise.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| rf_step_vout_max | highest VOUT after the step | <= 2.0 V | {{rf_step_vout_max.tt}} V | {{rf_step_vout_max.range}} V | extracted |
-| rf_step_vrect_min | lowest VRECT in the final window | >= 1.2 V | {{rf_step_vrect_min.tt}} V | {{rf_step_vrect_min.range}} V | extracted |
-| rf_step_vrect_max | highest VRECT in the final window | <= 2.0 V | {{rf_step_vrect_max.tt}} V | {{rf_step_vrect_max.range}} V | extracted |
-| rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | {{rf_step_vrect_pp.tt}} mV | {{rf_step_vrect_pp.range}} mV | extracted |
-| rf_step_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | {{rf_step_pg_below.tt}} us | {{rf_step_pg_below.range}} us | extracted |
+| rf_step_vout_max | highest VOUT after the step | <= 2.0 V | 1.881 V | 1.876-1.905 V | extracted |
+| rf_step_vrect_min | lowest VRECT in the final window | >= 1.2 V | 1.772 V | 1.771-1.775 V | extracted |
+| rf_step_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.773 V | 1.772-1.776 V | extracted |
+| rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7604 mV | 0.6637-0.8888 mV | extracted |
+| rf_step_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0 us | 0 us | extracted |
 
 The same rise in 100 ns (`make rf-step-100ns`, tt, extracted, a design run outside CI) took VOUT
 to 1.929 V, with VRECT settled at 1.775 V and 0.71 mV peak-to-peak.
@@ -151,8 +151,8 @@ to 15 kohm for 20 us and back. The final window lies 17-20 us after the load has
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| brownout_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | {{brownout_pg_below.tt}} us | {{brownout_pg_below.range}} us | extracted |
-| brownout_vout_min | lowest VOUT in the final window, PG high there | >= 1.2 V | {{brownout_vout_min.tt}} V | {{brownout_vout_min.range}} V | extracted |
+| brownout_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0.9993 us | **0.5097-2.805 us** | extracted |
+| brownout_vout_min | lowest VOUT in the final window, PG high there | >= 1.2 V | 1.760 V | 1.755-1.760 V | extracted |
 
 In design runs on the same cells (commit b695286, `signoff sim signoff/tupwell.toml brownout
 --corner C -j 1`, extracted, outside CI) PG fell 3.14 / 5.07 / 2.46 us after the step (tt / ss_cold
@@ -168,9 +168,9 @@ across any terminal pair. The largest such voltage once BV has risen is held by 
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| startup_lvt_bv | start-up at the design point's EMF | <= 1.95 V | {{startup_lvt_bv.tt}} V | {{startup_lvt_bv.range}} V | extracted |
-| rf_step_lvt_bv | the RF step | <= 1.95 V | {{rf_step_lvt_bv.tt}} V | {{rf_step_lvt_bv.range}} V | extracted |
-| overdrive_lvt_bv | overdrive from rest at the clamp point's EMF | <= 1.95 V | **{{overdrive_lvt_bv.tt}} V** | **{{overdrive_lvt_bv.range}} V** | extracted |
+| startup_lvt_bv | start-up at the design point's EMF | <= 1.95 V | 1.177 V | 1.101-1.236 V | extracted |
+| rf_step_lvt_bv | the RF step | <= 1.95 V | 1.782 V | 1.782-1.804 V | extracted |
+| overdrive_lvt_bv | overdrive from rest at the clamp point's EMF | <= 1.95 V | **2.131 V** | **2.092-2.190 V** | extracted |
 
 In the overdrive BV rises while VRECT is still near its peak, so the third row reads the voltage at
 BV's rise and misses its limit (section 6.2).
@@ -184,8 +184,8 @@ same CI run, is given below.
 |---|---|---|---|---|---|
 | drc | the kit's KLayout deck and Magic's full rules | 0 errors | 0 | - | layout |
 | lvs | Magic extraction against the schematic (netgen) | match | match | - | layout |
-| rect_iout | current into VRECT held at 1.5 V, 1.0 V amplitude | >= 30 uA | {{rect_iout.tt}} uA | {{rect_iout.range}} uA | extracted |
-| rect_stack_ratio | VRECT / VS1 at that point | >= 2.85 | {{rect_stack_ratio.tt}} | {{rect_stack_ratio.range}} | extracted |
+| rect_iout | current into VRECT held at 1.5 V, 1.0 V amplitude | >= 30 uA | 43.42 uA | 36.99-45.65 uA | extracted |
+| rect_stack_ratio | VRECT / VS1 at that point | >= 2.85 | 2.897 | 2.895-2.897 | extracted |
 
 ## 5 Typical curves
 

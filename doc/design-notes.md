@@ -114,11 +114,11 @@ knee near 1.8 V; a MIM divider in the same ratio makes the tap follow VRECT at l
   `benches/sweeps/limiter_events.sp` (limiter, pg_ref, pg_comp and switch on a Thevenin stand-in:
   2.6 V, 25 kohm at the design point's EMF, 3.6 V, 6 kohm at the clamp point's), seconds a case.
 
-The CI run that README.md names (rectifier extracted) gives limiter_pm {{limiter_pm.range}} deg
-over the corners (lowest case), the knee at {{limiter_knee.range}} V (30 samples at tt
-{{limiter_knee_mismatch.range}} V), rf_step's highest VOUT {{rf_step_vout_max.range}} V, overdrive's
-final-window peak-to-peak {{overdrive_vrect_pp.range}} mV and start-up's highest VOUT
-{{startup_vout_max.range}} V. Its drain at 1.5 V is {{drain_1v5.tt}} nA at tt, over the plan's
+The CI run that README.md names (rectifier extracted) gives limiter_pm 57.92-66.53 deg
+over the corners (lowest case), the knee at 1.714-1.807 V (30 samples at tt
+1.766-1.836 V), rf_step's highest VOUT 1.876-1.905 V, overdrive's
+final-window peak-to-peak 0.7057-1.124 mV and start-up's highest VOUT
+1.791-1.923 V. Its drain at 1.5 V is 497.2 nA at tt, over the plan's
 300 nA aim (the 600 nA row holds), mostly the sense stack. The design runs before it (`signoff sim
 signoff/tupwell.toml limiter_loop --corner C -j 3`) gave lowest cases of 70.0 / 69.9 / 65.8 deg
 (tt / ss_cold / ff_hot, heavy clamp), overshoots below 0.025, light clamp overdamped; from the
@@ -407,8 +407,11 @@ C_c from each node's capacitances, misses it while the transistors lose stage 2'
 | ss_cold | 8.84 uA | 4.65 um | 270.4 to 614.2 uA |
 | ff_hot | 13.36 uA | 3.03 um | 273.4 to 409.6 uA |
 
-W_n = 4.65 um (ss_cold) would meet it everywhere; the rectifier was not resized. The stretch row
-stands in `signoff/pending` (stretch-iout_0v8), the CI run giving 12.70 uA at tt.
+W_n = 4.65 um (ss_cold) would meet it everywhere. A 4.7 um stage, drawn and extracted on the branch
+rect-wide (commit b825e71), gave 23.67 / 29.96 / 32.56 uA (ss_cold / tt / ff_hot) but moves the
+design and clamp points' EMFs and every whole-IP bench's state, and was not landed. The stretch row
+stands in `signoff/pending` (stretch-iout_0v8), the CI run that README.md names giving
+12.50 uA at tt.
 
 ## 6 Grounded-body stack and the model's sweeps
 
@@ -502,10 +505,10 @@ ss_cold 90.43 / 105.5 mV with low / high passives.
 
 ### 7.4 CI time
 
-The CI run that README.md names took {{ci_seconds}} s of wall time on 8 cores, both configurations
-and limiter_loop's three decks side by side. The long poles are overdrive and startup, from rest (45
-and 40 us at 40 ps), then limiter_loop's light clamp (33 us from its state) and rf_step (~19 us).
-README.md gives each deck's seconds.
+The CI run that README.md names took 3764 s of wall time on 8 cores, both configurations
+and limiter_loop's three decks side by side. The long poles are startup and overdrive, from rest (40
+and 45 us at 40 ps), then limiter_loop's light clamp (33 us from its state) and brownout (45 us):
+1218, 1170, 1082 and 1060 s at the slowest corner. README.md gives each deck's seconds.
 
 ### 7.5 Input impedance
 
