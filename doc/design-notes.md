@@ -499,9 +499,13 @@ against 378 s; a 40 ps run from an 80 ps state moved VRECT 32 mV in 5 us. All us
 ### 7.3 Crossings
 
 `make crossings` runs each block's shortest bench at the four crossings beyond the three corners
-and the rectifier alone at ff_hot, VRECT held at 1.2 V. On the merged design (schematic) its 21 runs
-passed in 29 s, so no crossing row: idle drain 541.8 nA at ff_hot, high passives; hysteresis at
-ss_cold 90.43 / 105.5 mV with low / high passives.
+and the rectifier alone at ff_hot, VRECT held at 1.2 V. Run again on the cells of commit 740c2c0
+(`python3 -m tupwell.crossings --jobs 1`, schematic): 21 runs, none failed, no figure missed. The
+limiter's sense current at 1.52 V is 64.6 / 627.6 / 145.6 nA (ss_cold_rclow / ff_hot_rchigh /
+tt_rchigh), its clamp current at 1.97 V 4.57-4.66 mA; PG's thresholds 1.425-1.441 V rise and
+1.332-1.351 V fall, hysteresis 86.5-93.2 mV; the reference 15.6-21.0 nA. The idle drain at 1.5 V is
+450.5 / 563.5 nA at tt_rchigh / tt_rclow and 1002 nA at ff_hot_rchigh, where no row judges it
+(drain_1v5 is a typical-corner row). No crossing row was added.
 
 ### 7.4 CI time
 
