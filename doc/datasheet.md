@@ -89,7 +89,7 @@ The monitor's figures are given below. All are schematic.
 | pg_low_ramp_mismatch | the same, 30 samples at tt | <= 0.3 V | 4.8-15.1 uV | - | schematic |
 | ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | 18.17 nA | 14.86-22.96 nA | schematic |
 | ref_startup_mismatch | the same, 30 fixed-seed mismatch samples at each corner | >= 10 nA | 14.25-21.46 nA | 11.79-26.94 nA | schematic |
-| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | 0.007821 V | 0.003232-0.01344 V | schematic |
+| ref_pg_low | PG's highest value in the same runs | <= 0.3 V | 7.8 mV | 3.2-13.4 mV | schematic |
 | drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | 497.2 nA | - | schematic |
 
 ### 4.4 Start-up
@@ -103,7 +103,7 @@ and EN tied high.
 | function | the same at every corner | >= 1.2 V | 1.778 V | 1.740-1.778 V | extracted |
 | startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | 1.837 V | 1.791-1.923 V | extracted |
 
-PG rose once at every corner, at 7.8 us at tt.
+PG rose once at every corner, at 7.03 / 8.43 / 5.84 us (tt / ss_cold / ff_hot).
 
 ### 4.5 Limiter
 
