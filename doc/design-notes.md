@@ -487,6 +487,9 @@ against 378 s; a 40 ps run from an 80 ps state moved VRECT 32 mV in 5 us. All us
   3.3 mV in the first 150 ns after the restart and recovered over ~3 us, so the 1-us means 1-2 and
   3-4 us read 1.33 mV apart (limit 1 mV); one more 12 us state run left 1.42 mV. The step moved
   from 4 to 5 us, as in rf_step, whose means 2-3 and 4-5 us read 0.46 mV from the same state.
+- **load_0v8 ran out of time in a CI run.** At commit 740c2c0 the stretch row printed 'not
+  measured': ngspice had not finished after the bench's 10 minutes (529 s in the run at b26ac04;
+  a crossings run shared the machine at the start, likely the cause). Its budget is now 20 minutes.
 - **The start-up counted a PG edge at t = 0.** At ss_cold a crossing at 0.09 ns, where PG and
   VRECT/2 are both zero. Crossings are counted from 100 ns.
 - **Held outputs below PG's rise did not settle.** Datasheet runs with VOUT held at 1.2 and 1.35 V
