@@ -116,6 +116,39 @@ XB2 b2 b2 nb nb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd
 XB1 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
 XSB VRECT nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125
 
+* ---- release: below the knee, a second comparison pulls NG down whatever the OTA holds.
+* The OTA's PMOS diode loads need VRECT above |Vgs_p| + nt, so with the shunt's replica in its
+* tail (uA at heavy clamp) the pair has no drain voltage below ~1.65 V, I1 = I2 and NG is left
+* where it was (design notes, clamp release). This pair's load is a PMOS current source, which
+* needs ~0.1 V, so rel is valid from VRECT ~1.05 V, where the reference runs.
+* Pair: natives as in the OTA; tail I_U/2 from VBN plus a 1/476 replica of the shunt, so that
+* rel turns within ~0.2 us at the clamp currents and the tail is I_U/2 at idle
+XDT nd VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XDR nd NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XD1 rel tap nd VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=2 as=2 pd=9 ps=9 nrd=0.125 nrs=0.125
+XD2 VRECT VREF nd VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=2 as=2 pd=9 ps=9 nrd=0.125 nrs=0.125
+* load: 0.3 of the tail (a diode fed by I_U/8 plus a 1/1900 replica, copied 1.2 times), so that
+* rel rises once XD1 carries less than 0.3 of the tail, tap ~28 mV under VREF (VRECT ~75 mV
+* under the knee): clear of the knee over mismatch, above where the OTA loses its headroom
+XDB pbd VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XDBR pbd NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XDP pbd pbd VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 nrd=0.5 nrs=0.5
+XDS rel pbd VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.4 nrs=0.4
+* Two inverters square rel up to rel2. rel's low level is the pair's tail node (0.45-0.55 V),
+* within ~50 mV of a 5 V NMOS threshold at ff_hot, where XRS on rel leaked ~20 nA from NG and
+* moved light clamp by +16 mV. Long devices keep the crowbar current of a slow ramp in nA.
+XIR1P relb rel VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XIR1N relb rel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XIR2P rel2 relb VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XIR2N rel2 relb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+* Pull-down while rel2 is high: a 1/570 replica of the shunt, which lets a heavy shunt go in
+* ~1 us and weakens as NG falls, so that VRECT's rise after a release ends within ~0.1 V of the
+* knee (1/50 overshot to 2.08 V), and a 4 I_U sink that takes NG to VSS within ~20 us. Nothing
+* flows at idle (NG at VSS).
+XRS NG rel2 rr VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
+XRR rr NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.2 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
+XRC rr VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 nrd=0.125 nrs=0.125
+
 * ---- well junction: XB2's p-well sits in a DNW tied to VRECT (~15 x 20 um); the DNW-substrate
 * junction is modelled, the p-well-DNW one (kit's pw2dn, ~1 pA) is left out because it stalls
 * the slow-ramp transient (design notes)
@@ -136,6 +169,12 @@ CWr2 r2 VSS 1f
 CWbvb bvb VSS 2f
 CWnb nb VSS 3f
 CWb2 b2 VSS 2f
+CWnd nd VSS 2f
+CWrel rel VSS 2f
+CWpbd pbd VSS 2f
+CWrr rr VSS 1f
+CWrelb relb VSS 1f
+CWrel2 rel2 VSS 1f
 CWs8 s8 VSS 1f
 CWs7 s7 VSS 1f
 CWs6 s6 VSS 1f
