@@ -9,6 +9,7 @@
 #   make pg-rate        pg_ramp at 10, 1, 0.1 and 0.01 V/ms (RATE_CORNER, tt by default)
 #   make rect-dev       the rectifier alone from an ideal drive, at the three corners
 #   make limiter-dev    the limiter: knee, back-up, events on a rectifier stand-in, three corners
+#   make limiter-release  the limiter's gate started high with VRECT held below the knee, three corners
 #   make gds            the rectifier's layout, build/gds/rectifier.gds (layout/rectifier.py)
 #   make layout-png     the same, rendered to doc/rectifier_layout.png
 #   make crossings      each block's shortest bench at the crossings beyond the three corners
@@ -104,6 +105,17 @@ rect-dev:
 
 limiter-dev:
 	$(PYTHON) -m tupwell.limiter_sweep --jobs 2 --out build/limiter/runs
+
+# a shunt left on below the knee (benches/sweeps/limiter_release.sp): one line per held VRECT and
+# starting NG, with the current still drawn 2 and 20 us later; fails when a corner prints no line
+.PHONY: limiter-release
+limiter-release:
+	@for c in $(CORNERS); do \
+	  $(PYTHON) -m tupwell.spice $$c benches/sweeps/limiter_release.sp cells/limiter.spice \
+	    cells/pg_ref.spice cells/pg_comp.spice --out build/sweeps/release/$$c > build/sweeps/release_$$c.log || \
+	    { cat build/sweeps/release_$$c.log; exit 1; }; \
+	  echo "== $$c, schematic (build/sweeps/release/$$c)"; \
+	  grep '^release ' build/sweeps/release_$$c.log || exit 1; done
 
 clean:
 	rm -rf build tests/cases/*.raw

@@ -10,6 +10,7 @@ Clamp released: the clamp point's held output let go onto its load (project rows
 * Figures (each from a measure that must find its value):
 *   vrect_hold_v   VRECT's mean over the hold's last 0.5 us
 *   vrect_dip_v    VRECT's lowest value after the release
+*   vout_max_v     VOUT's highest value from VRECT's dip on
 *   vout_min_v     VOUT's lowest value over the final window, t_win after the release
 *   pg_min_ratio   PG's lowest value over that window as a fraction of VRECT (high above 0.5)
 .include $ROOT/benches/source.inc
@@ -55,10 +56,27 @@ if m_vh < 0 or m_dip < 0
   echo "error: no VRECT over the hold or after the release"
   quit 1
 end
+* VOUT leaves the hold at 2.0 V, so its highest value is read from VRECT's dip on: the first
+* time VRECT falls to within 1 mV of its lowest value
+let dip_level = m_dip + 1e-3
+let m_tdip = -1
+let m_vomax = -1
+meas tran m_tdip when v(vrect)=$&dip_level fall=1 from=$&t_rel
+if m_tdip < 0
+  echo "error: VRECT's dip after the release was not found"
+  quit 1
+end
+meas tran m_vomax max v(vout) from=$&m_tdip to=$&tstop
+if m_vomax < 0
+  echo "error: no VOUT after VRECT's dip"
+  quit 1
+end
 let vh = m_vh
 let dip = m_dip
+let vomax = m_vomax
 echo "vrect_hold_v = $&vh"
 echo "vrect_dip_v = $&dip"
+echo "vout_max_v = $&vomax"
 
 * ---- final window ----
 let tw0 = t_rel + t_win
