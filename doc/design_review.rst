@@ -3,9 +3,9 @@ Tupwell design review table
 
 The project's one review table holds each finding of the plan's design review (R1-R13), the second
 review's two cases, the review of the first cut (F1-F4), the review of the plan for the layout and
-the model (P1-P5), the review of the second landing (F5-F10) and the review of the limiter's
-second-cut plan (L1-L5), each with the test or run that shows it and where it stands. "Run" names a
-command of this repository. Each figure says whether it is from the schematic or from the extracted
+the model (P1-P5), the review of the second landing (F5-F10), the review of the limiter's
+second-cut plan (L1-L5) and the cases filed against the landed design, each with the test or run
+that shows it and where it stands. "Run" names a command of this repository. Each figure says whether it is from the schematic or from the extracted
 rectifier (drawn by ``layout/rectifier.py``, capacitance extraction by signoff; the other blocks
 are always schematics) or from the loss model (``tupwell/model.py``, R3 and P3). What is not met
 stands in ``signoff/pending``.
@@ -22,7 +22,7 @@ Runs named below:
   and limiter_loop at the three corners on the merged design (second-cut comparator, limiter with
   its fast path, extracted rectifier), and the same benches with the release path (design notes,
   section 3.2).
-- *CI run*: ``.ci/run`` on a fresh clone with an empty HOME (``make test``) at commit b26ac04,
+- *CI run*: ``.ci/run`` on a fresh clone with an empty HOME (``make test``) at commit 8f83ae0,
   whose figures are in the README; rows from its ``build/signoff/*/spec/values.csv``.
 
 Plan review (R1-R13)
@@ -49,14 +49,14 @@ Plan review (R1-R13)
      - ``make limiter-sweep`` (limiter alone, three corners);
        ``limiter_knee`` (limiter with the real reference) with the project rows ``limiter_knee``
        and ``limiter_knee_mismatch`` (1.65-1.95 V); rows ``clamp_1v8`` and ``iout_1v0``
-     - met (CI run): knee 1.714-1.807 V over the corners and 1.766-1.836 V
-       over 30 samples at tt (schematic limiter and reference); clamp_1v8 -1439.3 uA at tt and
-       -1480.7 to -1356.9 uA over the corners (extracted rectifier)
+     - met (CI run): knee 1.707-1.807 V over the corners and 1.768-1.840 V
+       over 30 samples at tt (schematic limiter and reference); clamp_1v8 -1440.6 uA at tt and
+       -1482.2 to -1355.2 uA over the corners (extracted rectifier)
    * - R3
      - PCE budget above the physical ceiling
      - ``load_1v0`` schematic and extracted; the model bench ``model`` prints the
        resistive-switch ceiling beside each model PCE
-     - met: PCE 53.29 % extracted at tt, 51.20-53.39 % over the corners (CI run),
+     - met: PCE 53.28 % extracted at tt, 51.18-53.37 % over the corners (CI run),
        under the model's ceiling of 55.75 % at 1.0 V, tt (67.70 / 41.24 % at 0.8 /
        1.4 V; model bench, ``signoff sim signoff/tupwell.toml model --corner tt``)
    * - R4
@@ -84,14 +84,14 @@ Plan review (R1-R13)
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high
        and Iref >= 10 nA
-     - built; CI run: drain 497.2 nA at tt, against 600 nA (the bench gave the figure, so PG
-       was high and Iref at least 10 nA); the third cut's sense stack raised it from ~300 nA
+     - built; CI run: drain 508.6 nA at tt, against 600 nA (the bench gave the figure, so PG
+       was high and Iref at least 10 nA); the third cut's sense stack raised it from ~300 nA, the limiter's release by 11 nA
    * - R8
      - start-up read at one instant can hide a hiccup
      - ``startup``: lowest VOUT over the final 22 us after PG's last edge, PG's edges printed;
        ``vout_max_v`` now from PG's first rise to the end (project row ``startup_vout_max``)
-     - met (CI run, extracted rectifier): vout_v 1.740-1.778 V; vout_max_v
-       1.791-1.923 V; the bench ends in an error unless PG's last edge precedes the
+     - met (CI run, extracted rectifier): vout_v 1.741-1.778 V; vout_max_v
+       1.788-1.923 V; the bench ends in an error unless PG's last edge precedes the
        final window
    * - R9
      - clamp sign and searches can fail silently
@@ -99,7 +99,7 @@ Plan review (R1-R13)
        with VRECT - 2.0 V; the EMF searches in ``benches/load.inc`` and ``benches/rect_dc.sp``
        end in an error after 5 transients, and each transient must reach its stop time (a
        measure over a window past the data reads 0 in ngspice)
-     - built; clamp_1v8 -1439.3 uA at tt, extracted (CI run)
+     - built; clamp_1v8 -1440.6 uA at tt, extracted (CI run)
    * - R10
      - settling judged on the output current alone
      - ``benches/load.inc``: two successive 100-cycle means of I_out, VS1, VS2 and VRECT/VS1 must
@@ -116,7 +116,7 @@ Plan review (R1-R13)
      - limiter stability judged with an ideal stand-in
      - ``limiter_loop``: the whole IP clamping with RF running, a 20 uA step at VRECT, PM from the
        overshoot (an estimate, said so), EN high and EN low
-     - met (CI run): 62.47 deg at tt, 57.92-66.53 deg over the corners, the
+     - met (CI run): 61.85 deg at tt, 57.05-66.55 deg over the corners, the
        lowest of three cases each; see F2, F6 and L4
    * - R13
      - planted faults that cannot be caught
@@ -227,19 +227,19 @@ Review of the plan for the layout and the model (P1-P5)
      - met: pce_err_pp 0.064 / 0.549 / 0.173 pp (tt / ss_cold / ff_hot; model against extracted,
        design notes, section 5); fault 2 by hand in a scratch copy: pce_err_pp 69.69 /
        67.68 / 69.15 pp (extracted PCE -6.68 % at 0.8 V, tt, against the model's 63.01 %), and
-       caught by signoff's faults check in the CI run; model_pce 0.0721-0.2283 pp there
+       caught by signoff's faults check in the CI run; model_pce 0.0701-0.2310 pp there
    * - P4
      - overdrive can pass with a dead or oscillating IP
      - ``overdrive``: PG must be high over the final window (an error otherwise), VOUT's lowest
        and VRECT's highest value and peak-to-peak there are rows
-     - met (CI run): VRECT's peak-to-peak 0.7057-1.124 mV and VOUT at least
+     - met (CI run): VRECT's peak-to-peak 0.7066-1.145 mV and VOUT at least
        1.768-1.771 V over the final window. The bench caught the second cut's ss_cold
        sag after an overdrive (VOUT 1.143 V, VRECT 20.26 mV p-p), which the third cut removed
    * - P5
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one
        transient; ``.ci/run`` prints its wall time
-     - not met: the CI run took 3764 s with both configurations and the three faults
+     - not met: the CI run took 4077 s (27,670 CPU seconds) with both configurations and the three faults
        (README); see F9 and L5
 
 Review of the second landing (F5-F10)
@@ -280,7 +280,7 @@ Review of the second landing (F5-F10)
        devices after BV rises (<= 1.95 V) in ``overdrive``, ``rf_step`` and ``startup``, every
        corner. ``overdrive`` prints the peak before BV rises and its time above 1.95 V
      - not met for overdrive: BV rises while VRECT is still near its 3.5 V peak, so the row reads
-       2.092-2.190 V in the CI run (``signoff/pending``, three attempts). Met in ``rf_step`` and ``startup``. The
+       2.091-2.189 V in the CI run (``signoff/pending``, three attempts). Met in ``rf_step`` and ``startup``. The
        time above 1.95 V before BV rises (2.9-3.5 us) stands in ``signoff/pending:
        lvt-overvoltage``
    * - F8
@@ -289,14 +289,14 @@ Review of the second landing (F5-F10)
      - rewritten. The design notes are short notes, one section a block, each failure with its
        run, cause and fix, and the limiter's section ends at the figures in ``signoff/pending``.
        The datasheet's sections are numbered and each row names its run. Notes, datasheet and
-       README cite the CI run at commit b26ac04. Not yet read at a review
+       README cite the CI run at commit 8f83ae0. Not yet read at a review
    * - F9
      - CI runs past 30 minutes
      - per-corner committed starting states, the 80 ps step checked against 40 ps on one corner
        before it is used, and the CI wall time and each deck's seconds in the README
      - built: ``make states`` (``benches/states/``), ``make step-compare`` (80 ps read 5 mV more
        peak-to-peak than 40 ps on rf_step, so no bench uses it), limiter_loop's three decks side by
-       side. Not met: the CI run took 3764 s, above 30 minutes; the wall time and each
+       side. Not met: the CI run took 4077 s, above 30 minutes; the wall time and each
        deck's seconds are in the README
    * - F10
      - PG says good through a brown-out
@@ -307,8 +307,8 @@ Review of the second landing (F5-F10)
        ``brownout_vout_min``; pg_comp's third cut (bootstrapped divider, OTA, raised thresholds).
        Design runs (``signoff sim signoff/tupwell.toml brownout --corner C -j 1``, commit b695286,
        extracted rectifier): PG high below 1.2 V for 0.999 / 2.805 / 0.510 us (tt / ss_cold /
-       ff_hot; second cut 15.7 us at tt), final-window VOUT 1.760 / 1.760 / 1.755 V. CI run:
-       0.5097-2.805 us and 1.755-1.760 V. Not met at ss_cold:
+       ff_hot; second cut 15.7 us at tt), final-window VOUT 1.760 / 1.760 / 1.755 V. CI run at
+       commit 8f83ae0, after the limiter's release: 0.4665-2.632 us and 1.730-1.751 V. Not met at ss_cold:
        ``brownout_pg_below`` stands in ``signoff/pending`` with three attempts
 
 Review of the limiter's second-cut plan (L1-L5)
@@ -351,3 +351,19 @@ Review of the limiter's second-cut plan (L1-L5)
        ``rf_step`` started from the delivering state, the 80 ps step checked against 40 ps. The
        CI wall time and each deck's seconds in the README
      - not met, as F9
+
+Cases filed against the landed design
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - case
+     - finding
+     - shown by
+     - where it stands
+   * - C1
+     - the shunt stays on below the knee after the clamp's held output is let go
+     - ``clamp_release`` rows, three corners and 6 samples at tt
+     - fixed by the limiter's release (design notes 3): VOUT 1.734-1.794 V, PG high (CI run)

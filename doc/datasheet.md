@@ -60,13 +60,13 @@ The figures of the rectifier delivering into a held output are given below.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | 42.65 uA | 36.48-44.21 uA | extracted |
-| pce_1v0 | PCE at that point | >= 30 % | 53.29 % | 51.20-53.39 % | extracted |
-| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | 53.29 % | - | extracted |
+| iout_1v0 | current into VOUT held at 1.5 V, 1.0 V amplitude | >= 20 uA | 42.63 uA | 36.46-44.19 uA | extracted |
+| pce_1v0 | PCE at that point | >= 30 % | 53.28 % | 51.18-53.37 % | extracted |
+| pce_1v0_stretch | the same PCE, stretch row (tt) | >= 45 % | 53.28 % | - | extracted |
 | stack_ratio | VRECT / VS1 at that point | >= 2.7 | 2.899 | 2.896-2.899 | extracted |
-| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **12.50 uA** | - | extracted |
-| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | -1439.3 uA | -1480.7 to -1356.9 uA | extracted |
-| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | 0.0721 pp | 0.0721-0.2283 pp | model against extracted |
+| iout_0v8_stretch | current into 1.5 V from 0.8 V, stretch row (tt) | >= 20 uA | **12.48 uA** | - | extracted |
+| clamp_1v8 | current into VOUT held at 2.0 V, 1.8 V amplitude | <= 1 uA | -1440.6 uA | -1482.2 to -1355.2 uA | extracted |
+| model_pce | model PCE against the transistors at 0.8, 1.0 and 1.4 V, largest difference | <= 5 pp | 0.0701 pp | 0.0701-0.2310 pp | model against extracted |
 
 The clamp current is negative because the limiter sinks from the held output through the closed
 switch once VRECT is clamped below 2.0 V. At the iout_1v0 point the same CI run printed a smallest
@@ -90,7 +90,7 @@ The monitor's figures are given below. All are schematic.
 | ref_startup | lowest reference current after a 100 ns step and a 1 ms ramp to 1.2 V | >= 10 nA | 18.17 nA | 14.86-22.96 nA | schematic |
 | ref_startup_mismatch | the same, 30 fixed-seed mismatch samples at each corner | >= 10 nA | 14.25-21.46 nA | 11.79-26.94 nA | schematic |
 | ref_pg_low | PG's highest value in the same runs | <= 0.3 V | 7.8 mV | 3.2-13.4 mV | schematic |
-| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | 497.2 nA | - | schematic |
+| drain_1v5 | drain from VRECT = 1.5 V, no RF, PG high (tt) | <= 600 nA | 508.6 nA | - | schematic |
 
 ### 4.4 Start-up
 
@@ -100,10 +100,10 @@ and EN tied high.
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
 | function_tt | lowest VOUT in the final 22 us (tt) | >= 1.5 V | 1.778 V | - | extracted |
-| function | the same at every corner | >= 1.2 V | 1.778 V | 1.740-1.778 V | extracted |
-| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | 1.837 V | 1.791-1.923 V | extracted |
+| function | the same at every corner | >= 1.2 V | 1.778 V | 1.741-1.778 V | extracted |
+| startup_vout_max | highest VOUT from PG's first rise | <= 2.0 V | 1.838 V | 1.788-1.923 V | extracted |
 
-PG rose once at every corner, at 7.03 / 8.43 / 5.84 us (tt / ss_cold / ff_hot).
+PG rose once at every corner, at 7.08 / 8.48 / 5.90 us (tt / ss_cold / ff_hot).
 
 ### 4.5 Limiter
 
@@ -117,14 +117,32 @@ EN low for 10 us and high again, and judge a final window that begins 20 us afte
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | 1.807 V | 1.714-1.807 V | schematic |
-| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | 1.766-1.836 V | - | schematic |
-| limiter_pm | lowest loop phase margin of the three cases | >= 45 deg | 62.47 deg | 57.92-66.53 deg | extracted |
-| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | 1.772 V | 1.771-1.787 V | extracted |
+| limiter_knee | VRECT at 1 uA of limiter current, 2 V/s ramp, real reference | 1.65-1.95 V | 1.807 V | 1.707-1.807 V | schematic |
+| limiter_knee_mismatch | the same, 30 samples at tt | 1.65-1.95 V | 1.768-1.840 V | - | schematic |
+| limiter_pm | lowest loop phase margin of the three cases | >= 45 deg | 61.85 deg | 57.05-66.55 deg | extracted |
+| overdrive_vout_max | highest VOUT over the run | <= 2.0 V | 1.773 V | 1.771-1.789 V | extracted |
 | overdrive_vout_min | lowest VOUT in the final window | >= 1.2 V | 1.769 V | 1.768-1.771 V | extracted |
 | overdrive_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.773 V | 1.772-1.775 V | extracted |
-| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7057 mV | 0.7057-1.124 mV | extracted |
+| overdrive_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7066 mV | 0.7066-1.145 mV | extracted |
 | overdrive_pg_below | longest time PG is high with VRECT below 1.2 V after PG's first rise | <= 1 us | 0 us | 0 us | extracted |
+
+Below the knee a second comparison, which works down to where the reference runs, lets the shunt
+go whatever gate voltage the OTA held. The clamp release rows below show it. The output is held at
+2.0 V at the clamp point's EMF for 3 us, as clamp_1v8 holds it, and is then let go onto 75 kohm and
+100 pF with EN high. VRECT dips after the release until the shunt has let go, and the window lies
+15-17 us after the release.
+
+| row | condition | limit | tt | three corners | source |
+|---|---|---|---|---|---|
+| clamp_release_vout | lowest VOUT in the window | >= 1.5 V | 1.769 V | 1.768-1.771 V | extracted |
+| clamp_release_vout_mismatch | the same, 6 fixed-seed mismatch samples at tt | >= 1.5 V | 1.734-1.794 V | - | extracted |
+| clamp_release_pg | lowest PG in the window, as a fraction of VRECT | >= 0.5 | 0.9995 | 0.9971-0.9998 | extracted |
+| clamp_release_pg_mismatch | the same, 6 samples at tt | >= 0.5 | 0.9994-0.9995 | - | extracted |
+| clamp_release_vout_max | highest VOUT from VRECT's dip on | <= 2.0 V | 1.790 V | 1.779-1.809 V | extracted |
+| clamp_release_vout_max_mismatch | the same, 6 samples at tt | <= 2.0 V | 1.775-1.821 V | - | extracted |
+
+VRECT's lowest value after the release was 1.560 / 1.591 / 1.529 V (tt / ss_cold / ff_hot) and
+1.392-1.588 V over the samples, as the same run printed.
 
 ### 4.6 Rise of the RF level
 
@@ -134,14 +152,14 @@ The final window lies 11-14 us after the rise.
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| rf_step_vout_max | highest VOUT after the step | <= 2.0 V | 1.881 V | 1.876-1.905 V | extracted |
+| rf_step_vout_max | highest VOUT after the step | <= 2.0 V | 1.882 V | 1.876-1.905 V | extracted |
 | rf_step_vrect_min | lowest VRECT in the final window | >= 1.2 V | 1.772 V | 1.771-1.775 V | extracted |
 | rf_step_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.773 V | 1.772-1.776 V | extracted |
-| rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7604 mV | 0.6637-0.8888 mV | extracted |
+| rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7652 mV | 0.6516-0.8961 mV | extracted |
 | rf_step_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0 us | 0 us | extracted |
 
-The same rise in 100 ns (`make rf-step-100ns`, tt, extracted, a design run outside CI) took VOUT
-to 1.929 V, with VRECT settled at 1.775 V and 0.71 mV peak-to-peak.
+The same rise in 100 ns (`make rf-step-100ns`, tt, extracted, a design run outside CI on the cells
+of commit 8f83ae0) took VOUT to 1.930 V, with VRECT settled at 1.772 V and 0.75 mV peak-to-peak.
 
 ### 4.7 Brown-out
 
@@ -151,15 +169,17 @@ to 15 kohm for 20 us and back. The final window lies 17-20 us after the load has
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| brownout_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0.9993 us | **0.5097-2.805 us** | extracted |
-| brownout_vout_min | lowest VOUT in the final window, PG high there | >= 1.2 V | 1.760 V | 1.755-1.760 V | extracted |
+| brownout_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0.9251 us | **0.4665-2.632 us** | extracted |
+| brownout_vout_min | lowest VOUT in the final window, PG high there | >= 1.2 V | 1.730 V | 1.730-1.751 V | extracted |
 
-In design runs on the same cells (commit b695286, `signoff sim signoff/tupwell.toml brownout
---corner C -j 1`, extracted, outside CI) PG fell 3.14 / 5.07 / 2.46 us after the step (tt / ss_cold
-/ ff_hot) with VRECT at 1.053 / 0.900 / 1.108 V. VRECT's lowest was 0.741 / 0.722 / 1.060 V, and
-from the step to PG's fall it fell at 0.23 / 0.17 / 0.28 V/us on average. At ss_cold PG stays high
-below 1.2 V for longer than 1 us, so brownout_pg_below is not met there (section 8); at tt it is
-met by under 1 ns. After the load returns the IP delivers again at every corner with PG high.
+In the same CI run PG fell 3.07 / 4.89 / 2.42 us after the step (tt / ss_cold / ff_hot) with VRECT
+at 1.062 / 0.911 / 1.115 V. VRECT's lowest was 0.745 / 0.722 / 1.068 V, and from the step to PG's
+fall it fell at 0.23 / 0.18 / 0.28 V/us on average. At ss_cold PG stays high below 1.2 V for longer
+than 1 us, so brownout_pg_below is not met there (section 8); at tt it is met by 75 ns. After the
+load returns the IP delivers again at every corner with PG high. At tt VOUT was still rising toward
+the knee in the final window. In a design run with the shunt's gate saved (a scratch copy of the
+deck, tt, extracted, cells of commit 8f83ae0) VRECT overshot to 1.866 V after the restart, fell to
+1.682 V as the gate rose to 0.76 V, and then rose at ~10 mV/us while the gate stayed there.
 
 ### 4.8 Device range
 
@@ -168,9 +188,9 @@ across any terminal pair. The largest such voltage once BV has risen is held by 
 
 | row | condition | limit | tt | three corners | source |
 |---|---|---|---|---|---|
-| startup_lvt_bv | start-up at the design point's EMF | <= 1.95 V | 1.177 V | 1.101-1.236 V | extracted |
+| startup_lvt_bv | start-up at the design point's EMF | <= 1.95 V | 1.178 V | 1.102-1.237 V | extracted |
 | rf_step_lvt_bv | the RF step | <= 1.95 V | 1.782 V | 1.782-1.804 V | extracted |
-| overdrive_lvt_bv | overdrive from rest at the clamp point's EMF | <= 1.95 V | **2.131 V** | **2.092-2.190 V** | extracted |
+| overdrive_lvt_bv | overdrive from rest at the clamp point's EMF | <= 1.95 V | **2.131 V** | **2.091-2.189 V** | extracted |
 
 In the overdrive BV rises while VRECT is still near its peak, so the third row reads the voltage at
 BV's rise and misses its limit (section 6.2).
@@ -253,6 +273,8 @@ draws 1 uA at 1.807 / 1.805 / 1.714 V at tt / ss_cold / ff_hot. At VRECT = 1.5 V
 draws 139.7 / 55.5 / 613.4 nA. Below the knee this current is mostly the sense stack's own, which
 the third cut raised 32 times so that the tap forgets an overdrive quickly, and at ff_hot it
 may reach 1 uA by itself, so the ff_hot figure likely reads the stack rather than the shunt (the two currents were not separated by a run).
+The plot and these figures come from the cells of commit 4dfd16a, before the limiter's release was
+added; limiter_knee in the CI run reads 1.807 / 1.805 / 1.707 V.
 
 ## 6 Special cases
 
@@ -379,9 +401,10 @@ Every row or part not met stands in `signoff/pending` with its figure, and is li
 - iout_0v8_stretch, a stretch row that gates nothing, misses 20 uA at tt (section 4.2).
 - well-diodes-pw2dn. The p-well to deep n-well junctions are capacitances, not the kit's diode,
   which stalls ngspice, and their fA leakage is left out.
-- brownout_pg_below. After the load step PG stays high with VRECT below 1.2 V for 2.8 us at
+- brownout_pg_below. After the load step PG stays high with VRECT below 1.2 V for 2.6 us at
   ss_cold, against 1 us (section 4.7). Below ~1.15 V the comparator's 5 V PMOS mirror is
   subthreshold; three attempts are recorded.
 The limiter's drain at 1.5 V rose with its third cut, so the whole drain exceeds the plan's aim of
-300 nA while it meets the 600 nA row. Only the rectifier is drawn. The limiter, the monitor, the
+300 nA while it meets the 600 nA row. The CI run took 68 minutes and 27,670 CPU seconds, above the
+plan's 30 minutes and 11,000 CPU seconds (README.md). Only the rectifier is drawn. The limiter, the monitor, the
 switch and C_R are schematics.

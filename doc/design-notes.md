@@ -110,16 +110,26 @@ knee near 1.8 V; a MIM divider in the same ratio makes the tap follow VRECT at l
 
 - While BV is low XBP1/XBP2 turn every copy off, XBN and the native XBNN hold NG at VSS (bvb skewed,
   3.2), and the back-up stack (PMOS, NMOS and mirror diodes, 40 times into XSB) holds VRECT.
+- Release: a second native pair (XD1, XD2) compares the tap with VREF. Its load is a PMOS current
+  source of 0.3 of its tail (I_U/2 and a 1/476 replica of the shunt), which needs ~0.1 V, so it
+  works from VRECT ~1.05 V, where the OTA's diode loads have long lost their headroom. Once VRECT
+  is ~75 mV under the knee its output, squared by two long-channel inverters, turns on XRS, which
+  lets NG down through a 1/570 replica of the shunt and a 4 I_U sink. `make limiter-release`
+  (`benches/sweeps/limiter_release.sp`, schematic, three corners) starts NG at 0.95 and 1.25 V with
+  VRECT held at 1.05-1.65 V: 20 us later at most 1.40 uA is drawn at every point, the three
+  blocks' own bias, where up to 148 uA flowed at 2 us. At ss_cold from 1.25 V with VRECT at 1.05
+  and 1.1 V the shunt's first pull stopped the reference (BV low), and XBN held NG instead.
 - `make limiter-dev` (`python3 -m tupwell.limiter_sweep`), a design aid: knee table, back-up and
   `benches/sweeps/limiter_events.sp` (limiter, pg_ref, pg_comp and switch on a Thevenin stand-in:
   2.6 V, 25 kohm at the design point's EMF, 3.6 V, 6 kohm at the clamp point's), seconds a case.
 
-The CI run that README.md names (rectifier extracted) gives limiter_pm 57.92-66.53 deg
-over the corners (lowest case), the knee at 1.714-1.807 V (30 samples at tt
-1.766-1.836 V), rf_step's highest VOUT 1.876-1.905 V, overdrive's
-final-window peak-to-peak 0.7057-1.124 mV and start-up's highest VOUT
-1.791-1.923 V. Its drain at 1.5 V is 497.2 nA at tt, over the plan's
-300 nA aim (the 600 nA row holds), mostly the sense stack. The design runs before it (`signoff sim
+The CI run that README.md names (rectifier extracted) gives limiter_pm 57.05-66.55 deg over the
+corners (lowest case), the knee at 1.707-1.807 V (30 samples at tt 1.768-1.840 V), rf_step's highest
+VOUT 1.876-1.905 V, overdrive's final-window peak-to-peak 0.7066-1.145 mV and start-up's highest
+VOUT 1.788-1.923 V. After the clamp's held output is let go, VOUT reads 1.768-1.771 V over the
+corners and 1.734-1.794 V over 6 samples at tt 15-17 us later with PG high, and at most 1.821 V.
+Its drain at 1.5 V is 508.6 nA at tt, over the plan's 300 nA aim (the 600 nA row holds), mostly
+the sense stack. The design runs before it (`signoff sim
 signoff/tupwell.toml limiter_loop --corner C -j 3`) gave lowest cases of 70.0 / 69.9 / 65.8 deg
 (tt / ss_cold / ff_hot, heavy clamp), overshoots below 0.025, light clamp overdamped; from the
 states made again for the final cells (commit df9c3fe, ff_hot's delivering state once more) they
@@ -155,6 +165,21 @@ limiter_events.sp. Whole IP (extracted): `signoff sim signoff/tupwell.toml BENCH
   ~0.45 V below VRECT ~1.1 V, which the limiter's inverter read as high, so CF lifted NG to 0.90 V.
   bvb's inverter is now skewed ~600:1 to its PMOS: PG rose at 8.79 us, one edge, vout_v 1.721 V
   (`signoff sim signoff/tupwell.toml startup --corner ss_cold -j 1`, extracted rectifier).
+
+- **A shunt left on below the knee stayed on after the clamp's held output was let go.**
+  `signoff sim signoff/tupwell.toml clamp_release --corner tt --samples 6` (commit 42dbf4c,
+  extracted): sample 6 held VRECT at 1.737 V, fell to 1.220 V after the release, PG fell and VOUT
+  read 0.584 V 15 us later. With the shunt's replica in the OTA's tail (17 uA while the output is
+  held) the pair had no drain voltage below ~1.65 V, I1 = I2 and NG stayed where it was. On the
+  stand-in (the same release, 30 samples a corner, a scratch configuration) 1 of 30 failed at tt
+  and 2 at ss_cold; in the failing one pm1, pm2 and nt lay within 25 mV of each other and NG stayed
+  near 0.95 V. Fix: the release (3.1).
+  Tried on the way: a bare switch on NG (VRECT then overshot to 2.29 V at ss_cold), a 1/50
+  replica (2.08 V), XRS driven by the pair's output itself (~20 nA leak at ff_hot, light clamp
+  16 mV high) and short-channel inverters (their crowbar current moved the knee table's 1 uA point
+  at ff_hot by 100 mV). On the stand-in no sample of 90 fails, VRECT's highest value after the
+  release 1.84-1.88 V. The project's mismatch rows run 6 samples at tt, where the case was found;
+  ss_cold was as tight on the stand-in (2 of 30 before the release) and has no samples in CI.
 
 ### 3.3 Earlier cuts
 
@@ -411,7 +436,7 @@ W_n = 4.65 um (ss_cold) would meet it everywhere. A 4.7 um stage, drawn and extr
 rect-wide (commit b825e71), gave 23.67 / 29.96 / 32.56 uA (ss_cold / tt / ff_hot) but moves the
 design and clamp points' EMFs and every whole-IP bench's state, and was not landed. The stretch row
 stands in `signoff/pending` (stretch-iout_0v8), the CI run that README.md names giving
-12.50 uA at tt.
+12.48 uA at tt.
 
 ## 6 Grounded-body stack and the model's sweeps
 
@@ -463,7 +488,8 @@ not match. Each is a whole-IP run at the benches' 40 ps step (rectifier extracte
 and up to three 12 us runs more, until the 1-us means over the last 3 us move by at most the state's
 tolerance on VRECT and 5 mV on every node; a deck picks its corner by `$temp`. States: heavy
 clamp (EN high, low) and light clamp (EN low) for limiter_loop, delivering for rf_step and brownout,
-made again for pg_ref's larger mirror, pg_comp's third cut and the reordered fast start (4.2).
+made again for pg_ref's larger mirror, pg_comp's third cut and the reordered fast start (4.2),
+and again for the limiter's release (3.1).
 
 `make step-compare` (rf_step, tt, second-cut limiter): an 80 ps step read VOUT's peak 2.4955
 against 2.4845 V and the final window 38.9 against 33.8 mV (5 mV, half the 10 mV row), in 192
@@ -490,6 +516,9 @@ against 378 s; a 40 ps run from an 80 ps state moved VRECT 32 mV in 5 us. All us
 - **load_0v8 ran out of time in a CI run.** At commit 740c2c0 the stretch row printed 'not
   measured': ngspice had not finished after the bench's 10 minutes (529 s in the run at b26ac04;
   a crossings run shared the machine at the start, likely the cause). Its budget is now 20 minutes.
+- **clamp_release's highest VOUT read the hold.** Taken from the release on, it gave 1.998 V at tt
+  (`signoff sim signoff/tupwell.toml clamp_release --corner tt`, extracted), the held 2.0 V as the
+  hold opened. It is now read from VRECT's dip on (1.790 V in a run after the change).
 - **The start-up counted a PG edge at t = 0.** At ss_cold a crossing at 0.09 ns, where PG and
   VRECT/2 are both zero. Crossings are counted from 100 ns.
 - **Held outputs below PG's rise did not settle.** Datasheet runs with VOUT held at 1.2 and 1.35 V
@@ -512,10 +541,10 @@ tt_rchigh), its clamp current at 1.97 V 4.57-4.66 mA; PG's thresholds 1.425-1.44
 
 ### 7.4 CI time
 
-The CI run that README.md names took 3764 s of wall time on 8 cores, both configurations
-and limiter_loop's three decks side by side. The long poles are startup and overdrive, from rest (40
-and 45 us at 40 ps), then limiter_loop's light clamp (33 us from its state) and brownout (45 us):
-1218, 1170, 1082 and 1060 s at the slowest corner. README.md gives each deck's seconds.
+The CI run that README.md names took 4077 s of wall time and 27,670 CPU seconds on 8 cores, both
+configurations and limiter_loop's three decks side by side. The long poles are startup, overdrive
+and limiter_loop (1455, 1285 and 1281 s at the slowest corner), then brownout (1092 s);
+clamp_release's nine runs add 4374 s. README.md gives each deck's seconds.
 
 ### 7.5 Input impedance
 
