@@ -4,9 +4,9 @@ Clamp released: the clamp point's held output let go onto its load (project rows
 * ----------------------------------------------------------------------------------------------
 * The whole IP at the typical clamp_1v8 point's EMF (1.8 V at the pins with VOUT held at 2.0 V),
 * EN tied to VRECT through 10 kohm, PG on 1 pF. A bench source holds VOUT at 2.0 V through a
-* 0.1 ohm conductance, as clamp_1v8 holds it, for t_hold; the conductance then falls to zero in
-* 1 ns and VOUT is left on 75 kohm and 100 pF. Start as in benches/load.inc (.ic on the stack and
-* PG, a nodeset for the operating point).
+* 0.1 ohm conductance, as clamp_1v8 holds it, until t_rel (3 us); the conductance then falls to
+* zero in 1 ns and VOUT is left on 75 kohm and 100 pF. Start as in benches/load.inc (.ic on the
+* stack and PG, a nodeset for the operating point).
 * Figures (each from a measure that must find its value):
 *   vrect_hold_v   VRECT's mean over the hold's last 0.5 us
 *   vrect_dip_v    VRECT's lowest value after the release

@@ -143,8 +143,8 @@ XIR2P rel2 relb VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0
 XIR2N rel2 relb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
 * Pull-down while rel2 is high: a 1/570 replica of the shunt, which lets a heavy shunt go in
 * ~1 us and weakens as NG falls, so that VRECT's rise after a release ends within ~0.1 V of the
-* knee (1/50 overshot to 2.08 V), and a 4 I_U sink that takes NG to VSS within ~20 us. Nothing
-* flows at idle (NG at VSS).
+* knee (1/50 overshot to 2.08 V), and a 4 I_U sink that takes the shunt under 0.1 uA within
+* 20 us. Nothing flows at idle (NG at VSS).
 XRS NG rel2 rr VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25
 XRR rr NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.2 ad=0.21 as=0.21 pd=1.84 ps=1.84 nrd=1.2 nrs=1.2
 XRC rr VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 nrd=0.125 nrs=0.125
