@@ -143,9 +143,9 @@ rect_dc at three corners and planted fault 3 in `signoff/rectifier.toml`) took 4
 and 27,670 CPU seconds (27,578 user, 92 system, as `.ci/run` prints them) on this 8-core machine on
 2026-12-25 (commit 8f83ae0, fresh clone, empty HOME, no other simulation on the machine). That is
 above the 30 minutes that the plan aims at and above its budget of 11,000 CPU seconds; two cores
-would need at least 13,800 s (3.8 h) for it, past CI's 120 minutes. The long poles are startup, overdrive and
-limiter_loop, whose runs take 1171-1455 s each, then brownout's and clamp_release's; clamp_release
-(nine runs of 20 us from the clamp's operating point) adds 4374 s of run time.
+would need at least 13,800 s (3.8 h) for it, past CI's 120 minutes. The long poles are startup,
+overdrive and limiter_loop, whose runs take 1171-1455 s each, then brownout's and clamp_release's;
+clamp_release (nine runs of 20 us from the clamp's operating point) adds 4374 s of run time.
 
 Each deck's seconds in that run, read from its run folder (from the deck's netlist being written to
 its log's last write, so a run that waited for a core counts its wait too); "runs" counts corners

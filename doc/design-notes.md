@@ -169,7 +169,7 @@ limiter_events.sp. Whole IP (extracted): `signoff sim signoff/tupwell.toml BENCH
 - **A shunt left on below the knee stayed on after the clamp's held output was let go.**
   `signoff sim signoff/tupwell.toml clamp_release --corner tt --samples 6` (commit 42dbf4c,
   extracted): sample 6 held VRECT at 1.737 V, fell to 1.220 V after the release, PG fell and VOUT
-  read 0.584 V 15 us later. With the shunt's replica in the OTA's tail (17 uA while the output is
+  read 0.584 V 15 us later. With the shunt's replica in the OTA's tail (~17 uA while the output is
   held) the pair had no drain voltage below ~1.65 V, I1 = I2 and NG stayed where it was. On the
   stand-in (the same release, 30 samples a corner, a scratch configuration) 1 of 30 failed at tt
   and 2 at ss_cold; in the failing one pm1, pm2 and nt lay within 25 mV of each other and NG stayed
@@ -535,9 +535,13 @@ and the rectifier alone at ff_hot, VRECT held at 1.2 V. Run again on the cells o
 (`python3 -m tupwell.crossings --jobs 1`, schematic): 21 runs, none failed, no figure missed. The
 limiter's sense current at 1.52 V is 64.6 / 627.6 / 145.6 nA (ss_cold_rclow / ff_hot_rchigh /
 tt_rchigh), its clamp current at 1.97 V 4.57-4.66 mA; PG's thresholds 1.425-1.441 V rise and
-1.332-1.351 V fall, hysteresis 86.5-93.2 mV; the reference 15.6-21.0 nA. The idle drain at 1.5 V is
-450.5 / 563.5 nA at tt_rchigh / tt_rclow and 1002 nA at ff_hot_rchigh, where no row judges it
-(drain_1v5 is a typical-corner row). No crossing row was added.
+1.332-1.351 V fall, hysteresis 86.5-93.2 mV; the reference 15.6-21.0 nA. The limiter and idle
+blocks were run again for the limiter's release (`python3 -m tupwell.crossings --jobs 2 --only
+limiter idle`, cells of commit a38d702, schematic): 8 runs, none failed, no figure missed. The
+limiter's sense current at 1.52 V is now 75.4 / 640.4 / 157.3 nA (ss_cold_rclow / ff_hot_rchigh /
+tt_rchigh), its clamp current at 1.97 V 4.58-4.67 mA. The idle drain at 1.5 V is 460.5 / 576.9 nA
+at tt_rchigh / tt_rclow and 1014 nA at ff_hot_rchigh, where no row judges it (drain_1v5 is a
+typical-corner row). No crossing row was added.
 
 ### 7.4 CI time
 
