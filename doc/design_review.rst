@@ -369,3 +369,13 @@ Cases filed against the landed design
      - the shunt stays on below the knee after the clamp's held output is let go
      - ``clamp_release`` rows, three corners and 6 samples at tt
      - fixed by the limiter's release (design notes 3): VOUT 1.734-1.794 V, PG high (CI run)
+   * - C2
+     - the comparator's hysteresis came from a switched divider and input device, not the
+       cross-coupled PMOS load named
+     - ``pg_ramp`` rows, ``make pg-rate``
+     - fixed: fourth cut, load ratio 1.4; 69 mV static, 103 mV at 1 V/ms (design runs);
+       slope dependence open (pg-threshold-rate)
+   * - C3
+     - datasheet claims the limiter holds the output range without the condition it needs
+     - datasheet sections 1 and 4.6 read against the filed case (no run)
+     - fixed: the hold is stated for a settled limiter and the 75 kohm load
