@@ -6,10 +6,11 @@ Tupwell is a 915 MHz RF-to-DC harvesting front end on SKY130 (sky130A), all tran
 rectifier of three stacked cross-coupled CMOS stages (nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um)
 charges an 88 pF MIM reservoir C_R on VRECT. Each stage's NMOS pair sits in its own p-well over deep
 n-well with its body on the stage's lower rail, so the upper stages see no body effect. A shunt
-limiter holds VRECT below the top of the output range. A power-good monitor (self-biased reference
-with start-up, and a comparator whose cross-coupled PMOS load gives its hysteresis) drives PG, and
-a PMOS load switch, driven by NAND(PG, EN) with a soft start, connects VRECT to VOUT. The IP has no
-supply pin and no logic.
+limiter holds VRECT below the top of the output range once it has settled. A fast rise of the RF
+level from a heavy load can take VOUT above 2.0 V for a fraction of a microsecond (section 4.6). A
+power-good monitor (self-biased reference with start-up, and a comparator whose cross-coupled PMOS
+load gives its hysteresis) drives PG, and a PMOS load switch, driven by NAND(PG, EN) with a soft
+start, connects VRECT to VOUT. The IP has no supply pin and no logic.
 
 The rectifier is drawn (`layout/rectifier.py`), DRC- and LVS-clean, and simulated from its
 capacitance extraction. The limiter, the monitor, the switch and C_R are schematics with estimated
@@ -158,6 +159,11 @@ The final window lies 11-14 us after the rise.
 | rf_step_vrect_max | highest VRECT in the final window | <= 2.0 V | 1.773 V | 1.772-1.776 V | extracted |
 | rf_step_vrect_pp | VRECT's peak-to-peak in the final window | <= 10 mV | 0.7652 mV | 0.6516-0.8961 mV | extracted |
 | rf_step_pg_below | longest time PG is high with VRECT below 1.2 V | <= 1 us | 0 us | 0 us | extracted |
+
+These rows hold from the 75 kohm load, at which VRECT sits at the limiter's knee. From a heavier
+load, at which VRECT sits well below the knee with the shunt off (for example one that takes the
+IP's whole current at 1.5 V), the same rise fails to hold VOUT at 2.0 V: VOUT passes 2.0 V until
+the shunt conducts.
 
 The same rise in 100 ns (`make rf-step-100ns`, tt, extracted, a design run outside CI on the cells
 of commit 8f83ae0) took VOUT to 1.930 V, with VRECT settled at 1.772 V and 0.75 mV peak-to-peak.
