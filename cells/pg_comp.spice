@@ -90,9 +90,9 @@ XMI1 D1 VDIV CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=5.8 as=8.7 pd=41.16
 XMI2 D2 VREF CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
 
 * ---- load: diodes PD (two W/L = 3/3 units a side) and cross-coupled PX (three W/L = 2.8/3 units
-* a side, gate on the other side's drain): beta = 8.4/6 = 1.4. Unit area 9 um2 for the 30 samples'
-* hysteresis (4 um2 units spread it over 70-133 mV, 9 um2 over 80-131 mV); smaller units slew
-* faster. W/L = 1 leaves the pair's drain ~0.3 V at VRECT = 1.3 V, ss_cold
+* a side, gate on the other side's drain): beta = 8.4/6 = 1.4. Unit area 9 um2 for the hysteresis
+* over mismatch (30 samples at tt: 78-128 mV; 4 um2 units gave 75-130 mV and 1 um2 43-163 mV),
+* though smaller units slew faster. W/L = 1 leaves the pair's drain ~0.3 V at VRECT = 1.3 V, ss_cold
 XPD1a D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
 XPD1b D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
 XPX1a D1 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036

@@ -246,7 +246,9 @@ cells/pg_ref.spice cells/pg_comp.spice`.
 | ref_start pg_max_v | 8.8 mV | 19.9 mV | 2.3 mV |
 
 The hysteresis's spread over mismatch comes from the load (diode against cross device on each
-side); the pair's offset moves both thresholds together. `make monitor-sweep` on the same cells
+side); the pair's offset moves both thresholds together. Its widest samples and the lowest fall lie
+at ss_cold, the highest rise at ff_hot, so pg_hyst_mismatch and pg_fall_mismatch run at every
+corner and pg_rise_mismatch_corners holds the rise's samples at ss_cold and ff_hot. `make monitor-sweep` on the same cells
 (0.1 V/ms, schematic) gives PG low from BV's rise (1.0 V at ss_cold) to 1.4 V and high at 1.5 V at
 every corner. idle_1v5 at tt reads 522.6 nA (`python3 -m tupwell.spice tt benches/idle_1v5.sp`
 with the four schematic cells), 14 nA more than the third cut's 508.6 nA in CI, PA's copy of the
