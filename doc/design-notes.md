@@ -306,6 +306,13 @@ replayed from a 14 us copy of brownout at tt and ss_cold run on the third cut's 
   edges counted in a scratch copy saving every 0.2 us). MB at 16 times MA makes X rise about midway
   through the flip: one fall at each corner. The stand-in's times rose from 0.674 / 2.08 us to
   0.764 / 2.31 us (tt / ss_cold).
+- **The whole CI run at commit 682b2ad was not green.** `.ci/run` on a fresh clone (4751 s, 31,323
+  CPU s) met every pg_comp row and read brownout_pg_below 0.779 / 2.367 / 0.402 us, but limiter_pm
+  had no value at ss_cold: limiter_loop's heavy_en_high and heavy_en_low half steps drifted 1.66 %
+  and 1.06 % before the step, so their overshoots differed from the full steps' by 0.024 and 0.020
+  (limit 0.02). Planted fault 1 was not caught: in its run load_1v0 at ss_cold ended 'not settled'
+  (VRECT 1.29-1.32 V and rising, PG low), so stack_ratio gave no value there. Neither is traced yet;
+  the tail filter (~3 us) and D1's hold capacitor are the slowest new nodes on VBN and VRECT.
 
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
