@@ -367,6 +367,12 @@ Cases filed against the landed design
      - the shunt stays on below the knee after the clamp's held output is let go
      - ``clamp_release`` rows, three corners and 6 samples at tt
      - fixed by the limiter's release (design notes 3): VOUT 1.734-1.794 V, PG high (CI run)
+   * - C2
+     - the comparator's hysteresis comes from a switched divider and input device, not the
+       cross-coupled PMOS load named
+     - ``pg_ramp`` rows; whole CI run of the fourth cut (branch pg-cross)
+     - open: fourth cut met the pg rows, but its CI run failed limiter_pm and fault 1; pending
+       ``pg-comp-structure``
    * - C3
      - datasheet claims the limiter holds the output range without the condition it needs
      - datasheet sections 1 and 4.6 read against the filed case (no run)
