@@ -262,15 +262,16 @@ commit `b695286`; the second cut's tt column is the same bench at commit e54bf17
 - **The comparator that the specification names is not landed.** A fourth cut of pg_comp, an NMOS
   pair with a cross-coupled PMOS load (diode two W/L = 3/3 units, cross device three 2.8/3 units a
   side, beta = 1.4, 69 mV static hysteresis), is on the branch pg-cross with its design runs and
-  failures in that branch's design notes. The whole CI run on it (commit 682b2ad, fresh clone)
-  met every pg_comp row and read brownout_pg_below 0.779 / 2.367 / 0.402 us (tt / ss_cold /
-  ff_hot), but was not green: limiter_pm had no value at ss_cold (limiter_loop's heavy half steps
-  drifted 1.66 % and 1.06 % before the step, failing its linearity check by 0.004 and 0.0003) and
-  planted fault 1 went uncaught (its load_1v0 run at ss_cold ended 'not settled', PG low). With the
-  fault applied in a worktree, `signoff sim signoff/tupwell.toml load_1v0 --corner ss_cold` gives
-  the same on the fourth cut (EMF 0.2335 V, VRECT 1.316 V, PG low) and on the third cut a settled
-  point with PG high (EMF 0.2231 V, VRECT 1.505 V, 20.60 uA, stack_ratio 2.144, caught). The
-  third cut stays here; pending keeps pg-comp-structure.
+  failures in that branch's design notes. The whole CI run on it (commit 682b2ad, fresh clone,
+  extracted rectifier where the benches use it) met every pg_comp row and read brownout_pg_below
+  0.779 / 2.367 / 0.402 us (tt / ss_cold / ff_hot), but was not green: limiter_pm had no value at
+  ss_cold (limiter_loop's heavy half steps drifted 1.66 % and 1.06 % before the step, failing its
+  linearity check by 0.004 and 0.0003) and planted fault 1 went uncaught (its load_1v0 run at
+  ss_cold ended 'not settled', PG low). With the fault applied in a worktree, `signoff sim
+  signoff/tupwell.toml load_1v0 --corner ss_cold` (extracted rectifier) gives the same on the fourth
+  cut (EMF 0.2335 V, VRECT 1.316 V, PG low) and on the third cut a settled point with PG high (EMF
+  0.2231 V, VRECT 1.505 V, 20.60 uA, stack_ratio 2.144, caught). The third cut stays here; pending
+  keeps pg-comp-structure.
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
 load_switch, VRECT down at 0.3 V/us from 1.78 V after a dip to 1.5 V, schematic, tt; variants in
