@@ -18,7 +18,8 @@ is transistor level:
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
   5 V NMOS) with start-up and a bias-valid output that is high only inside a window around the
   nominal bias, and a comparator (a poly-resistor divider over an n-well on VRECT so that its tap
-  follows a fast fall, a five-transistor OTA, switched hysteresis of ~100 mV);
+  follows a fast fall, an NMOS pair whose cross-coupled PMOS load gives the hysteresis: 69 mV
+  static, ~100 mV on a 1 V/ms ramp);
 - a PMOS load switch driven by NAND(PG, EN) with a soft start that first brings the switch's gate
   quickly to its threshold.
 

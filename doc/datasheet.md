@@ -8,9 +8,9 @@ charges an 88 pF MIM reservoir C_R on VRECT. Each stage's NMOS pair sits in its 
 n-well with its body on the stage's lower rail, so the upper stages see no body effect. A shunt
 limiter holds VRECT below the top of the output range once it has settled. A fast rise of the RF
 level from a heavy load can take VOUT above 2.0 V for a fraction of a microsecond (section 4.6). A
-power-good monitor (self-biased reference with start-up, comparator with hysteresis) drives PG, and
-a PMOS load switch, driven by NAND(PG, EN) with a soft start, connects VRECT to VOUT. The IP has no
-supply pin and no logic.
+power-good monitor (self-biased reference with start-up, and a comparator whose cross-coupled PMOS
+load gives its hysteresis) drives PG, and a PMOS load switch, driven by NAND(PG, EN) with a soft
+start, connects VRECT to VOUT. The IP has no supply pin and no logic.
 
 The rectifier is drawn (`layout/rectifier.py`), DRC- and LVS-clean, and simulated from its
 capacitance extraction. The limiter, the monitor, the switch and C_R are schematics with estimated
@@ -221,7 +221,8 @@ simulations under `build/datasheet/` (`signoff sim` with a scratch copy of the c
 extracted runs, `python3 -m tupwell.spice` for the schematic ones). Each plot names in its title and
 footer whether it is extracted or schematic and the command of each run. These are design runs,
 not CI's. The power-good and knee plots (sections 5.4 and 5.5) were made again for the cells of
-commit 4dfd16a (`make datasheet DS_FLAGS="--only quick"`). The amplitude, load, start-up and
+commit a2c4ae8 (`python3 -m tupwell.datasheet --only quick`, as `make datasheet DS_FLAGS="--only
+quick"` runs it). The amplitude, load, start-up and
 low-amplitude plots were not run again: they come from the cells of commit bedc962, with the
 second-cut limiter, the first bias-valid output and the second-cut comparator. The rectifier, which
 sets the first two, is unchanged, but the start-up plot (section 5.3) shows the earlier limiter.
@@ -257,19 +258,21 @@ VOUT settled at 1.81-1.82 V. With the present cells the start-up's figures are t
 
 ![PG ramp](ds_pg_ramp.png)
 
-On pg_ramp's 1 V/ms ramp, tt, **schematic** (third-cut comparator), PG rises at 1.431 V and
-falls at 1.343 V, with 88.0 mV of hysteresis. Slowed and quickened copies of the ramp (`make
-pg-rate`, tt, schematic, commit 4dfd16a) give the thresholds below.
+On pg_ramp's 1 V/ms ramp, tt, **schematic**, PG rises at 1.426 V and falls at 1.323 V, with
+102.7 mV of hysteresis, and falls once. Slowed and quickened copies of the ramp (`make pg-rate`, tt,
+schematic, commit a2c4ae8) give the thresholds below.
 
 | VRECT's slope | rise | fall | hysteresis |
 |---|---|---|---|
-| 10 V/ms | 1.454 V | 1.309 V | 145.3 mV |
-| 1 V/ms | 1.431 V | 1.343 V | 88.0 mV |
-| 0.1 V/ms | 1.429 V | 1.341 V | 88.5 mV |
-| 0.01 V/ms | 1.427 V | 1.348 V | 78.3 mV |
+| 10 V/ms | 1.475 V | 1.287 V | 187.5 mV |
+| 1 V/ms | 1.426 V | 1.323 V | 102.7 mV |
+| 0.1 V/ms | 1.411 V | 1.338 V | 73.0 mV |
+| 0.01 V/ms | 1.407 V | 1.338 V | 68.9 mV |
 
-From 0.01 to 1 V/ms the thresholds move by under 8 mV. At 10 V/ms the comparator's delay adds
-about 23 mV to the rise and takes 34 mV off the fall, which stays above 1.2 V.
+The comparator's cross-coupled load sets 69 mV of hysteresis at any slope. Near a threshold the
+load turns over only as fast as its excess current grows with the ramp, which adds 34 mV at
+1 V/ms and 119 mV at 10 V/ms. At 10 V/ms the rise lies above the 1.23-1.47 V range that the slow
+ramp is held to, and the fall stays above 1.2 V.
 
 ### 5.5 Limiter knee
 
