@@ -22,11 +22,10 @@ Xdut RFP RFN VRECT VOUT PG EN 0 tupwell
 Ren EN VRECT 10k
 Vhold VOUT 0 {vhold}
 .ic v(xdut.vs1)={vhold/3} v(xdut.vs2)={2*vhold/3} v(pg)={vhold}
-* hints to the operating point alone (released before the transient): without VBN's the clamp's
+* a hint to the operating point alone (released before the transient): without it the clamp's
 * op at ss_cold fell back to a transient op that left the reference at a quarter of its
-* current, which the 1.75-us transients do not finish starting; without BV's the op at ss_cold
-* fell back to a transient op that left BV and PG low and VRECT at 0.92 V (design notes, benches)
-.nodeset v(xdut.vbn)=0.72 v(xdut.bv)={vhold} v(vrect)={vhold}
+* current, which the 1.75-us transients do not finish starting (design notes, benches)
+.nodeset v(xdut.vbn)=0.72 v(vrect)={vhold}
 .save v(rfp) v(rfn) i(vsp) i(vsn) v(vout) i(vhold) v(vrect) v(pg) v(xdut.vs1) v(xdut.vs2)
 + v(xdut.xrect.x2) v(xdut.xrect.y2) v(xdut.xrect.x3) v(xdut.xrect.y3)
 
