@@ -269,6 +269,7 @@ the cells and states of commit a2c4ae8; the third cut's figures are those of the
 | vout_min_v, final window (>= 1.2 V) | 1.791 V | 1.730 V | 1.733 V | 1.800 V | 1.742 V |
 
 At ss_cold the third cut read 2.632 us in that CI run, so the fourth cut takes 10 % off the miss.
+The CI run at commit af744d0 read the fourth cut's three figures of the first row again.
 
 ### 4.2 Design failures
 
@@ -317,13 +318,20 @@ replayed from a 14 us copy of brownout at tt and ss_cold run on the third cut's 
   on from their committed state (12 us at tt and ff_hot, 36 us at ss_cold), which leaves VBT within
   0.5 mV of VBN.
 - **Planted fault 1 went uncaught at ss_cold in the same CI run.** Its load_1v0 run ended 'not
-  settled' with PG low and VRECT at 1.32 V. The operating point had failed gmin and source
-  stepping and fallen back to a transient op, which left the reference off, BV and PG low and
-  VRECT at 0.92 V; the 1.75 us transients did not bring PG up. The load benches now give BV as an
-  operating-point hint beside VBN, and the faulted run reads stack_ratio 2.144 (caught; design run
-  `signoff sim signoff/tupwell.toml load_1v0 --corner ss_cold -j 1` with the fault's patch
-  applied). Unfaulted, load_1v0 at ss_cold and clamp_1v8 at tt, which had fallen back the same
-  way, give the CI run's EMFs again (0.2717 V, 1.2051 V).
+  settled' with PG low and VRECT at 1.32 V. The operating point had failed gmin and source stepping
+  and fallen back to a transient op, which left the reference off, BV and PG low and VRECT at
+  0.92 V; the 1.75 us transients did not bring PG up. load_1v0 and load_0v8 now give BV as an
+  operating-point hint beside load.inc's, and the faulted run reads stack_ratio 2.144 (caught;
+  design run `signoff sim signoff/tupwell.toml load_1v0 --corner ss_cold -j 1` with the fault's
+  patch applied). The hint first sat in load.inc, where in the CI run at commit 288ee20 it sent
+  clamp_1v8's op at ss_cold (VOUT held at 2.0 V) to a transient op that left VRECT at 2.8 V and the
+  run unsettled; clamp_1v8 goes without it (-1359.1 uA at ss_cold, design run).
+- **The filter delays BV in a start from rest.** In overdrive the rectifier's 1.8 V devices stayed
+  above 1.95 V before BV's rise for 2.79 / 3.47 / 2.18 us (CI run at commit af744d0) against 2.45 /
+  3.05 / 1.91 us with the third cut (CI run at commit 8f83ae0); their peak is unchanged. While BV is
+  low the native bypass puts the filter's chain and its 0.2 pF on VBN, which then rises more slowly:
+  BV first rose at 3.33 us at tt in the CI run, and at 3.20 us (2.66 us above 1.95 V) without the
+  0.2 pF capacitor (design run). Not mended; the excursion stays listed (lvt-overvoltage).
 
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
