@@ -37,7 +37,7 @@ echo "pg_dip_v = $&m_dip"
 echo "vrect_pg_fall_v = $&m_vrf"
 echo "pg_below_us = $&below"
 * the divider's ratio
-let k_div = 18/38
+let k_div = 19/40
 let tap_err = v(xcmp.vdiv) - k_div*v(vrect)
 echo "table: t_us vrect_v tap_err_mv vref_v bv_v d1_v d2_v x_v pg_v"
 let k = 0

@@ -332,6 +332,11 @@ replayed from a 14 us copy of brownout at tt and ss_cold run on the third cut's 
   low the native bypass puts the filter's chain and its 0.2 pF on VBN, which then rises more slowly:
   BV first rose at 3.33 us at tt in the CI run, and at 3.20 us (2.66 us above 1.95 V) without the
   0.2 pF capacitor (design run). Not mended; the excursion stays listed (lvt-overvoltage).
+- **PG holds through pg_slope's fall at ss_cold.** On the 0.3 V/us fall to 0.4 V (`make
+  monitor-slope`, schematic, cells of commit c651fed) PG fell at 0.960 / 1.081 V at tt / ff_hot,
+  0.81 / 0.40 us below 1.2 V (third cut: 0.882 / 1.054 V), but at ss_cold it had not fallen at 0.4 V
+  with either cut, so the target stops there with a failed measure. It is the brown-out miss at
+  ss_cold (brownout_pg_below), on a steeper and deeper fall. Not mended.
 
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
