@@ -65,6 +65,7 @@ XRB19 RB18 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XCT VRECT VDIV sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- tail bias filter: 12 segments (~9.4 MOhm) and CF (~0.2 pF) with the tail's gates, ~3 us
+* estimated; VBT - VBN decayed with ~13 us at ss_cold (design notes), so states settle longer
 XRF1 VBN RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRF2 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRF3 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=880
