@@ -9,9 +9,5 @@ let emf_first = 0.21
 let vhold_v = 1.5
 let sign_check = 0
 .endc
-* BV's operating-point hint beside load.inc's: without it, with planted fault 1 at ss_cold, the op
-* fell back to a transient op that left BV and PG low and VRECT at 0.92 V (design notes, monitor);
-* clamp_1v8 goes without it, as there it sent the op at ss_cold to a transient op
-.nodeset v(xdut.bv)={vhold}
 .include $ROOT/benches/load.inc
 .end

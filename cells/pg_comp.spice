@@ -1,24 +1,19 @@
 * ============================================================================================
-* pg_comp.spice: power-good comparator, cross-coupled PMOS load
+* pg_comp.spice: power-good comparator, OTA with switched hysteresis
 * ============================================================================================
-* VRECT is divided by k = 19/40 and compared with VREF by an NMOS pair whose PMOS load is a
-* diode and a cross-coupled device on each side. The cross-coupled device of one side carries
-* beta = 1.4 times the other side's diode current (three units of W = 2.8 against two of W = 3),
-* so the load flips only when the pair's current ratio passes beta: +/- m ln(beta) at the inputs,
-* VRECT_rise,fall = (VREF +/- m ln(beta) + Vos)/k. At tt 69 mV of hysteresis is static
-* (0.01 V/ms); on the 1 V/ms ramp the load's slew adds 34 mV (pg_ramp: rise 1.426 V, fall
-* 1.323 V), and at 10 V/ms 119 mV (make pg-rate).
-* Speed in a brown-out (VRECT falling at 0.1-0.3 V/us):
-* - The tail's gate VBT is VBN through ~9 MOhm and 0.2 pF: pg_ref's VBN sags ~30 mV while VRECT
-*   falls at 0.3 V/us, which took the tail under half by the falling threshold (pg_slope, tt).
-*   While BV is low a native switch shorts the filter, so that the tail is biased when BV rises.
-* - CG1 (0.1 pF) holds D1 while VRECT falls: the diode on D1, and with it the cross device that
-*   holds D2 up, lose C dVRECT/dt, so a fast fall flips the load early; a slow ramp does not.
-* - PG is pulled down by a native on X, which acts from X ~0.2 V when VRECT is near 1 V at
-*   ss_cold, where the NOR's 5 V NMOS alone needed X near VRECT.
+* Rise: VRECT_rise = (VREF + Vos)/k_b, k_b = 16/35, while PG is low. While PG is high MH shorts
+* the divider's top segment (k_a = 16/34) and MI3 joins MI1 (m ln 1.5 ~24 mV at the inputs), so
+* VRECT_fall = (VREF - 24 mV + Vos)/k_a. pg_ramp at tt: rise 1.433 V, fall 1.336 V.
+* Speed in a brown-out (VRECT falling at ~0.3 V/us):
+* - The poly of the divider lies over an n-well on VRECT above the tap and over substrate below
+*   it, so that the segments' own capacitance (~120 fF each) pulls on the tap from both sides.
+*   Over substrate alone the tap lagged a 0.3 V/us fall by ~0.2 V (second cut, design notes).
+* - The OTA's output O1 is pulled down by MI2 with the whole tail (12 I_U), where the second
+*   cut's latch slewed a PMOS Vsg on ~0.2 pF and its output stage ran on 11 nA.
+* - MI3 acts at once; the divider's switch only as fast as its distributed RC (~10 us).
 .subckt pg_comp VRECT VREF VBN BV PG VSS
 
-* ---- divider: 40 x res_high_po (w = 0.35, l = 880 um, ~0.78 MOhm), 21 over the tap, 19 under.
+* ---- divider: 35 x res_high_po (w = 0.35, l = 880 um, ~0.78 MOhm), 19 over the tap, 16 under.
 * The upper segments lie over an n-well on VRECT (terminal 3), the lower ones over substrate, so
 * that the segments' own capacitance pulls on the tap from both sides as VRECT moves
 XRT1 VRECT RT1 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
@@ -39,9 +34,7 @@ XRT15 RT14 RT15 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
 XRT16 RT15 RT16 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
 XRT17 RT16 RT17 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
 XRT18 RT17 RT18 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
-XRT19 RT18 RT19 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
-XRT20 RT19 RT20 VRECT sky130_fd_pr__res_high_po w=0.35 l=880
-XRT21 RT20 VDIV VRECT sky130_fd_pr__res_high_po w=0.35 l=880
+XRT19 RT18 VDIV VRECT sky130_fd_pr__res_high_po w=0.35 l=880
 XRB1 VDIV RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=880
@@ -57,86 +50,59 @@ XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=880
 XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRB19 RB18 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
+XRB16 RB15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=880
+* hysteresis switch: MH shorts XRT1 while PG is high (k = 16/34), a few kOhm against 0.78 MOhm
+XMH RT1 PGB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * tap compensation: CT from VRECT against the pair's gate and wires on VDIV (~40 fF)
 XCT VRECT VDIV sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* ---- tail bias filter: 12 segments (~9.4 MOhm) and CF (~0.2 pF) with the tail's gates, ~3 us
-* estimated; VBT - VBN decayed with ~13 us at ss_cold (design notes), so states settle longer
-XRF1 VBN RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF2 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF3 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF4 RF3 RF4 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF5 RF4 RF5 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF6 RF5 RF6 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF7 RF6 RF7 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF8 RF7 RF8 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF9 RF8 RF9 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF10 RF9 RF10 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF11 RF10 RF11 VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XRF12 RF11 VBT VSS sky130_fd_pr__res_high_po w=0.35 l=880
-XCF VBT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* bypass while BV is low (BVB high): native, off at Vgs = -VBN once BV is high
-XSB VBN BVB VBT VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* ---- tail: 12 x I_U from VBN (copies of the interface device W = 2, L = 4); at 6 x I_U PG had
+* not fallen when a 0.3 V/us fall took VRECT to 0.7 V (pg_slope, tt)
+XMT CS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=12
 
-* ---- tail: 12 x I_U (copies of the interface device W = 2, L = 4)
-XMT CS VBT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=12
+* ---- input pair: W/L = 40/1, weak inversion; W*L = 40 um2 for ~1.5 mV sigma(Vos)
+XMI1 D1 VDIV CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072
+XMI2 O1 VREF CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072
+* fast hysteresis: MI3 (half of MI1, drain D2) joins MI1 through MS while PG is high, m ln(1.5)
+* ~24 mV at the inputs at once; the divider's switch acts only as fast as its distributed RC
+XMI3 D2 VDIV CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XMS D1 PG D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* ---- input pair: W/L = 40/1, weak inversion; W*L = 40 um2 for ~1.5 mV sigma(Vos). Four fingers
-* (drains shared), so that the drain junction on D1 and D2 is half a single stripe's
-XMI1 D1 VDIV CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
-XMI2 D2 VREF CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+* ---- mirror load: diode PD on D1, PM to the output O1, 4 units of W/L = 4/2 a side (32 um2 for
+* the mirror's matching; W/L = 2 for headroom at VRECT ~1.2 V). O1 is high while VDIV is above
+* VREF; below it, MI2 pulls O1 down with the tail's current
+XPDa D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPDb D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPDc D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPDd D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPMa O1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPMb O1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPMc O1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XPMd O1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-* ---- load: diodes PD (two W/L = 3/3 units a side) and cross-coupled PX (three W/L = 2.8/3 units
-* a side, gate on the other side's drain): beta = 8.4/6 = 1.4. Unit area 9 um2 for the hysteresis
-* over mismatch (30 samples at tt: 78-128 mV; 4 um2 units gave 75-130 mV and 1 um2 43-163 mV),
-* though smaller units slew faster. W/L = 1 leaves the pair's drain ~0.3 V at VRECT = 1.3 V, ss_cold
-XPD1a D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XPD1b D1 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XPX1a D1 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-XPX1b D1 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-XPX1c D1 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-XPD2a D2 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XPD2b D2 D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XPX2a D2 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-XPX2b D2 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-XPX2c D2 D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
-* fast-fall hold on D1 (see the header)
-XCG1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* ---- PG = O1 AND BV: NAND to PGB, inverter. XNP1 at W/L = 4 so that PGB rises within ns with
+* VRECT near 1.1 V; the rest minimum
+XNP1 PGB O1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XNP2 PGB BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNN1 PGB O1 NS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNN2 NS BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XGP PG PGB VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XGN PG PGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* PG pull-down: native (Vth ~0.1 V) on PGB; wins over the inverter's PMOS at any VRECT below its
+* Vth, where PGB is only a subthreshold copy of VRECT
+XMPD PG PGB VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* ---- output X, high for 'below'. PB copies the D2 side at 2 (W/L = 4 against the diodes' 2),
-* PA the D1 side at 1/19 (~10 nA at tt while above) into MA, and MB copies MA at 16: X rises once
-* the D2 side carries ~0.4 of the D1 side's current, about midway through the load's flip. With
-* MB at 2 x MA, X rose at the flip's start, and on pg_ramp the load's own step on VRECT (PG
-* opening the switch) turned the load back: PG fell and rose four times more (design notes)
-XPB X D2 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XPA NA D1 VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XMA NA NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMB X NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-
-* ---- PG = NOR(X, BVB) = O1 AND BV with O1 = NOT X; minimum devices but XNN1 (W/L = 2)
-XBP BVB BV VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XBN BVB BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XNP1 NP X VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XNP2 PG BVB NP VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XNN1 PG X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XNN2 PG BVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-* native pull-downs (Vth ~0.1 V): on BVB, so that PG is low from VRECT = 0 while BV is low; on X
-* (L = 2 for a ~nA leak at Vgs = 0), for the brown-out at ss_cold
-XMPD PG BVB VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XNX PG X VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* ---- step guard: D1 follows a fast VRECT step through CD1 (50 fF), so that PM stays off and O1
+* starts low. A guard from VRECT on PGB instead dragged PGB below VSS in a fast fall
+XCD1 VRECT D1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---- estimated wire loads
 CW1 VDIV VSS 3f
 CW2 CS VSS 2f
 CW3 D1 VSS 4f
-CW4 D2 VSS 4f
-CW5 X VSS 2f
-CW6 BVB VSS 2f
-CW7 NP VSS 1f
+CW4 O1 VSS 3f
+CW6 PGB VSS 2f
+CW7 NS VSS 1f
 CW8 PG VSS 3f
-CW9 NA VSS 1f
+CW9 D2 VSS 2f
 .ends pg_comp

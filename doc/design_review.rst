@@ -62,25 +62,24 @@ Plan review (R1-R13)
    * - R4
      - monitor has no headroom at ss_cold
      - ``make monitor-sweep`` (DC sweep 0-2.0 V at ss_cold first); row ``pg_rise`` at ss_cold
-     - met: PG low from BV's rise (1.0 V) to 1.4 V and high at 1.5 V at every corner with the
-       fourth-cut comparator (``make monitor-sweep``, schematic, commit a2c4ae8); VREF settled
-       by 1.05 V at ss_cold
+     - met: PG low at 1.1-1.3 V and high at 1.4 V at ss_cold with the second-cut comparator
+       (monitor runs); VREF settled by 1.05 V at ss_cold (first-cut sweep, pg_ref unchanged
+       there)
    * - R5
      - PG can rise before the reference is valid
      - rows ``pg_low_ramp``, ``pg_low_ramp_mismatch``; ``ref_start`` prints ``pg_max_v`` (project
        row ``ref_pg_low``) and now ends in an error when BV stays low (a start-up that never lets
        go)
-     - met (fourth-cut comparator, schematic design runs): early_v <= 0.17 mV over the corners'
-       30 samples; pg_max_v <= 19.9 mV. A start-up that
+     - met (monitor runs): early_v <= 43 uV at the corners; pg_max_v <= 7.7 mV. A start-up that
        never let go in one ff_hot mismatch sample was found and fixed (pg_ref's detector leak,
        design notes, section 4.2)
    * - R6
      - VREF drift and the threshold chain
      - rows ``pg_rise``, ``pg_rise_mismatch`` (30 samples); the chain in ``cells/pg_comp.spice``
        and the design notes
-     - met (schematic): chain VRECT_rise = (VREF + m ln(beta) + V_os)/k with k = 19/40 by a
-       count of equal poly resistors and beta = 1.4 by the load's widths; rise 1.426 / 1.421 /
-       1.438 V, 30 samples at tt 1.406-1.443 V (fourth cut, design runs, commit a2c4ae8)
+     - met (schematic): chain VRECT_rise = (VREF + V_h,in/2 + V_os)/k + d_rise with k = 13/27 by a
+       count of equal poly resistors; rise 1.399 / 1.399 / 1.409 V, 30 samples at tt
+       1.375-1.417 V, 300 samples 1.369-1.423 V (monitor runs)
    * - R7
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high
@@ -189,8 +188,7 @@ Review of the first cut (F1-F4)
        64.8-110.4 mV, fall >= 1.278 V (monitor runs). The second cut was still rate-dependent (at
        10 V/ms PG fell at 1.166 V). Third cut (``make pg-rate``, tt, schematic, commit 4dfd16a):
        hysteresis 145.3 / 88.0 / 88.5 / 78.3 mV at 10 / 1 / 0.1 / 0.01 V/ms, fall 1.309 V at
-       10 V/ms. Fourth cut (cross-coupled load, same run on its cells): 187.5 / 102.7 / 73.0 /
-       68.9 mV, rise 1.475 V at 10 V/ms; pg-threshold-rate open in ``signoff/pending``
+       10 V/ms; pg-threshold-rate closed
    * - F4
      - two document folders; corner table written twice
      - the tree (one ``doc/``); ``tupwell/spice.py`` reads the corners from
@@ -370,11 +368,11 @@ Cases filed against the landed design
      - ``clamp_release`` rows, three corners and 6 samples at tt
      - fixed by the limiter's release (design notes 3): VOUT 1.734-1.794 V, PG high (CI run)
    * - C2
-     - the comparator's hysteresis came from a switched divider and input device, not the
+     - the comparator's hysteresis comes from a switched divider and input device, not the
        cross-coupled PMOS load named
-     - ``pg_ramp`` rows, ``make pg-rate``, the whole CI run
-     - fixed: fourth cut, load ratio 1.4; 69 mV static, 103 mV at 1 V/ms (design runs); CI
-       figures in README; slope dependence open (pg-threshold-rate)
+     - ``pg_ramp`` rows; overdrive's ``vlvt_over_us``; whole CI runs
+     - open: the fourth cut (cross-coupled load) met the pg rows but made lvt-overvoltage 14 %
+       longer (CI runs at commits af744d0, 8f83ae0) and was undone; pending ``pg-comp-structure``
    * - C3
      - datasheet claims the limiter holds the output range without the condition it needs
      - datasheet sections 1 and 4.6 read against the filed case (no run)

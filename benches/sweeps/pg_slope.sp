@@ -10,8 +10,8 @@ pg_slope: the monitor on a fast VRECT fall, after a dip that must not trip it
 *   pg_dip_v          PG's lowest value over the dip less VRECT/2 there (positive: PG held)
 *   vrect_pg_fall_v   VRECT at PG's fall
 *   pg_below_us       from VRECT's fall through 1.2 V to PG's fall (negative: PG fell first)
-*   row ...           every 0.25 us of the fall: VRECT, the divider's tap less k VRECT, VREF,
-*                     BV, the load's D1 and D2, the output X (high: below) and PG
+*   row ...           every 0.25 us of the fall: VRECT, the divider's tap less k VRECT (k while
+*                     PG is high), VREF, BV, the latch's D1 and D2, O1 and PG
 .param slope=0.3
 .param t_dip={(1.78 - 1.5)/slope*1u} t_fall={(1.78 - 0.4)/slope*1u}
 VS vs 0 pwl(0 0 200u 1.78 300u 1.78 {300u + t_dip} 1.5 {303u + t_dip} 1.5 {303u + 2*t_dip} 1.78
@@ -25,7 +25,7 @@ Xsw vrect pg en vout 0 load_switch
 CL vout 0 100p
 RL vout 0 75k
 .control
-save v(vrect) v(pg) v(vref) v(bv) v(xcmp.vdiv) v(xcmp.x) v(xcmp.d1) v(xcmp.d2) v(xcmp.cs)
+save v(vrect) v(pg) v(vref) v(bv) v(xcmp.vdiv) v(xcmp.o1) v(xcmp.d1) v(xcmp.d2) v(xcmp.cs)
 tran 20n 330u 0 20n uic
 let pgn = v(pg) - 0.5*v(vrect)
 meas tran m_dip min pgn from=299u to=315u
@@ -36,10 +36,10 @@ let below = (t_fall - t_12)*1e6
 echo "pg_dip_v = $&m_dip"
 echo "vrect_pg_fall_v = $&m_vrf"
 echo "pg_below_us = $&below"
-* the divider's ratio
-let k_div = 19/40
-let tap_err = v(xcmp.vdiv) - k_div*v(vrect)
-echo "table: t_us vrect_v tap_err_mv vref_v bv_v d1_v d2_v x_v pg_v"
+* the tap's ratio while PG is high
+let k_above = 16/34
+let tap_err = v(xcmp.vdiv) - k_above*v(vrect)
+echo "table: t_us vrect_v tap_err_mv vref_v bv_v d1_v d2_v o1_v pg_v"
 let k = 0
 while k < 24
   let tk = 320u + k*0.25u
@@ -49,11 +49,11 @@ while k < 24
   meas tran s_bv find v(bv) at=$&tk
   meas tran s_d1 find v(xcmp.d1) at=$&tk
   meas tran s_d2 find v(xcmp.d2) at=$&tk
-  meas tran s_x find v(xcmp.x) at=$&tk
+  meas tran s_o1 find v(xcmp.o1) at=$&tk
   meas tran s_pg find v(pg) at=$&tk
   let tus = k*0.25
   let tem = s_te*1e3
-  echo "row $&tus $&s_vr $&tem $&s_vref $&s_bv $&s_d1 $&s_d2 $&s_x $&s_pg"
+  echo "row $&tus $&s_vr $&tem $&s_vref $&s_bv $&s_d1 $&s_d2 $&s_o1 $&s_pg"
   let k = k + 1
 end
 .endc

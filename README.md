@@ -18,8 +18,7 @@ is transistor level:
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
   5 V NMOS) with start-up and a bias-valid output that is high only inside a window around the
   nominal bias, and a comparator (a poly-resistor divider over an n-well on VRECT so that its tap
-  follows a fast fall, an NMOS pair whose cross-coupled PMOS load gives the hysteresis: 69 mV
-  static and ~100 mV on a 1 V/ms ramp, `make pg-rate`, schematic);
+  follows a fast fall, a five-transistor OTA, switched hysteresis of ~100 mV);
 - a PMOS load switch driven by NAND(PG, EN) with a soft start that first brings the switch's gate
   quickly to its threshold.
 
@@ -51,7 +50,7 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-26 (commit af744d0), typical
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-25 (commit 8f83ae0), typical
 corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is judged
 there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance extraction by
 signoff: signoff's table calls the run "schematic" because the other blocks are schematics); the
@@ -61,37 +60,37 @@ met is in `signoff/pending`.
 
 | figure | at tt | three corners | limit (row) | bench: figure |
 |---|---|---|---|---|
-| current into VOUT at 1.5 V, 1.0 V amplitude | 42.62 uA | 36.46-44.17 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
-| PCE at that point | 53.26 % | 51.15-53.37 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
+| current into VOUT at 1.5 V, 1.0 V amplitude | 42.63 uA | 36.46-44.19 uA | >= 20 uA (iout_1v0) | load_1v0: iout_ua |
+| PCE at that point | 53.28 % | 51.18-53.37 % | >= 30 % (pce_1v0); stretch >= 45 % | load_1v0: pce_pct |
 | stack ratio VRECT/VS1 | 2.899 | 2.896-2.899 | >= 2.7 (stack_ratio) | load_1v0: stack_ratio |
 | rectifier alone, VRECT held at 1.5 V | 43.42 uA, ratio 2.897 | 36.99-45.65 uA, 2.895-2.897 | >= 30 uA, >= 2.85 (rect_iout, rect_stack_ratio; signoff/rectifier.toml) | rect_dc: iout_ua, stack_ratio |
 | rectifier DRC, LVS | 0 errors, match | - | signoff/rectifier.toml: SIGNOFF PASS | drc, lvs |
-| current into VOUT at 1.5 V, 0.8 V amplitude | 12.47 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
-| current into VOUT held at 2.0 V, 1.8 V amplitude | -1441.0 uA | -1483.0 to -1359.1 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
+| current into VOUT at 1.5 V, 0.8 V amplitude | 12.48 uA | - | stretch >= 20 uA (missed) | load_0v8: iout_ua |
+| current into VOUT held at 2.0 V, 1.8 V amplitude | -1440.6 uA | -1482.2 to -1355.2 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
 | limiter knee (1 uA, slow ramp, real reference) | 1.807 V | 1.707-1.807 V; 30 samples 1.768-1.840 V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
-| limiter loop phase margin, lowest of three cases (estimate from the overshoot) | 58.94 deg | 54.13-62.90 deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
-| PG rising threshold | 1.426 V | 1.421-1.438 V; 30 samples a corner 1.403-1.456 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch; project row pg_rise_mismatch_corners) | pg_ramp: rise_v |
-| PG falling threshold | 1.323 V | 1.320-1.329 V; 30 samples a corner 1.290-1.351 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
-| PG hysteresis (1 V/ms ramp) | 102.7 mV | 100.7-108.8 mV; 30 samples a corner 77.6-133.5 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
-| PG's highest value on the ramp below 1.23 V | 62.1 uV | 41.6-95.6 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
-| drain at VRECT = 1.5 V, no RF (PG high) | 522.6 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
-| reference current after a step and a ramp to 1.2 V | 17.88 nA | 14.02-22.83 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
-| the same, 30 mismatch samples at each corner | 14.04-20.12 nA | 11.77-26.04 nA | >= 10 nA (project row ref_startup_mismatch) | ref_start: iref_na |
-| start-up: lowest VOUT in the final 22 us | 1.766 V | 1.743-1.769 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
-| start-up: highest VOUT from PG's rise on | 1.907 V | 1.810-1.914 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
-| overdrive: highest VOUT over the run | 1.791 V | 1.773-1.807 V | <= 2.0 V (project row) | overdrive: vout_max_v |
-| overdrive: lowest VOUT 20 us after EN rises | 1.770 V | 1.768-1.773 V | >= 1.2 V (project row) | overdrive: vout_min_v |
-| overdrive: VRECT peak-to-peak there | 1.112 mV | 0.6434-1.112 mV | <= 10 mV (project row) | overdrive: vrect_pp_mv |
+| limiter loop phase margin, lowest of three cases (estimate from the overshoot) | 61.85 deg | 57.05-66.55 deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
+| PG rising threshold | 1.431 V | 1.430-1.439 V; 30 samples 1.407-1.457 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
+| PG falling threshold | 1.343 V | 1.338-1.347 V; 30 samples 1.321-1.366 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
+| PG hysteresis (1 V/ms ramp) | 88.0 mV | 88.0-92.3 mV; 30 samples 84.4-96.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
+| PG's highest value on the ramp below 1.23 V | 8.9 uV | 2.0-50.7 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
+| drain at VRECT = 1.5 V, no RF (PG high) | 508.6 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
+| reference current after a step and a ramp to 1.2 V | 18.17 nA | 14.86-22.96 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
+| the same, 30 mismatch samples at each corner | 14.25-21.46 nA | 11.79-26.94 nA | >= 10 nA (project row ref_startup_mismatch) | ref_start: iref_na |
+| start-up: lowest VOUT in the final 22 us | 1.778 V | 1.741-1.778 V | >= 1.5 V at tt (function_tt), >= 1.2 V (function) | startup: vout_v |
+| start-up: highest VOUT from PG's rise on | 1.838 V | 1.788-1.923 V | <= 2.0 V (project row startup_vout_max) | startup: vout_max_v |
+| overdrive: highest VOUT over the run | 1.773 V | 1.771-1.789 V | <= 2.0 V (project row) | overdrive: vout_max_v |
+| overdrive: lowest VOUT 20 us after EN rises | 1.769 V | 1.768-1.771 V | >= 1.2 V (project row) | overdrive: vout_min_v |
+| overdrive: VRECT peak-to-peak there | 0.7066 mV | 0.7066-1.145 mV | <= 10 mV (project row) | overdrive: vrect_pp_mv |
 | overdrive: PG high with VRECT below 1.2 V | 0 us | 0 us | <= 1 us (project row) | overdrive: pg_high_below_us |
-| overdrive: largest voltage across an lvt device pair after BV rises | **2.131 V** | **2.091-2.188 V (missed)** | <= 1.95 V (project row overdrive_lvt_bv) | overdrive: vlvt_bv_v |
-| RF step (EMF from the design point's to the clamp point's in 1 us): highest VOUT | 1.883 V | 1.879-1.907 V | <= 2.0 V (project row) | rf_step: vout_max_v |
-| RF step: VRECT in the final window, peak-to-peak | 1.772 V, 0.7137 mV | 1.771-1.776 V, 0.7137-0.8599 mV | 1.2-2.0 V, <= 10 mV (project rows) | rf_step: vrect_min_v, vrect_pp_mv |
+| overdrive: largest voltage across an lvt device pair after BV rises | **2.131 V** | **2.091-2.189 V (missed)** | <= 1.95 V (project row overdrive_lvt_bv) | overdrive: vlvt_bv_v |
+| RF step (EMF from the design point's to the clamp point's in 1 us): highest VOUT | 1.882 V | 1.876-1.905 V | <= 2.0 V (project row) | rf_step: vout_max_v |
+| RF step: VRECT in the final window, peak-to-peak | 1.772 V, 0.7652 mV | 1.771-1.775 V, 0.6516-0.8961 mV | 1.2-2.0 V, <= 10 mV (project rows) | rf_step: vrect_min_v, vrect_pp_mv |
 | RF step: largest voltage across an lvt device pair | 1.782 V | 1.782-1.804 V | <= 1.95 V (project row) | rf_step: vlvt_bv_v |
 | clamp released (VOUT held at 2.0 V at the clamp point, then let go onto 75 kohm and 100 pF): lowest VOUT 15-17 us later, PG high | 1.769 V | 1.768-1.771 V; 6 samples 1.734-1.794 V | >= 1.5 V (project rows clamp_release_vout, _mismatch; PG: clamp_release_pg) | clamp_release: vout_min_v, pg_min_ratio |
-| clamp released: highest VOUT from VRECT's dip on | 1.794 V | 1.783-1.814 V; 6 samples 1.778-1.828 V | <= 2.0 V (project rows clamp_release_vout_max, _mismatch) | clamp_release: vout_max_v |
-| brown-out (load to 15 kohm for 20 us): PG high with VRECT below 1.2 V | 0.7787 us | **0.4023-2.367 us (missed at ss_cold)** | <= 1 us (project row brownout_pg_below) | brownout: pg_high_below_us |
-| brown-out: lowest VOUT in the final window, PG high | 1.733 V | 1.733-1.800 V | >= 1.2 V (project row brownout_vout_min) | brownout: vout_min_v |
-| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | 0.656 pp | 0.527-0.766 pp | <= 5 pp (model_pce) | model: pce_err_pp |
+| clamp released: highest VOUT from VRECT's dip on | 1.790 V | 1.779-1.809 V; 6 samples 1.775-1.821 V | <= 2.0 V (project rows clamp_release_vout_max, _mismatch) | clamp_release: vout_max_v |
+| brown-out (load to 15 kohm for 20 us): PG high with VRECT below 1.2 V | 0.9251 us | **0.4665-2.632 us (missed at ss_cold)** | <= 1 us (project row brownout_pg_below) | brownout: pg_high_below_us |
+| brown-out: lowest VOUT in the final window, PG high | 1.730 V | 1.730-1.751 V | >= 1.2 V (project row brownout_vout_min) | brownout: vout_min_v |
+| loss-model PCE against the whole IP's extracted-rectifier transistors, largest of 0.8 / 1.0 / 1.4 V | 0.0701 pp | 0.0701-0.2310 pp | <= 5 pp (model_pce) | model: pce_err_pp |
 
 ## Sign-off
 
@@ -138,16 +137,15 @@ Documents are in `doc/`: the datasheet (`doc/datasheet.md`), the design notes
 ## Run time
 
 The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
-bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp at each corner,
-of limiter_knee at tt and of ref_start at each corner, 6 of clamp_release at tt, planted faults 1
-and 2; DRC, LVS, rect_dc at three corners and planted fault 3 in `signoff/rectifier.toml`) took
-4428 s of wall time and 28,223 CPU seconds (28,125 user, 98 system, as `.ci/run` prints them) on
-this 8-core machine on 2026-12-26 (commit af744d0, fresh clone, empty HOME, no other simulation
-on the machine). That is above the 30 minutes that the plan aims at and above its budget of
-11,000 CPU seconds; two cores would need at least 14,100 s (3.9 h) for it, past CI's 120
-minutes. The long poles are startup, overdrive and limiter_loop, whose runs take 1227-1535 s
-each, then brownout's and clamp_release's; clamp_release (nine runs of 20 us from the clamp's
-operating point) adds 4729 s of run time.
+bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee
+at tt and of ref_start at each corner, 6 of clamp_release at tt, planted faults 1 and 2; DRC, LVS,
+rect_dc at three corners and planted fault 3 in `signoff/rectifier.toml`) took 4077 s of wall time
+and 27,670 CPU seconds (27,578 user, 92 system, as `.ci/run` prints them) on this 8-core machine on
+2026-12-25 (commit 8f83ae0, fresh clone, empty HOME, no other simulation on the machine). That is
+above the 30 minutes that the plan aims at and above its budget of 11,000 CPU seconds; two cores
+would need at least 13,800 s (3.8 h) for it, past CI's 120 minutes. The long poles are startup,
+overdrive and limiter_loop, whose runs take 1171-1455 s each, then brownout's and clamp_release's;
+clamp_release (nine runs of 20 us from the clamp's operating point) adds 4374 s of run time.
 
 Each deck's seconds in that run, read from its run folder (from the deck's netlist being written to
 its log's last write, so a run that waited for a core counts its wait too); "runs" counts corners
@@ -155,18 +153,18 @@ and mismatch samples, "longest" is the slowest run and "sum" the time of all its
 
 | configuration | bench | runs | longest (s) | sum (s) |
 |---|---|---|---|---|
-| tupwell | brownout | 3 | 1170 | 3449 |
-| tupwell | clamp_1v8 | 3 | 342 | 1008 |
-| tupwell | clamp_release | 9 | 531 | 4729 |
-| tupwell | idle_1v5 | 1 | 4 | 4 |
-| tupwell | limiter_knee | 33 | 2 | 52 |
-| tupwell | limiter_loop | 3 | 1334 | 3926 |
-| tupwell | load_0v8 | 1 | 636 | 636 |
-| tupwell | load_1v0 | 3 | 327 | 954 |
-| tupwell | model | 3 | 487 | 1175 |
-| tupwell | overdrive | 3 | 1337 | 3887 |
-| tupwell | pg_ramp | 93 | 7 | 389 |
-| tupwell | ref_start | 93 | 6 | 305 |
-| tupwell | rf_step | 3 | 580 | 1718 |
-| tupwell | startup | 3 | 1535 | 4483 |
-| rectifier | rect_dc | 3 | 17 | 50 |
+| tupwell | brownout | 3 | 1092 | 3209 |
+| tupwell | clamp_1v8 | 3 | 273 | 806 |
+| tupwell | clamp_release | 9 | 525 | 4374 |
+| tupwell | idle_1v5 | 1 | 2 | 2 |
+| tupwell | limiter_knee | 33 | 2 | 47 |
+| tupwell | limiter_loop | 3 | 1281 | 3727 |
+| tupwell | load_0v8 | 1 | 642 | 642 |
+| tupwell | load_1v0 | 3 | 268 | 785 |
+| tupwell | model | 3 | 483 | 1061 |
+| tupwell | overdrive | 3 | 1285 | 3727 |
+| tupwell | pg_ramp | 33 | 4 | 84 |
+| tupwell | ref_start | 93 | 5 | 275 |
+| tupwell | rf_step | 3 | 545 | 1601 |
+| tupwell | startup | 3 | 1455 | 4267 |
+| rectifier | rect_dc | 3 | 19 | 48 |

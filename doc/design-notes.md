@@ -212,132 +212,70 @@ First and second cuts: an OTA with 5 pF on NG, CF = 1 pF, a 5 V NMOS pair.
   twice (~3 I_U settled); ~20 nA for both. BV = NOR(SU, NL, NOB); the start-up enable SU is released
   when the loop runs and VBN has caught up. The start-up is bounded: the follower gives ~I_U at
   VRECT = 3.3 V, and a ~600 nA pull sized with the mirror's gate area brings it down within ~2 us.
-- pg_comp (fourth cut, the comparator of the specification) divides VRECT by 40 res_high_po
-  segments (k = 19/40), 21 over the tap over an n-well on VRECT and 19 under it over substrate, so
-  each segment's own capacitance (~120 fF) pulls on the tap from both sides and the tap follows a
-  fast fall. A 5 V NMOS pair (W/L = 40/1, four fingers) on a 12 I_U tail drives a PMOS load of a
-  diode (two W/L = 3/3 units) and a cross-coupled device (three W/L = 2.8/3 units) on each side.
-  The load flips when the pair's current ratio passes beta = 1.4, so VRECT_rise,fall = (VREF
-  +/- m ln(beta) + V_os)/k: 69 mV of static hysteresis at tt (0.01 V/ms), to which the load's slew
-  adds 34 mV on the 1 V/ms ramp (4.3). PB copies the D2 side onto X (high: below); PA copies the
-  D1 side at 1/19 into MA, and MB, at 16 times MA, holds X low while above, so that X rises about
-  midway through the load's flip. PG = NOR(X, BVB), that is O1 AND BV with O1 = NOT X. For a
-  brown-out the tail's gate VBT is VBN through ~9 MOhm and 0.2 pF (pg_ref's VBN sags ~30 mV while
-  VRECT falls at 0.3 V/us; a native shorts the filter while BV is low), CG1 (0.1 pF) on D1 makes a
-  fast fall flip the load early (the D1 diode, and the cross device that holds D2 up, lose
-  C dVRECT/dt), and a native on X pulls PG down from X ~0.2 V.
+- pg_comp (third cut, for the brown-out of design-review F10) divides VRECT by 35 res_high_po
+  segments, 19 over the tap over an n-well on VRECT, 16 under it over substrate, so each segment's
+  own capacitance (~120 fF) pulls on the tap from both sides and the tap follows a fast fall. A 5 V
+  NMOS pair (W/L = 40/1) on a 12 I_U tail and a PMOS mirror (four W/L = 4/2 units a side) form a
+  five-transistor OTA; the VREF device pulls its output O1 down with the whole tail once VDIV is
+  below VREF. PG = O1 AND BV. While PG is high the top segment is shorted (k = 16/34, not 16/35) and
+  a half-size MI3 joins the VDIV side, m ln 1.5 ~ 24 mV at once, as the switched divider alone is
+  as slow as its RC (4.2). VRECT_rise = 35 (VREF + V_os)/16, VRECT_fall = 34 (VREF - 24 mV +
+  V_os)/16; with no latch delay the hysteresis hardly moves with the slope.
 - load_switch: a pfet_g5v0d10v5 switch driven by NAND(PG, EN); pull-down three long NMOS in series,
   0.67 pF from the gate SG to VOUT ramping VOUT at ~0.15 V/us (~15 uA into 100 pF). Fast start: a
   W = 2 um copy of the switch against a weak NMOS reads whether SG is still above threshold, and
   while it is, with PG and EN high, three series NMOS (gates EN, PG, fq from SG down) pull SG down
   at uA (3.2). No static current.
 
-Monitor figures (schematic) on the fourth cut's cells (commit a2c4ae8): pg_ramp from `signoff
-sim signoff/tupwell.toml pg_ramp --corner C --samples 30 -j 8` (in brackets the range over the 30
-fixed-seed mismatch samples), ref_start from `python3 -m tupwell.spice C benches/ref_start.sp
-cells/pg_ref.spice cells/pg_comp.spice`.
+Monitor figures, `signoff sim signoff/tupwell.toml BENCH --corner C -j 1` (schematic): pg_ramp is
+the third cut at commit c8e515d (in brackets the range over the 30 fixed-seed mismatch samples),
+ref_start pg_ref's larger mirror at commit 4a9e40d.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pg_ramp rise_v | 1.4261 V (1.406-1.443) | 1.4211 V (1.403-1.439) | 1.4382 V (1.419-1.456) |
-| pg_ramp fall_v | 1.3234 V (1.299-1.348) | 1.3204 V (1.290-1.342) | 1.3294 V (1.306-1.351) |
-| pg_ramp hyst_v | 102.7 mV (77.6-128.0) | 100.7 mV (80.6-133.5) | 108.8 mV (82.9-133.3) |
-| ref_start iref_na | 17.88 nA | 14.02 nA | 22.83 nA |
-| ref_start pg_max_v | 8.8 mV | 19.9 mV | 2.3 mV |
+| pg_ramp rise_v | 1.4326 V (1.401-1.456) | 1.4289 V (1.398-1.451) | 1.4417 V (1.412-1.465) |
+| pg_ramp fall_v | 1.3359 V (1.308-1.367) | 1.3374 V (1.301-1.359) | 1.3497 V (1.310-1.372) |
+| pg_ramp hyst_v | 96.7 mV (84.9-97.6) | 91.5 mV (87.9-103.8) | 92.1 mV (89.4-102.6) |
+| ref_start iref_na | 17.50 nA | 14.55 nA | 23.01 nA |
+| ref_start pg_max_v | 3.5 mV | 7.7 mV | 1.7 mV |
 
-The hysteresis's spread over mismatch comes from the load (diode against cross device on each
-side); the pair's offset moves both thresholds together. Its widest samples and the lowest fall lie
-at ss_cold, the highest rise at ff_hot, so pg_hyst_mismatch and pg_fall_mismatch run at every
-corner and pg_rise_mismatch_corners holds the rise's samples at ss_cold and ff_hot. `make monitor-sweep` on the same cells
-(0.1 V/ms, schematic) gives PG low from BV's rise (1.0 V at ss_cold) to 1.4 V and high at 1.5 V at
-every corner. idle_1v5 at tt reads 522.6 nA (`python3 -m tupwell.spice tt benches/idle_1v5.sp`
-with the four schematic cells), 14 nA more than the third cut's 508.6 nA in CI, PA's copy of the
-D1 side and the native leaks on PG; drain_1v5 allows 600 nA.
+The third cut's rise comes within 5 mV of pg_rise's 1.47 V in one ff_hot sample; its ref_start
+pg_max_v at ss_cold read 13.5 mV (schematic). pg_ramp over 300 samples and `make monitor-sweep`
+were run with the second cut only. The 12 I_U tail (~240 nA) and divider (~58 nA at 1.5 V) bring
+idle_1v5 at tt to 505.4 nA (commit c8e515d), against drain_1v5's 600 nA (second cut: 421.8 nA).
 
 The brown-out bench (`benches/brownout.sp`) starts from the corner's delivering state at the design
-point's EMF (VOUT on 75 kohm, 100 pF) and takes the load to 15 kohm for 20 us from 5 us. The fourth
-cut's run is `signoff sim signoff/tupwell.toml brownout --corner C -j 1` (extracted rectifier) on
-the cells and states of commit a2c4ae8; the third cut's figures are those of the CI run at commit
-8f83ae0, the second cut's the same bench at commit e54bf17 (tt).
+point's EMF (VOUT on 75 kohm, 100 pF) and takes the load to 15 kohm for 20 us from 5 us. The third
+cut's run is `signoff sim signoff/tupwell.toml brownout --corner C -j 1` (extracted rectifier) at
+commit `b695286`; the second cut's tt column is the same bench at commit e54bf17.
 
-| figure | tt, second cut | tt, third cut | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| pg_high_below_us (<= 1 us) | 15.74 us | 0.925 us | 0.779 us | **2.367** us | 0.402 us |
-| pg_fall_us, from the step | 17.89 us | 3.07 us | 2.922 us | 4.638 us | 2.355 us |
-| vrect_pg_fall_v | 0.876 V | 1.062 V | 1.080 V | 0.928 V | 1.125 V |
-| vrect_low_v | 0.810 V | 0.745 V | 0.760 V | 0.721 V | 1.077 V |
-| vout_min_v, final window (>= 1.2 V) | 1.791 V | 1.730 V | 1.733 V | 1.800 V | 1.742 V |
-
-At ss_cold the third cut read 2.632 us in that CI run, so the fourth cut takes 10 % off the miss.
-The CI run at commit af744d0 read the fourth cut's three figures of the first row again.
+| figure | tt, second cut | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pg_high_below_us (<= 1 us) | 15.74 us | 0.999 us | **2.805** us | 0.510 us |
+| pg_fall_us, from the step | 17.89 us | 3.142 us | 5.066 us | 2.464 us |
+| vrect_pg_fall_v | 0.876 V | 1.053 V | 0.900 V | 1.108 V |
+| vrect_low_v | 0.810 V | 0.741 V | 0.722 V | 1.060 V |
+| vout_min_v, final window (>= 1.2 V) | 1.791 V | 1.760 V | 1.760 V | 1.755 V |
 
 ### 4.2 Design failures
 
-pg_comp, fourth cut: the cross-coupled load that the specification names, in place of the third
-cut's OTA, whose hysteresis came from a switched divider segment and a switched half input device.
-Design runs: pg_ramp (`python3 -m tupwell.spice C benches/pg_ramp.sp cells/pg_ref.spice CELL
-cells/load_switch.spice`, and `signoff sim signoff/tupwell.toml pg_ramp --samples 30`),
-`make monitor-slope`, and a brown-out stand-in kept in `build/` only: the monitor alone, VRECT
-replayed from a 14 us copy of brownout at tt and ss_cold run on the third cut's cells (which read
-0.925 / 2.647 us there and 0.970 / 2.623 us in the stand-in).
-
-- **A PMOS copy against a fixed sink read 'above' at low VRECT.** With PB against a 2 I_U sink on X,
-  PG rose at 0.927 V on pg_ramp (tt): near its threshold the PMOS copy was weaker than the sink.
-  The D1 side's copy (PA into MA, MB) now pulls X down, and nothing does while the load is below.
-- **The load flipped too slowly for a brown-out.** With the third cut's tail and 4 um2 load units,
-  pg_slope at tt still had PG high at VRECT = 0.85 V (third cut: PG fell at 0.882 V). The tail
-  fell under half by the falling threshold, as pg_ref's VBN sagged ~30 mV with VRECT's 0.3 V/us
-  fall, and the leaving side must slew a PMOS Vsg (~0.8 V) before its diode conducts. At ss_cold
-  the pair's common source sits at 10-30 mV and the tail is in triode. The filter on VBT, CG1 on
-  D1 and the native on X mend it.
-- **The filter held the tail off when BV rose.** ref_start at tt read PG 1.21 V: on the 100 ns step
-  CG1 put the load 'above', and VBT, ~3 us behind VBN, left the tail too weak to turn it once VREF
-  had settled. A native shorts the filter while BV is low (pg_max_v 8.8 mV).
-- **Small load units spread the hysteresis.** 30 samples at tt: 1 um2 units 43-163 mV (7 outside
-  60-140 mV), 2.25 um2 66-140 mV, 4 um2 75-130 mV, 9 um2 78-128 mV (kept). Small units slew
-  faster: the stand-in at ss_cold read 1.7 us with 3 um2 units against 2.1-2.3 us with 9 um2.
-- **The load's slew adds to the hysteresis.** Near its threshold the excess current that slews the
-  leaving side grows only with the ramp: 9 um2 units without CG1 gave 99 mV at 1 V/ms against
-  62 mV at 0.01 V/ms. beta is 1.4, for 69 mV static; the slope's effect stands (4.3).
-- **The rise reached 1.4701 V over mismatch at ff_hot** (beta 1.45, k = 18/38, 30 samples). k = 19/40
-  and beta = 1.4 take the highest sample to 1.456 V.
-- **PG chattered at its fall on the slow ramp.** With MB at twice MA, X rose at the start of the
-  load's flip. PG then opened the switch, VRECT rose 16 mV through the bench's 1 kohm, and the
-  half-turned load went back: PG fell five times in 10 us near 1.32 V (pg_ramp's set-up at tt,
-  edges counted in a scratch copy saving every 0.2 us). MB at 16 times MA makes X rise about midway
-  through the flip: one fall at each corner. The stand-in's times rose from 0.674 / 2.08 us to
-  0.764 / 2.31 us (tt / ss_cold).
-- **limiter_pm lost its value at ss_cold in the CI run at commit 682b2ad.** limiter_loop's heavy
-  half steps drifted 1.66 % and 1.06 % before their step, and their overshoots differed from the
-  full steps' by 0.024 and 0.020 (limit 0.02; the third cut reads 0.0197 at heavy_en_high in a
-  design run, `signoff sim signoff/tupwell.toml limiter_loop --corner ss_cold`, commit d543402). The
-  heavy states at ss_cold, settled to 5 mV a node over 3 us, had left VBT 5 mV above VBN, and the
-  filter's time constant is ~13 us at ss_cold (VBT - VBN fell from 4.65 to 3.43 mV in 3.9 us). From
-  that state an 11 us copy of heavy_en_low (one step, scratch deck) read a full-step overshoot of
-  0.053, and 0.037 with VBT and the filter's nodes set to VBN. Fix: the heavy and light states run
-  on from their committed state (12 us at tt and ff_hot, 36 us at ss_cold), which leaves VBT within
-  0.5 mV of VBN.
-- **Planted fault 1 went uncaught at ss_cold in the same CI run.** Its load_1v0 run ended 'not
-  settled' with PG low and VRECT at 1.32 V. The operating point had failed gmin and source stepping
-  and fallen back to a transient op, which left the reference off, BV and PG low and VRECT at
-  0.92 V; the 1.75 us transients did not bring PG up. load_1v0 and load_0v8 now give BV as an
-  operating-point hint beside load.inc's, and the faulted run reads stack_ratio 2.144 (caught;
-  design run `signoff sim signoff/tupwell.toml load_1v0 --corner ss_cold -j 1` with the fault's
-  patch applied). The hint first sat in load.inc, where in the CI run at commit 288ee20 it sent
-  clamp_1v8's op at ss_cold (VOUT held at 2.0 V) to a transient op that left VRECT at 2.8 V and the
-  run unsettled; clamp_1v8 goes without it (-1359.1 uA at ss_cold, design run).
-- **The filter delays BV in a start from rest.** In overdrive the rectifier's 1.8 V devices stayed
-  above 1.95 V before BV's rise for 2.79 / 3.47 / 2.18 us (CI run at commit af744d0) against 2.45 /
-  3.05 / 1.91 us with the third cut (CI run at commit 8f83ae0); their peak is unchanged. While BV is
-  low the native bypass puts the filter's chain and its 0.2 pF on VBN, which then rises more slowly:
-  BV first rose at 3.33 us at tt in the CI run, and at 3.20 us (2.66 us above 1.95 V) without the
-  0.2 pF capacitor (design run). Not mended; the excursion stays listed (lvt-overvoltage).
-- **PG holds through pg_slope's fall at ss_cold.** On the 0.3 V/us fall to 0.4 V (`make
-  monitor-slope`, schematic, cells of commit c651fed) PG fell at 0.960 / 1.081 V at tt / ff_hot,
-  0.81 / 0.40 us below 1.2 V (third cut: 0.882 / 1.054 V), but at ss_cold it had not fallen at 0.4 V
-  with either cut, so the target stops there with a failed measure. It is the brown-out miss at
-  ss_cold (brownout_pg_below), on a steeper and deeper fall. Not mended.
-
+- **The fourth cut lengthened the overvoltage of a start from rest.** pg_comp's fourth cut, the
+  named NMOS pair with a cross-coupled PMOS load (diode two W/L = 3/3 units, cross device three
+  2.8/3 units a side, beta = 1.4, 69 mV static hysteresis), with a tail filter (VBT from VBN
+  through ~9 MOhm and 0.2 pF, shorted onto VBN by a native while BV is low), 0.1 pF on D1 and a
+  native PG pull-down on X, was on main from commit 288ee20 to 38f1b1a, and its CI run at commit
+  af744d0 was green. It met every pg_comp row and took brownout_pg_below at ss_cold from 2.632 to
+  2.367 us, but in overdrive the rectifier's 1.8 V devices stayed above 1.95 V before BV's rise for
+  2.79 / 3.47 / 2.18 us (tt / ss_cold / ff_hot) against 2.45 / 3.05 / 1.91 us with the third cut
+  (CI run at commit 8f83ae0), 14 % longer; the peak was unchanged. Cause: while BV is low the
+  bypass puts the filter's chain and its 0.2 pF on VBN, which rises more slowly, and BV first rose
+  at 3.33 us at tt. ref_step (`python3 -m tupwell.spice tt benches/sweeps/ref_step.sp
+  cells/pg_ref.spice CELL cells/limiter.spice`, schematic) reads BV's rise at 3.787 us against
+  3.450 us with the third cut. A cut that makes a listed figure more than a tenth worse fails, so
+  the fourth cut was undone and stands as the named comparator's first attempt (pending
+  pg-comp-structure). Its earlier CI run at commit 682b2ad had failed limiter_pm at ss_cold and
+  planted fault 1 there; its design runs and failures are in section 4.2 of these notes at
+  commit 38f1b1a.
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
 load_switch, VRECT down at 0.3 V/us from 1.78 V after a dip to 1.5 V, schematic, tt; variants in
@@ -433,18 +371,15 @@ load_switch:
 
 - ref-current-mismatch is closed: ref_startup_mismatch is met (13.97-20.66 / 11.25-17.60 /
   18.86-26.62 nA at tt / ss_cold / ff_hot, 30 samples, commit 4a9e40d, schematic).
-- pg-threshold-rate is open again (`signoff/pending`). The fourth cut (`make pg-rate`, tt,
-  schematic, commit a2c4ae8): rise 1.475 / 1.426 / 1.411 / 1.407 V, fall 1.287 / 1.323 / 1.338 /
-  1.338 V, hysteresis 187.5 / 102.7 / 73.0 / 68.9 mV at 10 / 1 / 0.1 / 0.01 V/ms. The static part
-  is the cross-coupled load's; the load's slew adds 34 mV at 1 V/ms and 119 mV at 10 V/ms, where
-  the rise lies above pg_rise's 1.47 V (no row judges 10 V/ms) and the fall stays above 1.2 V. The
-  third cut gave 145.3 / 88.0 / 88.5 / 78.3 mV (commit 4dfd16a); the second 88.6 / 42.9 / 26.2 mV
-  at 1 / 0.1 / 0.01 V/ms.
-- brownout_pg_below is missed at ss_cold (2.367 us with the fourth cut, table 4.1; 2.632 us with
-  the third) and met at tt and ff_hot. At ss_cold the pair's gates sit at VREF ~0.64 V against a
-  5 V NMOS threshold of ~0.7 V, so its common source is at 10-30 mV and the tail in triode: the
-  load's sides slew on a few tens of nA. Three attempts on the third cut and the fourth cut's
-  speed-ups are in 4.2. brownout_vout_min is met at every corner.
+- pg-threshold-rate is closed. The second cut's hysteresis was 88.6 / 42.9 / 26.2 mV at 1 / 0.1 /
+  0.01 V/ms, two thirds of it the latch's delay, and at 10 V/ms PG fell at 1.166 V. The third cut
+  (`make pg-rate`, tt, schematic, commit 4dfd16a): rise 1.454 / 1.431 / 1.429 / 1.427 V, fall
+  1.309 / 1.343 / 1.341 / 1.348 V at 10 / 1 / 0.1 / 0.01 V/ms; only 10 V/ms moves them (+23 and
+  -34 mV), and its fall stays above 1.2 V.
+- brownout_pg_below is missed at ss_cold (2.805 us, table 4.1) and met at tt by 0.7 ns. The runs
+  at commit c8e515d from the stale states read 0.501 / 1.837 us (tt / ss_cold). Below ~1.15 V the
+  OTA's mirror and the NAND are subthreshold, so PG must fall before that; three attempts above.
+  brownout_vout_min is met at every corner.
 - PG high after the overdrive's drop (~8 us at ss_cold, second-cut limiter): held by the row
   overdrive_pg_below, met with the third-cut limiter.
 
@@ -572,7 +507,7 @@ and up to three 12 us runs more, until the 1-us means over the last 3 us move by
 tolerance on VRECT and 5 mV on every node; a deck picks its corner by `$temp`. States: heavy
 clamp (EN high, low) and light clamp (EN low) for limiter_loop, delivering for rf_step and brownout,
 made again for pg_ref's larger mirror, pg_comp's third cut and the reordered fast start (4.2),
-for the limiter's release (3.1) and for pg_comp's fourth cut (commit a2c4ae8, from rest).
+and again for the limiter's release (3.1).
 
 `make step-compare` (rf_step, tt, second-cut limiter): an 80 ps step read VOUT's peak 2.4955
 against 2.4845 V and the final window 38.9 against 33.8 mV (5 mV, half the 10 mV row), in 192
@@ -624,12 +559,7 @@ limiter idle`, cells of commit a38d702, schematic): 8 runs, none failed, no figu
 limiter's sense current at 1.52 V is now 75.4 / 640.4 / 157.3 nA (ss_cold_rclow / ff_hot_rchigh /
 tt_rchigh), its clamp current at 1.97 V 4.58-4.67 mA. The idle drain at 1.5 V is 460.5 / 576.9 nA
 at tt_rchigh / tt_rclow and 1014 nA at ff_hot_rchigh, where no row judges it (drain_1v5 is a
-typical-corner row). The comparator, reference and idle blocks were run again for pg_comp's
-fourth cut (`python3 -m tupwell.crossings --jobs 1 --only pg_comp pg_ref idle`, cells of commit
-a2c4ae8, schematic): 12 runs, none failed, no figure missed. PG's thresholds are 1.422-1.431 V rise
-and 1.313-1.336 V fall, hysteresis 95.0-114.1 mV; the reference 15.4-20.6 nA, PG's highest value
-in ref_start 19.9 mV; the idle drain 474.2 / 590.8 nA at tt_rchigh / tt_rclow and 1037 nA at
-ff_hot_rchigh. No crossing row was added.
+typical-corner row). No crossing row was added.
 
 ### 7.4 CI time
 
