@@ -370,9 +370,10 @@ Cases filed against the landed design
    * - C2
      - the comparator's hysteresis comes from a switched divider and input device, not the
        cross-coupled PMOS load named
-     - ``pg_ramp`` rows; overdrive's ``vlvt_over_us``; whole CI runs
-     - open: the fourth cut (cross-coupled load) met the pg rows but made lvt-overvoltage 14 %
-       longer (CI runs at commits af744d0, 8f83ae0) and was undone; pending ``pg-comp-structure``
+     - ``pg_ramp`` rows; overdrive's ``vlvt_over_us``; ``brownout``; CI and design runs
+     - open: three cuts with the cross-coupled load each made a listed figure over a tenth worse
+       (lvt-overvoltage or brownout_pg_below, design notes 4.2); the third cut stays; pending
+       ``pg-comp-structure``
    * - C3
      - datasheet claims the limiter holds the output range without the condition it needs
      - datasheet sections 1 and 4.6 read against the filed case (no run)

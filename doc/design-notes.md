@@ -276,6 +276,27 @@ commit `b695286`; the second cut's tt column is the same bench at commit e54bf17
   pg-comp-structure). Its earlier CI run at commit 682b2ad had failed limiter_pm at ss_cold and
   planted fault 1 there; its design runs and failures are in section 4.2 of these notes at
   commit 38f1b1a.
+- **A filter fed from VBN pulled VBN down in a start.** The second attempt: the fourth cut without
+  the bypass, with 6 of the tail's 12 units on VBN and 6 on VBT (scratch cells; ref_step and
+  ref_start as above, overdrive `signoff sim signoff/tupwell.toml overdrive --corner C -j 1`,
+  extracted rectifier). ref_step at tt: BV rose at 3.540 us (third cut 3.450 us), but then the
+  chain drew CF's charge from VBN, ~30 nA for VBT 0.3 V behind against I_U ~20 nA: the reference
+  current fell from 25 to 4.3 nA by 7.25 us and BV fell again. In overdrive the 1.8 V devices
+  stayed above 1.95 V for 10.03 / 14.17 / 1.98 us (tt / ss_cold / ff_hot), BV's last rise at
+  10.6 / 14.8 / 2.5 us. With the whole tail on VBT and no bypass, ref_start put PG at 1.19 V at tt
+  and ff_hot: the tail was off when BV rose. Not kept.
+- **A filter fed from a replica of VBN lost the brown-out.** The third attempt (fifth cut, commit
+  e99f193 on the branch pg-split): 6 tail units on VBN and 6 on VBT, the chain fed from VBR, a
+  replica of VBN (a unit on VBN into a PMOS mirror and back into a unit diode, 2 I_U), no bypass.
+  ref_step at tt: BV rose at 3.398 us and the reference current stayed above 20.1 nA. overdrive
+  (extracted rectifier, design runs): above 1.95 V for 2.40 / 3.00 / 1.86 us, overdrive_lvt_bv
+  2.132 / 2.190 / 2.093 V, every other row met. brownout (`signoff sim signoff/tupwell.toml
+  brownout --corner C -j 1`, from delivering states made for the cell from rest): 0.969 / 3.238 /
+  0.510 us against 0.925 / 2.632 / 0.467 us with the third cut, 23 % worse at ss_cold. Cause: the
+  chain from VBN to the held VBT had also held VBN, and with it VREF, up while VRECT fell; fed from
+  the replica, VBN sagged to 0.673 V 2 us into pg_slope's fall at tt against 0.686 V, VREF 6 mV
+  lower, and PG fell at VRECT = 0.893 V against 0.946 V (`make monitor-slope`'s deck, tt). idle_1v5
+  read 559.4 nA. Not kept.
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
 load_switch, VRECT down at 0.3 V/us from 1.78 V after a dip to 1.5 V, schematic, tt; variants in
