@@ -22,7 +22,7 @@ Runs named below:
   and limiter_loop at the three corners on the merged design (second-cut comparator, limiter with
   its fast path, extracted rectifier), and the same benches with the release path (design notes,
   section 3.2).
-- *CI run*: ``.ci/run`` on a fresh clone with an empty HOME (``make test``) at commit 8f83ae0,
+- *CI run*: ``.ci/run`` on a fresh clone with an empty HOME (``make test``) at commit 8ee8116,
   whose figures are in the README; rows from its ``build/signoff/*/spec/values.csv``.
 
 Plan review (R1-R13)
@@ -239,7 +239,7 @@ Review of the plan for the layout and the model (P1-P5)
      - CI will pass 30 minutes
      - the two configurations run side by side (``make signoff``); ``limiter_loop`` is one
        transient; ``.ci/run`` prints its wall time
-     - not met: the CI run took 4077 s (27,670 CPU seconds) with both configurations and the three faults
+     - not met: the CI run took 4063 s (27,041 CPU seconds) with both configurations and the three faults
        (README); see F9 and L5
 
 Review of the second landing (F5-F10)
@@ -289,14 +289,14 @@ Review of the second landing (F5-F10)
      - rewritten. The design notes are short notes, one section a block, each failure with its
        run, cause and fix, and the limiter's section ends at the figures in ``signoff/pending``.
        The datasheet's sections are numbered and each row names its run. Notes, datasheet and
-       README cite the CI run at commit 8f83ae0. Not yet read at a review
+       README cite the CI run at commit 8ee8116. Not yet read at a review
    * - F9
      - CI runs past 30 minutes
      - per-corner committed starting states, the 80 ps step checked against 40 ps on one corner
        before it is used, and the CI wall time and each deck's seconds in the README
      - built: ``make states`` (``benches/states/``), ``make step-compare`` (80 ps read 5 mV more
        peak-to-peak than 40 ps on rf_step, so no bench uses it), limiter_loop's three decks side by
-       side. Not met: the CI run took 4077 s, above 30 minutes; the wall time and each
+       side. Not met: the CI run took 4063 s, above 30 minutes; the wall time and each
        deck's seconds are in the README
    * - F10
      - PG says good through a brown-out
@@ -307,8 +307,8 @@ Review of the second landing (F5-F10)
        ``brownout_vout_min``; pg_comp's third cut (bootstrapped divider, OTA, raised thresholds).
        Design runs (``signoff sim signoff/tupwell.toml brownout --corner C -j 1``, commit b695286,
        extracted rectifier): PG high below 1.2 V for 0.999 / 2.805 / 0.510 us (tt / ss_cold /
-       ff_hot; second cut 15.7 us at tt), final-window VOUT 1.760 / 1.760 / 1.755 V. CI run at
-       commit 8f83ae0, after the limiter's release: 0.4665-2.632 us and 1.730-1.751 V. Not met at ss_cold:
+       ff_hot; second cut 15.7 us at tt), final-window VOUT 1.760 / 1.760 / 1.755 V. CI runs at
+       commits 8f83ae0 and 8ee8116, after the limiter's release: 0.4665-2.632 us and 1.730-1.751 V. Not met at ss_cold:
        ``brownout_pg_below`` stands in ``signoff/pending`` with three attempts
 
 Review of the limiter's second-cut plan (L1-L5)

@@ -18,7 +18,9 @@ is transistor level:
 - a power-good monitor: a self-biased threshold-difference reference (native against standard
   5 V NMOS) with start-up and a bias-valid output that is high only inside a window around the
   nominal bias, and a comparator (a poly-resistor divider over an n-well on VRECT so that its tap
-  follows a fast fall, a five-transistor OTA, switched hysteresis of ~100 mV);
+  follows a fast fall, a five-transistor OTA, ~90 mV of hysteresis switched by PG: a shorted
+  divider segment and a half-size input device; not the cross-coupled PMOS load that the
+  specification names, `signoff/pending`);
 - a PMOS load switch driven by NAND(PG, EN) with a soft start that first brings the switch's gate
   quickly to its threshold.
 
@@ -50,7 +52,7 @@ Cells are in `cells/` (one subcircuit a file; `tupwell.spice` is the parent), be
 ## Results at the typical corner
 
 All figures below were printed by `signoff run signoff/tupwell.toml` and `signoff run
-signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-25 (commit 8f83ae0), typical
+signoff/rectifier.toml` in `.ci/run` on a fresh clone on 2026-12-26 (commit 8ee8116), typical
 corner (tt, 27 C), with the range over the three corners (tt, ss_cold, ff_hot) where it is judged
 there. The rectifier is **extracted** (drawn by `layout/rectifier.py`, capacitance extraction by
 signoff: signoff's table calls the run "schematic" because the other blocks are schematics); the
@@ -69,9 +71,9 @@ met is in `signoff/pending`.
 | current into VOUT held at 2.0 V, 1.8 V amplitude | -1440.6 uA | -1482.2 to -1355.2 uA | <= 1 uA (clamp_1v8) | clamp_1v8: iout_ua |
 | limiter knee (1 uA, slow ramp, real reference) | 1.807 V | 1.707-1.807 V; 30 samples 1.768-1.840 V | 1.65-1.95 V (project rows limiter_knee, _mismatch) | limiter_knee: knee_v |
 | limiter loop phase margin, lowest of three cases (estimate from the overshoot) | 61.85 deg | 57.05-66.55 deg | >= 45 deg (limiter_pm) | limiter_loop: pm_deg |
-| PG rising threshold | 1.431 V | 1.430-1.439 V; 30 samples 1.407-1.457 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch) | pg_ramp: rise_v |
-| PG falling threshold | 1.343 V | 1.338-1.347 V; 30 samples 1.321-1.366 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
-| PG hysteresis (1 V/ms ramp) | 88.0 mV | 88.0-92.3 mV; 30 samples 84.4-96.6 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
+| PG rising threshold | 1.431 V | 1.430-1.439 V; 30 samples a corner 1.406-1.464 V | 1.23-1.47 V (pg_rise, pg_rise_mismatch; project row pg_rise_mismatch_corners) | pg_ramp: rise_v |
+| PG falling threshold | 1.343 V | 1.338-1.347 V; 30 samples a corner 1.315-1.370 V | >= 1.2 V (project rows pg_fall, _mismatch) | pg_ramp: fall_v |
+| PG hysteresis (1 V/ms ramp) | 88.0 mV | 88.0-92.3 mV; 30 samples a corner 84.4-101.2 mV | 60-140 mV (project rows pg_hyst, _mismatch) | pg_ramp: hyst_v |
 | PG's highest value on the ramp below 1.23 V | 8.9 uV | 2.0-50.7 uV | <= 0.3 V (pg_low_ramp) | pg_ramp: early_v |
 | drain at VRECT = 1.5 V, no RF (PG high) | 508.6 nA | - | <= 600 nA (drain_1v5) | idle_1v5: drain_na |
 | reference current after a step and a ramp to 1.2 V | 18.17 nA | 14.86-22.96 nA | >= 10 nA (ref_startup) | ref_start: iref_na |
@@ -137,34 +139,37 @@ Documents are in `doc/`: the datasheet (`doc/datasheet.md`), the design notes
 ## Run time
 
 The whole of `.ci/run` (pytest, then `signoff run` on the two configurations side by side: every
-bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp and limiter_knee
-at tt and of ref_start at each corner, 6 of clamp_release at tt, planted faults 1 and 2; DRC, LVS,
-rect_dc at three corners and planted fault 3 in `signoff/rectifier.toml`) took 4077 s of wall time
-and 27,670 CPU seconds (27,578 user, 92 system, as `.ci/run` prints them) on this 8-core machine on
-2026-12-25 (commit 8f83ae0, fresh clone, empty HOME, no other simulation on the machine). That is
-above the 30 minutes that the plan aims at and above its budget of 11,000 CPU seconds; two cores
-would need at least 13,800 s (3.8 h) for it, past CI's 120 minutes. The long poles are startup,
-overdrive and limiter_loop, whose runs take 1171-1455 s each, then brownout's and clamp_release's;
-clamp_release (nine runs of 20 us from the clamp's operating point) adds 4374 s of run time.
+bench of `signoff/tupwell.toml` at three corners, 30 mismatch samples of pg_ramp at each corner,
+of limiter_knee at tt and of ref_start at each corner, 6 of clamp_release at tt, planted faults 1
+and 2; DRC, LVS, rect_dc at three corners and planted fault 3 in `signoff/rectifier.toml`) took
+4063 s of wall time and 27,041 CPU seconds (26,945 user, 96 system, as `.ci/run` prints them) on
+this 8-core machine on 2026-12-26 (commit 8ee8116, fresh clone, empty HOME, no other simulation
+on the machine). That is above the 30 minutes that the plan aims at and above its budget of
+11,000 CPU seconds; two cores would need at least 13,500 s (3.8 h) for it, past CI's 120
+minutes. The long poles are startup, limiter_loop and overdrive, whose runs take 1080-1322 s
+each, then brownout's and clamp_release's; clamp_release (nine runs of 20 us from the clamp's
+operating point) adds 4632 s of run time.
 
 Each deck's seconds in that run, read from its run folder (from the deck's netlist being written to
-its log's last write, so a run that waited for a core counts its wait too); "runs" counts corners
-and mismatch samples, "longest" is the slowest run and "sum" the time of all its runs:
+its log's last write, so a run that waited for a core counts its wait too; limiter_loop and model,
+which run several decks a corner, from the first deck's netlist to the corner's last write); "runs"
+counts corners and mismatch samples, "longest" is the slowest run and "sum" the time of all its
+runs:
 
 | configuration | bench | runs | longest (s) | sum (s) |
 |---|---|---|---|---|
-| tupwell | brownout | 3 | 1092 | 3209 |
-| tupwell | clamp_1v8 | 3 | 273 | 806 |
-| tupwell | clamp_release | 9 | 525 | 4374 |
+| tupwell | brownout | 3 | 1087 | 3210 |
+| tupwell | clamp_1v8 | 3 | 271 | 795 |
+| tupwell | clamp_release | 9 | 544 | 4632 |
 | tupwell | idle_1v5 | 1 | 2 | 2 |
-| tupwell | limiter_knee | 33 | 2 | 47 |
-| tupwell | limiter_loop | 3 | 1281 | 3727 |
-| tupwell | load_0v8 | 1 | 642 | 642 |
-| tupwell | load_1v0 | 3 | 268 | 785 |
-| tupwell | model | 3 | 483 | 1061 |
-| tupwell | overdrive | 3 | 1285 | 3727 |
-| tupwell | pg_ramp | 33 | 4 | 84 |
-| tupwell | ref_start | 93 | 5 | 275 |
-| tupwell | rf_step | 3 | 545 | 1601 |
-| tupwell | startup | 3 | 1455 | 4267 |
-| rectifier | rect_dc | 3 | 19 | 48 |
+| tupwell | limiter_knee | 33 | 2 | 51 |
+| tupwell | limiter_loop | 3 | 1141 | 3350 |
+| tupwell | load_0v8 | 1 | 630 | 630 |
+| tupwell | load_1v0 | 3 | 265 | 769 |
+| tupwell | model | 3 | 413 | 961 |
+| tupwell | overdrive | 3 | 1128 | 3366 |
+| tupwell | pg_ramp | 93 | 6 | 286 |
+| tupwell | ref_start | 93 | 4 | 245 |
+| tupwell | rf_step | 3 | 516 | 1511 |
+| tupwell | startup | 3 | 1322 | 3917 |
+| rectifier | rect_dc | 3 | 18 | 51 |

@@ -8,9 +8,10 @@ charges an 88 pF MIM reservoir C_R on VRECT. Each stage's NMOS pair sits in its 
 n-well with its body on the stage's lower rail, so the upper stages see no body effect. A shunt
 limiter holds VRECT below the top of the output range once it has settled. A fast rise of the RF
 level from a heavy load can take VOUT above 2.0 V for a fraction of a microsecond (section 4.6). A
-power-good monitor (self-biased reference with start-up, comparator with hysteresis) drives PG, and
-a PMOS load switch, driven by NAND(PG, EN) with a soft start, connects VRECT to VOUT. The IP has no
-supply pin and no logic.
+power-good monitor (self-biased reference with start-up, and a comparator whose hysteresis comes
+from a switched divider segment and a switched input device) drives PG, and a PMOS load switch,
+driven by NAND(PG, EN) with a soft start, connects VRECT to VOUT. The IP has no supply pin and no
+logic.
 
 The rectifier is drawn (`layout/rectifier.py`), DRC- and LVS-clean, and simulated from its
 capacitance extraction. The limiter, the monitor, the switch and C_R are schematics with estimated
@@ -258,8 +259,9 @@ VOUT settled at 1.81-1.82 V. With the present cells the start-up's figures are t
 
 ![PG ramp](ds_pg_ramp.png)
 
-On pg_ramp's 1 V/ms ramp, tt, **schematic** (third-cut comparator), PG rises at 1.431 V and
-falls at 1.343 V, with 88.0 mV of hysteresis. Slowed and quickened copies of the ramp (`make
+On pg_ramp's 1 V/ms ramp, tt, **schematic**, PG rises at 1.431 V and falls at 1.343 V, with
+88.0 mV of hysteresis: while PG is high the divider's top segment is shorted and a half-size
+input device joins the divider's side of the pair. Slowed and quickened copies of the ramp (`make
 pg-rate`, tt, schematic, commit 4dfd16a) give the thresholds below.
 
 | VRECT's slope | rise | fall | hysteresis |
@@ -403,7 +405,7 @@ beside each capacitor (129 fF beside each C_c, about 4 % of it), as signoff give
 Every row or part not met stands in `signoff/pending` with its figure, and is listed below.
 
 - overdrive_lvt_bv reads the devices' voltage at BV's rise in the overdrive from rest, above
-  1.95 V at tt and ss_cold (section 6.2). Three attempts are recorded.
+  1.95 V at every corner (section 6.2). Three attempts are recorded.
 - lvt-overvoltage. While BV is low after a start from rest at the clamp point's EMF the devices
   stay above 1.95 V for about 3 us, against an aim of 1 us.
 - iout_0v8_stretch, a stretch row that gates nothing, misses 20 uA at tt (section 4.2).
@@ -412,7 +414,11 @@ Every row or part not met stands in `signoff/pending` with its figure, and is li
 - brownout_pg_below. After the load step PG stays high with VRECT below 1.2 V for 2.6 us at
   ss_cold, against 1 us (section 4.7). Below ~1.15 V the comparator's 5 V PMOS mirror is
   subthreshold; three attempts are recorded.
+- pg-comp-structure. The comparator's hysteresis comes from a switched divider segment and input
+  device, not from the cross-coupled PMOS load that the specification names. Three cuts with that
+  load were tried; each made the overvoltage of a start from rest or the brown-out's figure more
+  than a tenth worse, and none is kept.
 The limiter's drain at 1.5 V rose with its third cut, so the whole drain exceeds the plan's aim of
-300 nA while it meets the 600 nA row. The CI run took 68 minutes and 27,670 CPU seconds, above the
+300 nA while it meets the 600 nA row. The CI run took 68 minutes and 27,041 CPU seconds, above the
 plan's 30 minutes and 11,000 CPU seconds (README.md). Only the rectifier is drawn. The limiter, the monitor, the
 switch and C_R are schematics.

@@ -397,10 +397,11 @@ load_switch:
   (`make pg-rate`, tt, schematic, commit 4dfd16a): rise 1.454 / 1.431 / 1.429 / 1.427 V, fall
   1.309 / 1.343 / 1.341 / 1.348 V at 10 / 1 / 0.1 / 0.01 V/ms; only 10 V/ms moves them (+23 and
   -34 mV), and its fall stays above 1.2 V.
-- brownout_pg_below is missed at ss_cold (2.805 us, table 4.1) and met at tt by 0.7 ns. The runs
-  at commit c8e515d from the stale states read 0.501 / 1.837 us (tt / ss_cold). Below ~1.15 V the
-  OTA's mirror and the NAND are subthreshold, so PG must fall before that; three attempts above.
-  brownout_vout_min is met at every corner.
+- brownout_pg_below is missed at ss_cold and met at tt and ff_hot: 0.925 / 2.632 / 0.466 us in the
+  CI runs at commits 8f83ae0 and 8ee8116 (2.805 us at ss_cold in table 4.1, before the limiter's
+  release). Below ~1.15 V the OTA's mirror and the NAND are subthreshold, so PG must fall before
+  that; three attempts above, and three at the cross-coupled load (4.2). brownout_vout_min is met
+  at every corner.
 - PG high after the overdrive's drop (~8 us at ss_cold, second-cut limiter): held by the row
   overdrive_pg_below, met with the third-cut limiter.
 
@@ -584,10 +585,10 @@ typical-corner row). No crossing row was added.
 
 ### 7.4 CI time
 
-The CI run that README.md names took 4077 s of wall time and 27,670 CPU seconds on 8 cores, both
-configurations and limiter_loop's three decks side by side. The long poles are startup, overdrive
-and limiter_loop (1455, 1285 and 1281 s at the slowest corner), then brownout (1092 s);
-clamp_release's nine runs add 4374 s. README.md gives each deck's seconds.
+The CI run that README.md names took 4063 s of wall time and 27,041 CPU seconds on 8 cores, both
+configurations and limiter_loop's three decks side by side. The long poles are startup, limiter_loop
+and overdrive (1322, 1141 and 1128 s at the slowest corner), then brownout (1087 s);
+clamp_release's nine runs add 4632 s. README.md gives each deck's seconds.
 
 ### 7.5 Input impedance
 
