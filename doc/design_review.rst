@@ -77,9 +77,9 @@ Plan review (R1-R13)
      - VREF drift and the threshold chain
      - rows ``pg_rise``, ``pg_rise_mismatch`` (30 samples); the chain in ``cells/pg_comp.spice``
        and the design notes
-     - met (schematic): chain VRECT_rise = (VREF + V_h,in/2 + V_os)/k + d_rise with k = 13/27 by a
-       count of equal poly resistors; rise 1.399 / 1.399 / 1.409 V, 30 samples at tt
-       1.375-1.417 V, 300 samples 1.369-1.423 V (monitor runs)
+     - met (schematic): chain VRECT_rise = (VREF + V_os)/k with k = 16/35 by a count of equal
+       poly resistors (k = 16/34 and 24 mV off VREF for the fall); rise 1.431 / 1.430 / 1.439 V,
+       30 samples a corner 1.406-1.464 V (CI run). The second cut's 300 samples: 1.369-1.423 V
    * - R7
      - idle bench passes with a dead reference
      - ``idle_1v5`` prints ``iref_na`` and ``pg_v`` and gives no ``drain_na`` unless PG is high

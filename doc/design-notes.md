@@ -241,7 +241,9 @@ ref_start pg_ref's larger mirror at commit 4a9e40d.
 
 The third cut's rise comes within 5 mV of pg_rise's 1.47 V in one ff_hot sample; its ref_start
 pg_max_v at ss_cold read 13.5 mV (schematic). pg_ramp over 300 samples and `make monitor-sweep`
-were run with the second cut only. The 12 I_U tail (~240 nA) and divider (~58 nA at 1.5 V) bring
+were run with the second cut only. In CI pg_hyst_mismatch and pg_fall_mismatch run at every corner
+and pg_rise_mismatch_corners at ss_cold and ff_hot (30 samples each); the widest hysteresis and
+lowest fall lie at ss_cold, the highest rise at ff_hot (README.md). The 12 I_U tail (~240 nA) and divider (~58 nA at 1.5 V) bring
 idle_1v5 at tt to 505.4 nA (commit c8e515d), against drain_1v5's 600 nA (second cut: 421.8 nA).
 
 The brown-out bench (`benches/brownout.sp`) starts from the corner's delivering state at the design
@@ -295,8 +297,8 @@ commit `b695286`; the second cut's tt column is the same bench at commit e54bf17
   0.510 us against 0.925 / 2.632 / 0.467 us with the third cut, 23 % worse at ss_cold. Cause: the
   chain from VBN to the held VBT had also held VBN, and with it VREF, up while VRECT fell; fed from
   the replica, VBN sagged to 0.673 V 2 us into pg_slope's fall at tt against 0.686 V, VREF 6 mV
-  lower, and PG fell at VRECT = 0.893 V against 0.946 V (`make monitor-slope`'s deck, tt). idle_1v5
-  read 559.4 nA. Not kept.
+  lower, and PG fell at VRECT = 0.893 V against 0.946 V in the second attempt (`make
+  monitor-slope`'s deck, tt). idle_1v5 read 559.4 nA. Not kept.
 
 pg_comp, third cut: `make monitor-slope` (`benches/sweeps/pg_slope.sp`: pg_ref, pg_comp and
 load_switch, VRECT down at 0.3 V/us from 1.78 V after a dip to 1.5 V, schematic, tt; variants in
